@@ -1,0 +1,1 @@
+"""lasdemod: ASK demodulator support code (measurements, model, trim procedure)."""

@@ -1,0 +1,86 @@
+"""Block benches at a corner"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lasdemod.limits.toml"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+FIGURE = re.compile(r"^\s*[a-z][a-z0-9_]* = \S+\s*$")
+PROCESS_NAMES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header_lines(corner, params):
+    process = corner["process"]
+    res = corner.get("res", PROCESS_NAMES[process])
+    cap = corner.get("cap", PROCESS_NAMES[process])
+    models = MODELS / "models"
+    lines = [
+        f"* corner {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return lines
+
+
+def spiceinit():
+    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' '{ROOT / 'benches'}' )")
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, corner_name, params, folder=None):
+    corner = corners()[corner_name]
+    deck = (ROOT / "benches" / "blocks" / f"{bench}.spice").read_text().splitlines()
+    tag = corner_name + "".join(f"_{name}{value}" for name, value in params.items())
+    folder = pathlib.Path(folder or ROOT / "build" / "blocks" / bench / tag)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # put the corner right below the title line, so a later .param in the deck can't override it
+    text = [deck[0]] + header_lines(corner, params) + deck[1:]
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+
+    print(f"{bench} at {tag}: running in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or "error" in result.stdout.lower().replace("errors =", "")
+    return result.stdout, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    args = parser.parse_args(argv)
+    params = dict(item.split("=", 1) for item in args.param)
+
+    output, failed = run(args.bench, args.corner, params)
+    for line in output.splitlines():
+        if FIGURE.match(line):
+            print(f"  {line.strip()}")
+    if failed:
+        print(f"{args.bench}: ngspice failed, see build/blocks/{args.bench}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
