@@ -20,7 +20,7 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def header_lines(corner, params):
+def header_lines(corner):
     process = corner["process"]
     res = corner.get("res", PROCESS_NAMES[process])
     cap = corner.get("cap", PROCESS_NAMES[process])
@@ -33,7 +33,6 @@ def header_lines(corner, params):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
-    lines += [f".param {name}={value}" for name, value in params.items()]
     return lines
 
 
@@ -52,8 +51,14 @@ def run(bench, corner_name, params, folder=None):
     folder = pathlib.Path(folder or ROOT / "build" / "blocks" / bench / tag)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # put the corner right below the title line, so a later .param in the deck can't override it
-    text = [deck[0]] + header_lines(corner, params) + deck[1:]
+    # put the corner right below the title line and the bench parameters last
+    # ngspice keeps the last .param of a name, so a deck's default gives way to --param
+    body = deck[1:]
+    end = len(body)
+    while end and body[end - 1].strip().lower() in ("", ".end"):
+        end -= 1
+    overrides = [f".param {name}={value}" for name, value in params.items()]
+    text = [deck[0]] + header_lines(corner) + body[:end] + overrides + [".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
     (folder / ".spiceinit").write_text(spiceinit())
 

@@ -1,0 +1,64 @@
+"""Antenna envelopes for the chain benches"""
+
+import argparse
+import sys
+
+FAST_PATTERN = "101100101110"
+SLOW_PATTERN = "01101"
+LOW_LEVEL = 0.5
+EDGE_SHARE = 0.05
+
+# onset, lead-in, bit period and pattern of each chain bench (times in ns)
+BENCHES = {
+    "chain_fast": dict(onset=1000, lead_in=2000, bit=200, pattern=FAST_PATTERN),
+    "chain_slow": dict(onset=1000, lead_in=4000, bit=1000, pattern=SLOW_PATTERN),
+    "startup": dict(onset=1000, lead_in=0, bit=200, pattern=FAST_PATTERN + "010"),
+}
+
+
+def chips(pattern):
+    """IEEE 802.3 Manchester: a 1 is a low chip then a high chip."""
+    levels = []
+    for bit in pattern:
+        levels += [LOW_LEVEL, 1.0] if bit == "1" else [1.0, LOW_LEVEL]
+    return levels
+
+
+def envelope(onset, lead_in, bit, pattern):
+    chip = bit / 2
+    edge = EDGE_SHARE * chip
+    start = onset + lead_in
+
+    # an unmodulated lead-in holds the high level from onset to the first bit
+    segments = [(onset, 1.0)] if lead_in else []
+    segments += [(start + index * chip, target) for index, target in enumerate(chips(pattern))]
+
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for time, target in segments:
+        if target != level:
+            points += [(time, level), (time + edge, target)]
+            level = target
+    points.append((start + len(pattern) * bit + bit, level))
+    return points
+
+
+def pwl_line(name, points):
+    pairs = [f"{time:g}n {value:g}" for time, value in points]
+    lines = [f"V{name} {name} 0 PWL("]
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    print(pwl_line("envelope", envelope(**BENCHES[args.bench])))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

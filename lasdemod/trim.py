@@ -1,0 +1,367 @@
+"""Slicer offset trim"""
+
+import argparse
+import os
+import pathlib
+import queue
+import subprocess
+import sys
+import threading
+import time as clock
+from dataclasses import dataclass
+
+import numpy as np
+
+from lasdemod import raw
+
+ENV = 0.25
+STEP = 0.5e-3
+BITS = 4
+NO_CORRECTION = 0b1000
+RAMP = 1e-6
+BUFFER = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lasdemod_buf.spice"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass
+class Threshold:
+    up: float
+    down: float
+    env: float = ENV
+    delay: float = 0.0
+
+    @property
+    def offset(self):
+        return (self.up + self.down) / 2 - self.env
+
+    @property
+    def hysteresis(self):
+        return self.up - self.down
+
+
+@dataclass
+class Staircase:
+    """ref steps up from base to base + 2 window, then back down, one step a dwell."""
+
+    base: float
+    window: float = 60e-3
+    dwell: float = 200e-9
+    settle: float = 3e-6
+    edge: float = 1e-9
+    step: float = STEP
+
+    @property
+    def count(self):
+        return int(round(2 * self.window / self.step))
+
+    @property
+    def turn(self):
+        return self.settle + (self.count + 1) * self.dwell
+
+    @property
+    def stop(self):
+        return self.turn + (self.count + 1) * self.dwell
+
+    def points(self):
+        """PWL points of the staircase above base, with an edge of its own on every step."""
+        times = [0.0, self.settle]
+        levels = [0.0, 0.0]
+        for index in range(1, 2 * self.count + 2):
+            level = index if index <= self.count else 2 * self.count + 1 - index
+            start = self.settle + index * self.dwell
+            times += [start, start + self.edge]
+            levels += [levels[-1], level * self.step]
+        times.append(self.stop)
+        levels.append(levels[-1])
+        return np.array(times), np.array(levels)
+
+    def level_up(self, moment):
+        index = int(np.floor((moment - self.settle) / self.dwell))
+        return self.base + min(max(index, 0), self.count) * self.step
+
+    def level_down(self, moment):
+        index = int(np.floor((moment - self.turn) / self.dwell))
+        return self.base + (self.count - min(max(index, 0), self.count)) * self.step
+
+
+def trip_points(time, cmp, staircase, threshold, env=ENV):
+    """Ref levels at which cmp flips on the way up and flips back on the way down."""
+    time = np.asarray(time, dtype=float)
+    high = np.asarray(cmp, dtype=float) > threshold
+    if time[-1] < staircase.stop - staircase.dwell:
+        raise TrimError(f"the run ends at {time[-1] * 1e6:.2f} us, before the staircase does")
+
+    start = np.searchsorted(time, staircase.settle)
+    initial = high[start]
+    flips = start + np.flatnonzero(high[start:] != initial)
+    if not len(flips):
+        raise TrimError(f"cmp never flips between {staircase.base * 1e3:.1f} and "
+                        f"{(staircase.base + 2 * staircase.window) * 1e3:.1f} mV")
+    up = time[flips[0]]
+    if up >= staircase.turn:
+        raise TrimError("cmp flips only after ref turns down, so the window is too narrow")
+
+    back = flips[0] + np.flatnonzero(high[flips[0]:] == initial)
+    if not len(back):
+        raise TrimError("cmp never flips back while ref falls")
+    down = time[back[0]]
+    if down < staircase.turn:
+        raise TrimError(f"cmp flips back at {down * 1e6:.3f} us while ref still rises "
+                        "(oscillation or a glitch)")
+    # time from the last step edge to each flip, which must stay well inside a dwell
+    delay = max((up - staircase.settle) % staircase.dwell, (down - staircase.turn) % staircase.dwell)
+    return Threshold(staircase.level_up(up), staircase.level_down(down), env, delay)
+
+
+def successive_approximation(measure, direction):
+    """Code with the smallest offset, from trials that set one bit at a time, MSB first.
+
+    measure(code) gives the offset. direction is +1 when a higher code raises the offset.
+    Returns the chosen code and every offset measured on the way.
+    """
+    offsets = {}
+
+    def offset(code):
+        if code not in offsets:
+            offsets[code] = measure(code)
+        return offsets[code]
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if direction * offset(trial) <= 0:
+            code = trial
+
+    # choose between code and the next one up
+    candidates = [code] + ([code + 1] if code + 1 < 1 << BITS else [])
+    best = min(candidates, key=lambda candidate: abs(offset(candidate)))
+    return best, offsets
+
+
+def polarity(low, high):
+    """+1 if the offset rises from code 0000 to 1111, -1 if it falls."""
+    if high == low:
+        raise TrimError(f"the offset is {low * 1e3:.2f} mV at both code 0000 and 1111, "
+                        "so the trim has no effect")
+    return 1 if high > low else -1
+
+
+def procedure(measure, report=print):
+    """The whole trim, from a function that gives the threshold at a code."""
+    thresholds = {}
+
+    def offset(code):
+        if code not in thresholds:
+            thresholds[code] = measure(code)
+            report(f"code {code:04b}: offset {thresholds[code].offset * 1e3:+.2f} mV, "
+                   f"hysteresis {thresholds[code].hysteresis * 1e3:.2f} mV")
+        return thresholds[code].offset
+
+    raw_offset = offset(NO_CORRECTION)
+    direction = polarity(offset(0), offset((1 << BITS) - 1))
+    report(f"a higher code {'raises' if direction > 0 else 'lowers'} the offset")
+    code, _ = successive_approximation(offset, direction)
+
+    # measure the chosen code again
+    final = measure(code)
+    report(f"code {code:04b} chosen: offset {final.offset * 1e3:+.2f} mV")
+    return {"offset_raw_mv": raw_offset * 1e3, "offset_trimmed_mv": final.offset * 1e3,
+            "code": code, "hysteresis_mv": final.hysteresis * 1e3}
+
+
+def spiceinit(folder):
+    """Required start-up lines, added to any that signoff has already placed in the folder."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    required = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    path = folder / ".spiceinit"
+    lines = path.read_text().splitlines() if path.exists() else []
+    lines += [line for line in required if line not in lines]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None):
+    times, levels = staircase.points()
+    levels = levels + staircase.base
+    stairs = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in zip(times, levels))
+    lines = [
+        "* lasdemod slicer trim search",
+        f".include {header}",
+        f".include {netlist}",
+        *([f".include {buffer}"] if buffer else []),
+        ".options reltol=1e-4 method=gear",
+        "",
+        "* supply ramp, so the bias starts as it does in the chip",
+        f"Vdd vdd 0 pwl(0 0 {RAMP:g} {vdd})",
+        "Vss vss 0 0",
+        "",
+        "* trim pins",
+        *[f"Vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP:g} {vdd if NO_CORRECTION >> bit & 1 else 0})"
+          for bit in reversed(range(BITS))],
+        "",
+        "* env held, ref stepped, both through a source resistance",
+        f"Venv envsource 0 {env}",
+        "Renv envsource env 10k",
+        f"Vstairs refsource 0 pwl({stairs})",
+        "Rref refsource ref 10k",
+        "",
+        "Xbias vbp vbn vcp vdd vss lasdemod_bias",
+        "Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer",
+    ]
+    if load_buffer:
+        lines.append("Xbuf cmp out vdd vss lasdemod_buf")
+    else:
+        lines.append("Cload cmp 0 5f")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process in pipe mode, which keeps the sample's mismatch draw."""
+
+    def __init__(self, folder, deck_name, timeout=600):
+        self.folder = folder
+        self.timeout = timeout
+        self.log = open(folder / "trim.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.marks = 0
+        self.command("set noaskquit")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        self.marks += 1
+        mark = f"@@done {self.marks}@@"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        output = []
+        deadline = clock.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - clock.monotonic(), 0.1))
+            except queue.Empty:
+                raise TrimError(f"ngspice gave no answer to {text!r} in {self.timeout} s") from None
+            if line is None:
+                raise TrimError(f"ngspice ended during {text!r}, see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            output.append(line)
+        self.log.flush()
+        failures = [line.strip() for line in output if "->" not in line
+                    and any(word in line.lower() for word in FATAL)]
+        if failures:
+            raise TrimError(f"ngspice failed on {text!r}: {failures[0]}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, staircase, env=ENV):
+        self.folder = folder
+        self.vdd = vdd
+        self.staircase = staircase
+        self.env = env
+        text = pathlib.Path(netlist).read_text().lower()
+        for cell in ("lasdemod_bias", "lasdemod_slicer"):
+            if f".subckt {cell}" not in text:
+                raise TrimError(f"{netlist} holds no {cell}")
+
+        # load cmp with the output buffer
+        buffer = None
+        if ".subckt lasdemod_buf" not in text and BUFFER.exists():
+            buffer = BUFFER
+        load = ".subckt lasdemod_buf" in text or buffer is not None
+        (folder / "trim.sp").write_text(deck(header, netlist, vdd, staircase, load, env, buffer))
+        spiceinit(folder)
+        self.session = Session(folder, "trim.sp")
+        self.runs = 0
+
+    def threshold(self, code):
+        for bit in range(BITS):
+            level = self.vdd if code >> bit & 1 else 0
+            self.session.command(f"alter @vtrim{bit}[pwl] = [ 0 0 {RAMP:g} {level} ]")
+
+        started = clock.monotonic()
+        # ngspice caps its time step at the print step, so that step is half a dwell, not an edge.
+        step = self.staircase.dwell / 2
+        self.session.command(f"tran {step:.6e} {self.staircase.stop:.6e} 0 {step:.6e} uic")
+        self.runs += 1
+        name = f"code{code:04b}_{self.runs}.raw"
+        self.session.command(f"write {name} v(cmp) v(ref)")
+        plot = raw.read(self.folder / name, "tran")
+        found = trip_points(plot["time"].real, plot["v(cmp)"].real, self.staircase, self.vdd / 2,
+                            self.env)
+        print(f"trim: run {self.runs} at code {code:04b} took {clock.monotonic() - started:.1f} s, "
+              f"flip {found.delay * 1e9:.0f} ns after its step", file=sys.stderr)
+        return found
+
+    def close(self):
+        self.session.close()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lasdemod.trim", description=__doc__)
+    parser.add_argument("--env", type=float, default=ENV, help="env level in V")
+    parser.add_argument("--window-mv", type=float, default=60,
+                        help="search from env minus this to env plus this")
+    parser.add_argument("--dwell-ns", type=float, default=200, help="time on each 0.5 mV step")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError:
+        print(f"trim: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        return 1
+
+    staircase = Staircase(base=args.env - args.window_mv * 1e-3, window=args.window_mv * 1e-3,
+                          dwell=args.dwell_ns * 1e-9)
+    print(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"seed {os.environ.get('SIGNOFF_SEED', '?')}, vdd {vdd} V", file=sys.stderr)
+    bench = None
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        bench = Bench(folder, header, netlist, vdd, staircase, args.env)
+        figures = procedure(bench.threshold,
+                            report=lambda text: print(f"trim: {text}", file=sys.stderr))
+    except (TrimError, raw.RawError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if bench is not None:
+            bench.close()
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
