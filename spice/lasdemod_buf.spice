@@ -1,5 +1,26 @@
-* trial inverter
+* lasdemod output buffer
+
 .subckt lasdemod_buf cmp out vdd vss
-XMP out cmp vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMN out cmp vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* first stage, minimum size
+* The slicer output edge takes tens of nanoseconds, so the first stage is kept minimum
+* size to limit its crowbar current while cmp crosses mid-supply.
+XMP1 n1 cmp vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XMN1 n1 cmp vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* sharpening stages, tapered by about 2
+XMP2 n2 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMN2 n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMP3 n3 n2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN3 n3 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* output stage
+XMP4 out n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN4 out n3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+XW1 n1 vss cparasitic c=0.5f
+XW2 n2 vss cparasitic c=0.5f
+XW3 n3 vss cparasitic c=0.5f
+XWO out vss cparasitic c=5f
 .ends
