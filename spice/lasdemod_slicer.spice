@@ -24,8 +24,8 @@ XMX2 b a vss vss sg13_lv_nmos w=2.4u l=1u
 * output stage
 XMO1 mirror a vss vss sg13_lv_nmos w=4u l=1u
 XMO2 cmp b vss vss sg13_lv_nmos w=4u l=1u
-XMP1 mirror mirror vdd vdd sg13_lv_pmos w=2u l=2u
-XMP2 cmp mirror vdd vdd sg13_lv_pmos w=2u l=2u
+XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * hysteresis
 * About 35 nA is steered into the branch that is already winning. Both switches are

@@ -1,0 +1,46 @@
+# lasdemod
+
+PYTHON ?= python3
+CONFIG := signoff/lasdemod.toml
+SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
+BLOCK_CORNERS := typical slow fast
+
+.PHONY: all deps sim check test signoff pending blocks clean
+
+all: check
+
+deps:
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+
+# fast chain at the typical corner, with its waveform plot
+sim:
+	signoff sim $(CONFIG) chain_fast --corner typical
+	$(PYTHON) -m lasdemod.plot --raw $(SIM)/chain.raw --out doc/chain_typical.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole, then the open items
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Still pending (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+check: test signoff
+
+blocks:
+	@for corner in $(BLOCK_CORNERS); do \
+	  for bench in benches/blocks/*.spice; do \
+	    $(PYTHON) -m lasdemod.blocks $$(basename $$bench .spice) --corner $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+* lasdemod level shifter
+.subckt lasdemod_shifter rf env rg range vbp vcp vdd vss
+
+* stage 1 clamp
+XC1 v1 rf cap_cmim w=20u l=20u                  ; 0.6 pF, 0.95 of the carrier onto v1
+XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 10 nA, width bounded by port capacitance
+XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=20u      ; 10 nA, one fifth of a mirror unit
+XI1k i1m vcp i1 vdd sg13_lv_pmos w=1u l=1u
+XI1m v1 vss i1m vdd sg13_lv_pmos w=1u l=1u      ; second cascode splits vdd plus the trough
+XW1 v1 vss cparasitic c=2f
+
+* stage 2 clamp
+XC2 sh v1 cap_cmim w=12.8u l=12.8u              ; 0.25 pF, about 15 times the shunt on sh
+XD2 vss vss sh vss sg13_lv_pmos w=12u l=0.5u ng=4 ; top near 0.16 V at 5 nA
+XI2 i2 vbp vdd vdd sg13_lv_pmos w=1u l=40u      ; 5 nA, one tenth of a mirror unit
+XI2k i2m vcp i2 vdd sg13_lv_pmos w=1u l=1u
+XI2m sh vss i2m vdd sg13_lv_pmos w=1u l=1u
+XW2 sh vss cparasitic c=2f
+
+* slow-range clamp capacitors
+XX1 p1 rf cap_cmim w=28.2u l=28.2u              ; 1.2 pF, triples the stage 1 hold
+XS1 p1 rg v1 vss sg13_lv_pmos w=1u l=0.13u      ; equalizes near the tops only
+XX2 p2 v1 cap_cmim w=18.2u l=18.2u              ; 0.5 pF, triples the stage 2 hold
+XS2 p2 rg sh vss sg13_lv_pmos w=1u l=0.13u
+
+* range rectifier
+* The wells of Da and Db sit on g, which the return ties to vss in the slow range and which
+* rises with a in the fast range, so their junctions stay reverse biased in both ranges.
+XCa rf a cap_cmim w=8.1u l=8.1u                 ; 0.1 pF, a few fF of port load behind it
+XDa g g a g sg13_lv_pmos w=4u l=0.13u           ; short and wide, the clamp must settle within a lead-in
+XDb a a rg g sg13_lv_pmos w=2u l=0.13u
+XCs rg vss cap_cmim w=5.7u l=5.7u               ; 50 fF, only switch gates hang on rg
+XCg g vss cap_cmim w=6u l=6u                    ; holds g against the carrier through Da
+XNc g vdd gm vss sg13_lv_nmos w=1u l=0.5u       ; cascode, g rises above vdd in the fast range
+XNs gm rangeb vss vss sg13_lv_nmos w=1u l=0.5u
+
+* hold a high in the fast range
+* Hb's gate is on vcp, a mid-rail line, to keep its gate within 1.5 V of a in both ranges.
+XHa ah rangeb vdd vdd sg13_lv_pmos w=1u l=0.5u
+XHb a vcp ah vdd sg13_lv_pmos w=0.15u l=1u        ; megohms and little gate area, so the tank sees neither
+
+* range inverter
+XPi rangeb range vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XNi rangeb range vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* rg pull-up
+XPa pu2 rangeb vdd vdd sg13_lv_pmos w=1u l=1u
+XPm pu3 vbp pu2 vdd sg13_lv_pmos w=1u l=40u     ; 5 nA, holds rg at every corner
+XPc rg vss pu3 vdd sg13_lv_pmos w=1u l=1u       ; takes the drop when rg is below ground
+XL vss vss rg vdd sg13_lv_pmos w=0.15u l=8u     ; weak diode, rg near 0.5 V and 0.27 V above the clamp tops
+XW4 rg vss cparasitic c=3f
+
+* trough follower
+XMf vss sh env vdd sg13_lv_pmos w=0.8u l=0.5u   ; env high chip near 0.17 V at 400 mV
+XFa fa vbp vdd vdd sg13_lv_pmos w=1u l=4u m=8   ; 400 nA
+XFk env vcp fa vdd sg13_lv_pmos w=1u l=1u m=8
+XW3 env vss cparasitic c=3f
+
+* port wiring
+XW5 rf vss cparasitic c=2f
+.ends lasdemod_shifter
