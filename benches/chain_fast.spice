@@ -28,7 +28,7 @@ Xdut rf range trim3 trim2 trim1 trim0 out vdd 0 lasdemod
 Xload load out vload 0 sg13g2_inv_1
 
 .save v(rf) v(xdut.xshifter.sh) v(xdut.env) v(xdut.ref) v(out) i(vdd)
-.tran 20p 5.5u 0 20p
+.tran 20p 5.65u 0 20p
 .control
 set filetype=binary
 run

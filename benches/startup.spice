@@ -32,7 +32,7 @@ Xload load out vload 0 sg13g2_inv_1
 Xsense sense xdut.vbp vdd vdd sg13_lv_pmos w=1u l=4u
 Vsense sense 0 0
 
-.save v(rf) v(xdut.env) v(xdut.ref) v(out) i(vdd) i(vsense)
+.save v(rf) v(xdut.env) v(xdut.ref) v(out) v(vdd) i(vdd) i(vsense)
 .tran 20p 4.2u 0 20p
 .control
 set filetype=binary

@@ -2,11 +2,11 @@
 
 .subckt lasdemod_buf cmp out vdd vss
 
-* first stage, minimum size
-* The slicer output edge takes tens of nanoseconds, so the first stage is kept minimum
-* size to limit its crowbar current while cmp crosses mid-supply.
-XMP1 n1 cmp vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XMN1 n1 cmp vss vss sg13_lv_nmos w=0.15u l=0.13u
+* first stage, long channel
+* cmp slews for nanoseconds, so this stage is kept weak to limit its crowbar current
+* while cmp crosses mid-supply. It still drives the small second stage within a nanosecond.
+XMP1 n1 cmp vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+XMN1 n1 cmp vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * sharpening stages, tapered by about 2
 XMP2 n2 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

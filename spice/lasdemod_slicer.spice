@@ -6,35 +6,37 @@
 XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=4
 
 * input pair
-* The wells sit at vdd, so the body effect raises the source-gate voltage at low inputs
-* and keeps the pair conducting down to -0.25 V. 8 um2 gives about 0.8 mV of threshold sigma,
-* and the width keeps 0.15 V across the tail at 1.1 V.
-XM1 a env tail vdd sg13_lv_pmos w=16u l=0.5u
-XM2 b ref tail vdd sg13_lv_pmos w=16u l=0.5u
+* Short and wide gives a lower source-gate voltage than 16u/0.5u with under a third of
+* the gate area, which keeps the load on env small. The wells sit at vdd, and the body
+* effect keeps the pair conducting down to -0.25 V.
+XM1 a env tail vdd sg13_lv_pmos w=16u l=0.15u ng=4
+XM2 b ref tail vdd sg13_lv_pmos w=16u l=0.15u ng=4
 
 * folded branches
-* Wide diodes keep a and b near 0.1 V so the pair stays out of triode. The cross-coupled
-* pair at 0.6 of the diodes adds gain without latching, which divides the offset of the
-* single-ended output stage.
-XMN1 a a vss vss sg13_lv_nmos w=4u l=1u
-XMN2 b b vss vss sg13_lv_nmos w=4u l=1u
-XMX1 a b vss vss sg13_lv_nmos w=2.4u l=1u
-XMX2 b a vss vss sg13_lv_nmos w=2.4u l=1u
+* Small diodes keep a and b fast and low enough for the pair at -0.25 V. The cross-coupled
+* pair at 0.7 of the diodes adds gain without latching, which divides the offset of the
+* output stage.
+XMN1 a a vss vss sg13_lv_nmos w=2u l=0.5u
+XMN2 b b vss vss sg13_lv_nmos w=2u l=0.5u
+XMX1 a b vss vss sg13_lv_nmos w=1.4u l=0.5u
+XMX2 b a vss vss sg13_lv_nmos w=1.4u l=0.5u
 
 * output stage
-XMO1 mirror a vss vss sg13_lv_nmos w=4u l=1u
-XMO2 cmp b vss vss sg13_lv_nmos w=4u l=1u
-XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* The sinks copy the diodes one to one. A smaller copy saved current but slewed cmp too
+* slowly for single 100 ns chips.
+XMO1 mirror a vss vss sg13_lv_nmos w=2u l=0.5u
+XMO2 cmp b vss vss sg13_lv_nmos w=2u l=0.5u
+XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
+XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * hysteresis
-* About 35 nA is steered into the branch that is already winning. Both switches are
-* driven from the same inverter chain so that the two trip points move by equal amounts.
-XHI cmp hold vdd vss lasdemod_slicer_inv
-XHJ hold release vdd vss lasdemod_slicer_inv
-XH hsrc vbp vdd vdd sg13_lv_pmos w=1u l=7u
+* About 10 nA is steered into the branch that is already winning. Long channels keep the
+* crowbar current of the hold inverter small while cmp crosses mid-supply.
+XIP hold cmp vdd vdd sg13_lv_pmos w=0.15u l=1u
+XIN hold cmp vss vss sg13_lv_nmos w=0.15u l=1u
+XH hsrc vbp vdd vdd sg13_lv_pmos w=1u l=20u
 XHA a hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
-XHB b release hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
+XHB b cmp hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * trim decoding
 XTI0 trim0 bar0 vdd vss lasdemod_slicer_inv
@@ -63,6 +65,8 @@ XSB3 b trim3 d3 vdd sg13_lv_pmos w=0.3u l=0.13u
 XWT tail vss cparasitic c=3f
 XWA a vss cparasitic c=3f
 XWB b vss cparasitic c=3f
+XWM mirror vss cparasitic c=1f
+XWH hold vss cparasitic c=1f
 XWO cmp vss cparasitic c=2f
 .ends
 

@@ -3,6 +3,48 @@
 Each entry is a failure met while designing the first cut, its cause and its fix. The run that
 showed it is named where it can be repeated.
 
+## Level shifter and reference
+
+**Tank detuned by the port.** The first shifter put 57 fF on rf against the 45 fF that the antenna
+fixture is tuned for, which cut the carrier to about 0.27 V. D1 and D2 were narrowed, wire loads
+trimmed and C1 reduced to 0.6 pF, which brought the port to 44.9 fF (`python3 -m lasdemod.blocks
+shifter_port`).
+
+**Series mirror stacks doubled the run time.** Compensation currents of one fifth and one tenth
+of a unit were first made from 5 and 10 unit devices in series. Every extra node costs CPU time at
+2.4 GHz, so each stack is now one long-channel device (l = 20 um and 40 um).
+
+**Rectifier diodes too weak with their wells at vdd.** A reverse body bias of 1.2 to 1.6 V left rg
+at only -0.1 V in the slow range. The wells of Da and Db now sit on g, the rectifier's ground
+return, which is vss in the slow range and rises with a in the fast range. This departs from the
+literal node-voltage rule (n-well at vss or vdd) and is listed in the design review table.
+
+**Carrier on the rectifier's return node.** The NMOS return is a high impedance at 2.4 GHz, so g
+carried the carrier and starved Da. A 54 fF cap_cmim now holds g.
+
+**Rectifier drained rg in the fast range.** The floating rectifier nodes pumped charge out of rg at
+carrier onset. In the fast range a is now held at vdd through a weak PMOS pair, which keeps Db
+reverse biased.
+
+**The hold device loaded the tank.** A first hold PMOS of 1 um by 0.5 um put about 50 kOhm across
+the tank and cost 9 % of the carrier. It is now 0.15 um by 1 um.
+
+**Cascode overstress.** One cascode on vcp left up to 1.85 V across it at 1.3 V and a 600 mV
+carrier. A second cascode with its gate at vss now splits the drop.
+
+**rg pull-up.** A diode divider set rg near 0.67 V, which overstressed the switches, and only
+0.22 V at the slow corner. It was replaced by a 5 nA mirror from vbp into one weak diode.
+
+**Reference time constant.** The rppd's own capacitance counts almost fully in Rr Cr, so the
+first reference gave 255 ns. Rr is now 1.0 MOhm and Cr 70 fF (172 ns at typical).
+
+**Diode currents from the transient.** The sign of the PSP drain current of a reverse-biased,
+diode-connected PMOS could not be trusted in the transient, so the diode currents come from a
+separate DC deck (benches/blocks/shifter_diodes.spice).
+
+**env chip swing smaller than planned.** With Mf's n-well at vdd the follower's gain is about 1/n
+(0.6), so a 0.175 V step in sh's troughs gives about 85 mV on env, not 150 mV. This stays open.
+
 ## Bias reference
 
 **Start-up held on by its own pull-up.** A long, weak pull-up device (0.15 um by 300 to 900 um)
@@ -11,10 +53,22 @@ slowly, which kept the start-up branch on long after the core was up, or held it
 now feeds a diode to vbn through a weak follower, and a compact cut-off device copies the core
 current to turn the kick device off.
 
-**Overshoot and slow tail after start-up.** The kick current and the lag of the loaded vbp line made
-the core overshoot and then settle slowly. Sizing the kick and cut-off devices only partly fixed it:
-the bias bench still gives start_us above the 1.0 us row at the typical and fast corners
-(`signoff sim signoff/lasdemod.toml bias --corner fast`).
+**Overshoot and slow tail after start-up.** The mirror gates on vbp (about 0.8 pF) sat inside the
+core's positive-feedback loop, so the core settled with a time constant of 0.45 to 0.7 us, and the
+kick overshot at the fast corner and stopped short at the slow one. The bias bench gave start_us of
+1.09 us at typical and 1.16 us at fast against the 1.0 us row. The core now drives only a lightly
+loaded internal node, the vbp line has its own diode branch fed from vbn, and a small comparator
+pulls the line down only while the units carry less than about 80 % of their final current. The
+worst start_us is now 0.59 us (`signoff sim signoff/lasdemod.toml bias --corner fast`). The cost is
+about 170 nA more supply current.
+
+**Shortened core devices.** A shorter MN2 lightened vbn but let the core current follow vdd by more
+than 10 % at the fast corner, and shorter core PMOS no longer copied 2:1. Both went back to
+l = 4 um. The vbp line's NMOS feed needed a cascode for the same reason.
+
+**Capacitor-coupled start-up.** A cap_cmim from vdd to the start node gave a fast start, but its kick
+scales with the ramp rate, and a 10 % change of the capacitor moved the worst start from 0.71 to
+1.19 us. It was dropped.
 
 **Loop gain read too high.** Breaking the loop at the gate of the degenerated device removed that
 gate's capacitance from vbn, and the open loop read -2.3 dB. The bench now puts a replica gate load
