@@ -99,10 +99,10 @@ class Chain:
         return worst * 1e3
 
     def release_ns(self):
-        """10 to 90 % rise of the smoothed env at the first high-to-low carrier chip edge.
+        """10 to 90 % rise of the smoothed env over the first low-carrier chip after a high one.
 
-        The step ends at the settled low-carrier level, which the last quarter of the first run
-        of two low-carrier chips gives, because a single chip can end before env settles.
+        The step runs from env's level at the end of the high chip to its level at the end of the
+        low chip, so a release slower than a chip still gives the rise that the slicer sees.
         """
         starts, ends, carrier = manchester.chip_windows(self.bits, self.bit_period,
                                                         self.data_start, self.first_bit)
@@ -111,23 +111,20 @@ class Chain:
         if not falls:
             raise FigureError("the counted bits hold no high-to-low carrier edge")
         index = falls[0]
-        edge = starts[index]
-        chip = ends[index] - starts[index]
-        runs = [later for later in range(1, len(carrier))
-                if carrier[later - 1] == 0 and carrier[later] == 0]
-        settled = runs[0] if runs else index
-        stop = ends[index + 1] if index + 1 in runs else ends[index]
-        self._within(edge - chip / 4, max(stop, ends[settled]), "release_ns")
+        edge, stop = starts[index], ends[index]
+        chip = stop - edge
+        self._within(edge - chip / 4, stop, "release_ns")
 
-        # take the settled levels on either side
+        # take the levels at the ends of the two chips
         centres, env = self.smoothed_env()
         before = shift.mean(centres, env, edge - chip / 4, edge)
-        after = shift.mean(centres, env, ends[settled] - chip / 4, ends[settled])
+        # one carrier period short of the end, so that the smoothing sees none of the next chip
+        after = float(np.interp(stop - 1 / self.frequency, centres, env))
         if after - before < 1e-3:
             raise FigureError(f"env does not rise at the edge at {edge * 1e9:.1f} ns "
                               f"({before * 1e3:.1f} mV to {after * 1e3:.1f} mV)")
 
-        inside = (centres >= edge - chip / 4) & (centres <= stop)
+        inside = (centres >= edge - chip / 4) & (centres <= stop - 1 / self.frequency)
         low = _rising(centres[inside], env[inside], before + 0.1 * (after - before))
         high = _rising(centres[inside], env[inside], before + 0.9 * (after - before), low)
         return (high - low) * 1e9

@@ -41,14 +41,21 @@ def test_figures_of_the_ideal_chain():
     assert figures["first_bit_us"] == pytest.approx((2 * BIT + BIT + 41e-9) * 1e6, abs=1e-3)
 
 
+def rise_within_chip(release, chip=BIT / 2):
+    """10 to 90 % time of a first-order rise measured to its level at the end of the chip."""
+    reached = 1 - np.exp(-chip / release)
+    return release * 1e9 * (np.log(1 - 0.1 * reached) - np.log(1 - 0.9 * reached))
+
+
 @pytest.mark.parametrize("release", [5e-9, 10e-9, 20e-9])
 def test_release_scales(release):
-    assert bench(release=release).release_ns() == pytest.approx(release * 1e9 * np.log(9), abs=0.3)
+    assert bench(release=release).release_ns() == pytest.approx(rise_within_chip(release), abs=0.3)
 
 
-def test_release_too_slow_to_measure():
-    with pytest.raises(chain.FigureError, match="never rises"):
-        bench(release=80e-9).release_ns()
+def test_release_slower_than_a_chip():
+    # the step ends where the low chip ends, 100 ns after the edge, short of the settled level
+    assert bench(release=80e-9).release_ns() == pytest.approx(rise_within_chip(80e-9), rel=0.02)
+    assert bench(release=80e-9).release_ns() > bench(release=40e-9).release_ns()
 
 
 def test_margin_is_smoothed_over_a_carrier_period():

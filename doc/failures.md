@@ -84,11 +84,42 @@ from a small current steered into the winning branch, with a non-latching cross 
 output NMOS gave 8 to 10 mV of offset. The gain of the cross pair reduced it to about 3.5 mV at
 typical, and the trim removes the rest.
 
-**Output mirror too slow.** The output stage's PMOS mirror (2 um by 2 um) put about 60 fF on its
-gate line, which about 100 nA slewed in well over 100 ns, so the slicer delay at 20 mV overdrive was
-90 to 210 ns. The mirror devices were reduced to 0.5 um by 0.5 um.
+**Single chips missed in the chain.** With the first slicer (delay 100 to 150 ns at 20 mV
+overdrive on the slicer block bench) chain_fast at typical decided only two-chip runs and gave 2 to
+4 errors, although margin_mv was positive (13 to 24 mV): env was on the right side of ref in every
+chip, but the slicer turned too late. Four causes were found and fixed:
+
+- a 16 um by 0.5 um input pair loaded env with about 60 fF, which slowed env's release; the pair is
+  now 16 um by 0.15 um in four fingers;
+- the output sinks copied the fold diodes at half their current and slewed cmp at about 50 nA; they
+  now copy one to one;
+- the hysteresis current (about 20 nA) left only a few millivolts of overdrive beyond the trip
+  point; it is now about 10 nA;
+- minimum-size inverters on cmp drew about 1.5 uA of crowbar current while cmp slewed; the buffer's
+  first stage and the hold inverter now have long channels.
+
+Six variants of the chain were run at typical; the one kept gives errors = 0 at 1.87 uA
+(`signoff sim signoff/lasdemod.toml chain_fast --corner typical`). Raising the follower current to
+600 or 800 nA also worked but broke the 2.0 uA supply row.
+
+**Input window lost at -0.25 V.** Shortening the fold diodes to 0.5 um raised the fold nodes, and
+with both inputs at -0.25 V the pair no longer balances (offset about 33 mV, hysteresis nearly
+gone). This stays open. env sits at +0.25 to +0.37 V at typical, but the fast corner and large
+carriers bring it closer to the low end of the window.
 
 ## Benches
 
 **A `>` in a control block.** ngspice reads `>` inside `.control` as an output redirect. The decks
 use `gt` and `lt`.
+
+**Supply current in the slicer bench.** The bench first averaged the supply current over simulation
+samples, which crowd into the switching edges. It now takes a time average (`meas avg`).
+
+**Timestep failures while toggling.** The slicer bench's toggle run stopped with 'timestep too small'
+on an ideal supply source. A 10 ohm feed on each supply cured it.
+
+**Post script and parentheses.** signoff runs a post command through bash, so an argument such as
+`env=v(xdut.env)` must be quoted.
+
+**Chain run time.** At reltol = 1e-4 the 2.4 GHz chain took more than 20 minutes at typical and timed
+out. At reltol = 1e-3 the solver keeps the 20 ps step limit and chain_fast takes about 13 minutes.
