@@ -50,7 +50,7 @@ and the run that covers it in this project. The status column says what that run
      - rg is held at +0.5 to +0.8 V in the fast range by a stacked PMOS pull-up.
      - Shifter block bench: each switch's average current and the charge-up after onset in
        both ranges.
-     - Partly met. In the fast range rg sits at 0.43 to 0.48 V and S1 carries 0.8 nA at typical, but 23 nA with a 600 mV carrier, because the slow-range plates float and drain through S1 for tens of microseconds. Open.
+     - Partly met. In the fast range rg sits at 0.43 to 0.48 V and S1 carries 0.8 nA at typical, but 23 nA (typical) and 27 nA (fast corner) with a 600 mV carrier, because the slow-range plates float and drain through S1 for tens of microseconds. Open.
    * - 6
      - The model's shift error divides by a shift that crosses zero.
      - blocker for model_shift
@@ -103,14 +103,14 @@ and the run that covers it in this project. The status column says what that run
      - Both tops at 0.18 V or less at typical, leakage below half the compensation current.
      - Shifter block bench at the slow and fast corners, 400 and 600 mV: every shift and each
        diode's reverse current.
-     - Open. The shift of v1 is 95 mV at the slow corner with 400 mV, under the 100 mV floor. Leakage is 0.27 (D1) and 0.25 (D2) of the compensation current at the fast corner.
+     - Open. The shift of v1 is 95 mV at the slow corner with 400 mV, under the 100 mV floor. At 600 mV the shifts are 277 mV (v1) and 306 mV (sh) at the slow corner and 385 and 419 mV at the fast corner. Leakage is 0.27 (D1) and 0.25 (D2) of the compensation current at the fast corner.
    * - 14
      - env falls below the slicer window at the fast corner and at 600 mV.
      - major
      - env high-chip level +0.15 to +0.25 V at typical. Slicer window -0.25 to +0.6 V.
      - Shifter block bench (env levels at both corners and amplitudes). Slicer block bench at
        the fast corner with a -0.2 V input.
-     - Open. env's high-chip level is 0.16 V at typical and 0.10 V at the fast corner, but the present slicer loses its hysteresis and shows about 30 mV of offset with both inputs at -0.25 V (slicer block bench).
+     - Open. env's high-chip level is 0.16 V at typical and 0.10 V at the fast corner with 400 mV, and it floors near +0.03 V at 600 mV, where its chip swing shrinks to 23 mV at the fast corner. The present slicer loses its hysteresis with both inputs at -0.25 V, and at the fast corner with a -0.2 V input it shows 20 mV of offset and no hysteresis (slicer block bench).
    * - 15
      - Rr's current rule excludes 0.5 to 1 MOhm. Release 43 ns against 40 ns.
      - minor

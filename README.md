@@ -116,6 +116,17 @@ final slicer.
 | slicer tail headroom, V (0.15 at 1.1 V) | 0.31 | 0.14 | 0.49 |
 | slicer supply current, nA (500) | 534 | 351 | 879 |
 
+With a 600 mV carrier (`python3 -m lasdemod.blocks shifter --corner CORNER --param amp=0.6`):
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| v1 shift / sh shift, mV | 316 / 358 | 277 / 306 | 385 / 419 |
+| env, high chip / low chip, V | 0.034 / 0.077 | 0.036 / 0.102 | 0.034 / 0.057 |
+| S1 average current, nA | 23 | 0.004 | 27 |
+
+At 600 mV env runs into its floor near +0.03 V, where Mf has almost no drain-source voltage left,
+so its chip swing shrinks to 23 to 65 mV. The chain has not been run at 600 mV.
+
 The slicer's tail keeps only 0.14 V at the slow corner, just under the 0.15 V that the plan asks
 for. The shifter
 bench in the slow range (shifter_slow) gives rg = -0.21 V at typical 1.6 us after onset, against the
@@ -162,7 +173,9 @@ signoff/pending lists what is not met or not built, and `make check` prints it:
   faults and the datasheet;
 - the block benches at the crossings of the ranges, and the check that halving the transient step
   moves every shift by less than 2 %;
-- the slicer's input window at -0.25 V, and v1's shift at the slow corner (95 mV against 100 mV).
+- the slicer's input window at -0.25 V, and v1's shift at the slow corner (95 mV against 100 mV);
+- env's floor with a 600 mV carrier, the leakage of the floating slow-range plates in the fast
+  range, and a bench for the 1.5 V device-stress limit, which is checked by hand only.
 
 The design review table in doc/design_review.rst gives the state of every finding, and
 doc/failures.md the failures met while designing.
