@@ -34,8 +34,9 @@ about +0.45 V by a weak pull-up in the fast range. Because range is static, rg m
 several microseconds after a change of range.
 
 Only cap_cmim plates and PMOS devices touch the nodes that swing below ground (v1, sh, the
-switched plates, the rectifier and rg). env and ref carry only PMOS gates and diffusions, cap_cmim
-and rppd.
+switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd except
+the rectifier's two diodes, whose n-wells sit on the rectifier's ground return (finding 18 in
+doc/design_review.rst). env and ref carry only PMOS gates and diffusions, cap_cmim and rppd.
 
 ## Ports
 
