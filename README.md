@@ -52,9 +52,8 @@ doc/design_review.rst). env and ref carry only PMOS gates and diffusions, cap_cm
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
 wire loads); nothing is drawn or extracted yet, and the model is not built. The row figures come
-from `signoff run signoff/lasdemod.toml` on a clean clone (CI's command), except release_ns, which
-is the corrected chain script (`python3 -m lasdemod.chain`) run on the same raw files, and the trim
-row, which comes from `signoff sim signoff/lasdemod.toml trim --corner typical --samples 30`.
+from `signoff run signoff/lasdemod.toml` on a clean clone through `.ci/run` (34 minutes on 8 cores),
+whose verdict was SIGNOFF OPEN with model_shift as the only failing row.
 
 | Row (the specification's limit) | typical | slow | fast | Status |
 |---|---|---|---|---|
@@ -68,19 +67,22 @@ row, which comes from `signoff sim signoff/lasdemod.toml trim --corner typical -
 | bias_startup: start_us, ramps of 0.1, 1 and 100 us (1.0) | 0.43, 0.51, 0 | 0.53, 0.51, 0 | 0.41, 0.59, 0 | met |
 | bias_loop: loop_gain_db (-3) | -8.1 | -8.0 | -8.2 | met |
 | model_shift: % (10) | | | | pending, no model yet |
-| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | see CI's log | | | printed only |
+| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | 0 | 3 | 0 | missed at slow, gates nothing |
 
 Other figures of the same runs:
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | chain_fast margin_mv | 13.6 | 7.8 | 17.9 |
-| chain_fast release_ns | 51.7 | 57.0 | 49.2 |
+| chain_fast release_ns | 51.7 | 57.0 | 49.1 |
 | chain_fast rf_peak_mv | 332 | 317 | 345 |
 | chain_fast latency_ns | 79.0 | 87.4 | 55.8 |
 | chain_slow margin_mv | 13.9 | 4.2 | 20.5 |
 | startup bias_ready_us | | 0.54 | |
 | bias iref_na (one unit) | 49.0 | 37.5 | 64.2 |
+
+The AC figure of the port bench rests on an operating point that ngspice reached only through its
+transient fallback, which signoff notes; the carrier figure does not depend on it.
 
 The carrier at the port reaches 317 to 345 mV rather than 400 mV, because the clamps and the range
 rectifier load the tuned antenna fixture. The rows are judged at that amplitude.
