@@ -1,13 +1,15 @@
 """Chain bench figures"""
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
 from lasdemod import manchester, raw, shift
 
-FIGURES = ("errors", "supply_ua", "margin_mv", "release_ns", "rf_peak_mv", "latency_ns")
+FIGURES = ("errors", "supply_ua", "margin_mv", "release_ns", "rf_peak_mv", "latency_ns",
+           "min_chip_ns")
 EXTRA = ("first_bit_us",)
 NODES = {"rf": "v(rf)", "env": "v(env)", "ref": "v(ref)", "out": "v(out)", "supply": "i(vdd)"}
 
@@ -18,7 +20,7 @@ class FigureError(Exception):
 
 class Chain:
     def __init__(self, waveforms, pattern, bit_period, data_start, first_bit=3, onset=None,
-                 frequency=shift.CARRIER):
+                 frequency=shift.CARRIER, vdd=None):
         self.waveforms = waveforms
         self.time = np.asarray(waveforms["time"], dtype=float)
         self.bits = manchester.parse_pattern(pattern)
@@ -28,6 +30,7 @@ class Chain:
         self.first_bit = first_bit
         self.onset = data_start if onset is None else onset
         self.frequency = frequency
+        self.vdd = vdd
         self._decoded = None
         if not 1 <= first_bit <= len(self.bits):
             raise FigureError(f"first bit {first_bit} is outside the {len(self.bits)}-bit pattern")
@@ -52,8 +55,11 @@ class Chain:
 
     def decoded(self):
         if self._decoded is None:
+            if self.vdd is None:
+                raise FigureError("the supply voltage is not given, so out's levels can't be judged")
             self._decoded = manchester.decode(self.time, self.wave("out"), self.bits,
-                                              self.bit_period, self.data_start, self.first_bit)
+                                              self.bit_period, self.data_start, self.first_bit,
+                                              vdd=self.vdd)
         return self._decoded
 
     def errors(self):
@@ -61,6 +67,13 @@ class Chain:
 
     def latency_ns(self):
         return self.decoded().latency * 1e9
+
+    def min_chip_ns(self):
+        """Shortest time between two edges of out over the counted bits, after the latency."""
+        start, stop = self.counted
+        latency = self.decoded().latency
+        return manchester.shortest_chip(self.time, self.wave("out"), start + latency,
+                                        stop + latency, self.vdd) * 1e9
 
     def supply_ua(self):
         start, stop = self.counted
@@ -165,7 +178,7 @@ def load(path, nodes):
     return waveforms
 
 
-NEEDS = {"errors": ["out"], "latency_ns": ["out"], "first_bit_us": ["out"],
+NEEDS = {"errors": ["out"], "latency_ns": ["out"], "first_bit_us": ["out"], "min_chip_ns": ["out"],
          "supply_ua": ["supply"], "rf_peak_mv": ["rf"], "margin_mv": ["env", "ref"],
          "release_ns": ["env"]}
 
@@ -181,6 +194,8 @@ def main(argv=None):
     parser.add_argument("--onset-ns", type=float,
                         help="carrier onset for first_bit_us, in ns (default: the data start)")
     parser.add_argument("--carrier-ghz", type=float, default=shift.CARRIER / 1e9)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply voltage that out swings to (default: $SIGNOFF_VDD)")
     parser.add_argument("--node", action="append", default=[], metavar="NAME=VECTOR",
                         help=f"vector for one of {', '.join(NODES)}, such as env=v(xdut.env)")
     parser.add_argument("--figures", default=",".join(FIGURES),
@@ -205,7 +220,7 @@ def main(argv=None):
 
         chain = Chain(waveforms, args.pattern, args.bit_ns * 1e-9, args.data_start_ns * 1e-9,
                       args.first_bit, None if args.onset_ns is None else args.onset_ns * 1e-9,
-                      args.carrier_ghz * 1e9)
+                      args.carrier_ghz * 1e9, args.vdd)
     except (raw.RawError, manchester.DecodeError, shift.ShiftError, FigureError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
@@ -228,7 +243,7 @@ def main(argv=None):
     if "out" in waveforms:
         try:
             result = chain.decoded()
-        except manchester.DecodeError:
+        except (manchester.DecodeError, FigureError):
             return 1
         bits = "".join("x" if bit is None else str(bit) for bit in result.bits)
         print(f"chain: decoded {bits} at {result.latency * 1e9:.1f} ns, "

@@ -60,3 +60,21 @@ def chain(pattern=PATTERN, bit=200e-9, data_start=400e-9, tail=300e-9, latency=4
     current = np.where(time < data_start + 2 * bit, lead_supply, supply)
     return {"time": time, "v(rf)": rf, "v(env)": env, "v(ref)": np.full_like(time, ref),
             "v(out)": out, "i(vdd)": current}
+
+
+def shaped_out(pattern=PATTERN, bit=200e-9, data_start=400e-9, latency=41e-9, fall=0.0,
+               rise=0.0, tail=300e-9, vdd=1.2, edge=1e-9):
+    """out with 1 ns edges, each falling edge moved by fall and each rising edge by rise."""
+    chip = bit / 2
+    levels = [1, 1] + chip_levels(pattern) + [1, 1]
+    start = data_start - 2 * chip + latency
+    time = [0.0]
+    out = [vdd]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = start + index * chip + (fall if levels[index] == 0 else rise)
+            time += [at - edge / 2, at + edge / 2]
+            out += [vdd * levels[index - 1], vdd * levels[index]]
+    time.append(data_start + len(pattern) * bit + tail)
+    out.append(vdd)
+    return np.array(time), np.array(out)

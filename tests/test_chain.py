@@ -20,7 +20,7 @@ def bench(**options):
     waves = synthetic.chain(**options)
     waveforms = {"time": waves["time"]}
     waveforms.update({name: waves[vector] for name, vector in NAMES.items()})
-    return chain.Chain(waveforms, synthetic.PATTERN, BIT, START, 3)
+    return chain.Chain(waveforms, synthetic.PATTERN, BIT, START, 3, vdd=1.2)
 
 
 def settled_margin(release=10e-9, high=0.20, low=0.36, ref=0.28):
@@ -34,6 +34,7 @@ def test_figures_of_the_ideal_chain():
     print(figures)
     assert figures["errors"] == 0
     assert figures["latency_ns"] == pytest.approx(41, abs=0.5)
+    assert figures["min_chip_ns"] == pytest.approx(100, abs=0.5)
     assert figures["supply_ua"] == pytest.approx(1.3, abs=1e-3)
     assert figures["margin_mv"] == pytest.approx(settled_margin(), abs=0.3)
     assert figures["release_ns"] == pytest.approx(10 * np.log(9), abs=0.3)
@@ -97,6 +98,15 @@ def test_first_bit_after_early_errors():
     assert case.first_bit_us() == pytest.approx((6 * BIT + 41e-9) * 1e6, abs=1e-3)
 
 
+def test_errors_need_the_supply():
+    waves = synthetic.chain()
+    waveforms = {"time": waves["time"]}
+    waveforms.update({name: waves[vector] for name, vector in NAMES.items()})
+    case = chain.Chain(waveforms, synthetic.PATTERN, BIT, START, 3)
+    with pytest.raises(chain.FigureError, match="supply voltage"):
+        case.errors()
+
+
 def test_flat_env_has_no_release():
     with pytest.raises(chain.FigureError, match="does not rise"):
         bench(env_low=0.20).release_ns()
@@ -116,8 +126,8 @@ def figures(stdout):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-COMMON = ["--pattern", synthetic.PATTERN, "--bit-ns", "200", "--data-start-ns", "400",
-          "--first-bit", "3"]
+COMMON = ["--vdd", "1.2", "--pattern", synthetic.PATTERN, "--bit-ns", "200",
+          "--data-start-ns", "400", "--first-bit", "3"]
 
 
 @pytest.fixture(scope="module")

@@ -55,7 +55,7 @@ def chain_raw():
 def test_command_on_an_ngspice_raw_file(chain_raw):
     result = subprocess.run([sys.executable, "-m", "lasdemod.chain", "--raw", str(chain_raw),
                              "--pattern", PATTERN, "--bit-ns", "200", "--data-start-ns", "400",
-                             "--first-bit", "3"], cwd=ROOT, capture_output=True, text=True)
+                             "--first-bit", "3", "--vdd", "1.2"], cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     figures = {name: float(value) for name, value in
@@ -64,6 +64,9 @@ def test_command_on_an_ngspice_raw_file(chain_raw):
     assert figures["supply_ua"] == pytest.approx(1.2, abs=1e-3)
     assert figures["rf_peak_mv"] == pytest.approx(400, abs=8)
     assert figures["latency_ns"] == pytest.approx(9, abs=5)
+
+    # env's RC is symmetric, so every single chip keeps its 100 ns
+    assert figures["min_chip_ns"] == pytest.approx(100, abs=3)
 
     # a 10 ns RC after a 5 ns edge, a quarter chip into the first low chip after a high one
     assert figures["release_ns"] == pytest.approx(10 * math.log(9) + 1, abs=2)

@@ -17,7 +17,7 @@ def stream(out_chips=None, latency=41e-9, bit=BIT, pattern=PATTERN, tail=300e-9)
 
 
 def decode(time, out, pattern=PATTERN, bit=BIT, **options):
-    return manchester.decode(time, out, pattern, bit, START, 3, **options)
+    return manchester.decode(time, out, pattern, bit, START, 3, vdd=1.2, **options)
 
 
 def test_chips_follow_ieee_802_3():
@@ -96,7 +96,7 @@ def test_stuck_output_is_all_errors():
 
 def test_bit_past_the_end_is_an_error():
     time, out = stream(tail=0)
-    result = decode(time, out)
+    result = decode(time, out, latency=41e-9)
     print(f"decoded {result.bits}")
     assert result.bits[-1] is None
     assert result.errors == 1
@@ -144,7 +144,7 @@ def test_bad_inputs():
     with pytest.raises(manchester.DecodeError):
         decode(time, out[:-1])
     with pytest.raises(manchester.DecodeError):
-        manchester.decode(time, out, PATTERN, BIT, START, 13)
+        manchester.decode(time, out, PATTERN, BIT, START, 13, vdd=1.2)
 
 
 def test_jittered_slow_edges_decode():
@@ -164,3 +164,59 @@ def test_jittered_slow_edges_decode():
     result = decode(np.array(time), np.array(out))
     assert result.errors == 0
     assert result.latency == pytest.approx(41e-9, abs=5e-9)
+
+
+def test_low_chip_only_at_its_end_is_an_error():
+    # the slicer releases late, so out falls only 10 ns before each low chip ends
+    time, out = synthetic.shaped_out(fall=90e-9)
+    assert manchester.decode(time, out, PATTERN, BIT, START, 3, latency=41e-9, vdd=1.2).errors > 0
+    result = decode(time, out)
+    print(f"late release: {result.errors} errors at {result.latency * 1e9:.1f} ns, {result.bits}")
+    assert result.errors > 0
+
+
+def test_clean_narrow_chips_decode():
+    # every chip 80 ns wide, centred on its slot
+    time, out = synthetic.shaped_out(fall=10e-9, rise=-10e-9)
+    result = decode(time, out)
+    assert result.errors == 0
+    assert result.latency == pytest.approx(41e-9, abs=2e-9)
+
+
+@pytest.mark.parametrize("fall, rise", [(20e-9, -20e-9), (-20e-9, 20e-9)])
+def test_unequal_chips_in_both_orders_decode(fall, rise):
+    # 60 ns low and 140 ns high single chips, then the reverse
+    assert decode(*synthetic.shaped_out(fall=fall, rise=rise)).errors == 0
+
+
+@pytest.mark.parametrize("fall, rise", [(35e-9, -35e-9), (-35e-9, 35e-9)])
+def test_too_unequal_chips_in_both_orders_fail(fall, rise):
+    # 30 ns single chips miss their middle half whatever the latency
+    result = decode(*synthetic.shaped_out(fall=fall, rise=rise))
+    print(f"30 ns chips: {result.errors} errors, {result.bits}")
+    assert result.errors > 0
+
+
+def test_level_between_the_thresholds_is_an_error():
+    time, out = stream()
+    chips = synthetic.chip_levels(PATTERN)
+    assert decode(time, np.where(out > 0.6, 0.75 * 1.2, out)).errors == 0
+    assert decode(time, np.where(out > 0.6, 0.65 * 1.2, out)).errors == len(PATTERN) - 2
+    assert decode(time, np.where(out < 0.6, 0.35 * 1.2, out)).errors == len(PATTERN) - 2
+    assert chips
+
+
+@pytest.mark.parametrize("fall, rise, shortest", [(10e-9, -10e-9, 80e-9), (-15e-9, 15e-9, 70e-9)])
+def test_shortest_chip_in_both_orders(fall, rise, shortest):
+    time, out = synthetic.shaped_out(fall=fall, rise=rise)
+    counted = START + 2 * BIT + 41e-9, START + len(PATTERN) * BIT + 41e-9
+    found = manchester.shortest_chip(time, out, *counted, 1.2)
+    assert found == pytest.approx(shortest, abs=0.2e-9)
+
+
+def test_shortest_chip_needs_edges_and_data():
+    time, out = synthetic.shaped_out()
+    with pytest.raises(manchester.DecodeError, match="crosses"):
+        manchester.shortest_chip(time, np.full_like(out, 1.2), START, START + BIT, 1.2)
+    with pytest.raises(manchester.DecodeError, match="not recorded"):
+        manchester.shortest_chip(time, out, START, time[-1] + BIT, 1.2)
