@@ -5,7 +5,7 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test signoff pending blocks clean
+.PHONY: all deps sim check test signoff pending blocks crossings range step settle clean
 
 all: check
 
@@ -41,6 +41,21 @@ blocks:
 	    $(PYTHON) -m lasdemod.blocks $$(basename $$bench .spice) --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# recorded runs outside CI, written to doc/
+crossings:
+	$(PYTHON) -m lasdemod.crossings
+
+range:
+	$(PYTHON) -m lasdemod.records range
+
+step:
+	$(PYTHON) -m lasdemod.records step
+
+# operating point against a 40 us idle transient, at the slow corner in both ranges
+settle:
+	$(PYTHON) -m lasdemod.blocks settle --corner slow --param range=1
+	$(PYTHON) -m lasdemod.blocks settle --corner slow --param range=0
 
 clean:
 	rm -rf build

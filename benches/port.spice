@@ -26,6 +26,10 @@ Bic ic 0 v = i(vprobe) * cos(2*pi*fcarrier*time)
 Bis is 0 v = i(vprobe) * sin(2*pi*fcarrier*time)
 
 .control
+* operating point from 40 us of idle supply after a 1 us ramp, at 100 ns steps, because
+* Newton iteration from a cold start does not converge at the slow corner
+optran 0 0 0 100n 40u 1u
+
 * small-signal capacitance at the operating point, before the carrier starts
 ac lin 1 2.4e9 2.4e9
 let cin_small = imag(i(vprobe) / v(rf)) / (2*pi*2.4e9) * 1e15

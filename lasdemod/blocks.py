@@ -20,6 +20,26 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
+# crossings of the specification's ranges that the three corners miss
+CROSSINGS = {
+    "ss_hot_low": {"process": "ss", "vdd": 1.1, "temp": 70},
+    "ss_cold_high": {"process": "ss", "vdd": 1.3, "temp": 0},
+    "ff_hot_low": {"process": "ff", "vdd": 1.1, "temp": 70},
+    "ff_cold_high": {"process": "ff", "vdd": 1.3, "temp": 0},
+    "ss_bcs_passives": {"process": "ss", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs"},
+    "ff_wcs_passives": {"process": "ff", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs"},
+}
+
+
+def corner_named(name):
+    known = corners()
+    if name in known:
+        return known[name]
+    if name in CROSSINGS:
+        return {"name": name, **CROSSINGS[name]}
+    raise SystemExit(f"unknown corner {name}: one of {', '.join(list(known) + list(CROSSINGS))}")
+
+
 def header_lines(corner):
     process = corner["process"]
     res = corner.get("res", PROCESS_NAMES[process])
@@ -44,9 +64,17 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def deck_path(bench):
+    """A block bench, or a signoff deck that includes its own cells (such as bias)."""
+    for path in (ROOT / "benches" / "blocks" / f"{bench}.spice", ROOT / "benches" / f"{bench}.spice"):
+        if path.exists():
+            return path
+    raise SystemExit(f"no bench {bench} under benches/blocks or benches")
+
+
 def run(bench, corner_name, params, folder=None):
-    corner = corners()[corner_name]
-    deck = (ROOT / "benches" / "blocks" / f"{bench}.spice").read_text().splitlines()
+    corner = corner_named(corner_name)
+    deck = deck_path(bench).read_text().splitlines()
     tag = corner_name + "".join(f"_{name}{value}" for name, value in params.items())
     folder = pathlib.Path(folder or ROOT / "build" / "blocks" / bench / tag)
     folder.mkdir(parents=True, exist_ok=True)

@@ -5,14 +5,32 @@ import sys
 
 FAST_PATTERN = "101100101110"
 SLOW_PATTERN = "01101"
+CONSTANT_PATTERN = "111111111111"
+PRBS_SEED = 0b1001011
+
+
+def prbs7(seed, count):
+    """Bits of the x^7 + x^6 + 1 sequence from a 7-bit seed, oldest first."""
+    state = seed
+    bits = []
+    for _ in range(count):
+        bits.append(str(state >> 6 & 1))
+        state = (state << 1 | ((state >> 6) ^ (state >> 5)) & 1) & 0x7F
+    return "".join(bits)
+
+
 LOW_LEVEL = 0.5
 EDGE_SHARE = 0.05
 
 # onset, lead-in, bit period and pattern of each chain bench (times in ns)
 BENCHES = {
     "chain_fast": dict(onset=1000, lead_in=2000, bit=200, pattern=FAST_PATTERN),
+    "chain_constant": dict(onset=1000, lead_in=2000, bit=200, pattern=CONSTANT_PATTERN),
     "chain_slow": dict(onset=1000, lead_in=4000, bit=1000, pattern=SLOW_PATTERN),
+    "chain_fast_prbs": dict(onset=1000, lead_in=2000, bit=200, pattern=prbs7(PRBS_SEED, 12)),
+    "chain_slow_prbs": dict(onset=1000, lead_in=4000, bit=1000, pattern=prbs7(PRBS_SEED, 8)),
     "startup": dict(onset=1000, lead_in=0, bit=200, pattern=FAST_PATTERN + "010"),
+    "startup_settled": dict(onset=100, lead_in=0, bit=200, pattern=FAST_PATTERN + "010"),
 }
 
 

@@ -1,0 +1,100 @@
+"""Recorded runs outside CI"""
+
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+from lasdemod import stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/lasdemod.toml"
+SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+PRBS_FAST = stimulus.prbs7(stimulus.PRBS_SEED, 12)
+PRBS_SLOW = stimulus.prbs7(stimulus.PRBS_SEED, 8)
+HALF_STEP = "build/step/chain_fast_10ps"
+
+
+def half_step_deck():
+    """chain_fast with every 20 ps of its .tran line halved."""
+    deck = (ROOT / "benches" / "chain_fast.spice").read_text().splitlines()
+    lines = [re.sub(r"\b20p\b", "10p", line) if line.startswith(".tran") else line for line in deck]
+    if lines == deck:
+        raise SystemExit("chain_fast has no .tran line with a 20 ps step")
+    path = ROOT / f"{HALF_STEP}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+RUNS = {
+    "range": [
+        ("600 mV carrier", ["chain_fast", "chain_slow", "--corner", "typical,slow,fast",
+                            "--at", "amp=0.6"]),
+        (f"pseudo-random data ({PRBS_FAST} fast, {PRBS_SLOW} slow), 400 mV",
+         ["chain_fast", "chain_slow", "--corner", "slow",
+          "-D", "fast_deck=chain_fast_prbs", "-D", f"fast_pattern={PRBS_FAST}",
+          "-D", "slow_deck=chain_slow_prbs", "-D", f"slow_pattern={PRBS_SLOW}"]),
+    ],
+    "step": [
+        ("20 ps step", ["chain_fast", "--corner", "typical"]),
+        ("10 ps step", ["chain_fast", "--corner", "typical", "-D", f"fast_deck=../{HALF_STEP}"]),
+    ],
+}
+TITLES = {"range": "Dynamic range and patterns", "step": "Time-step check"}
+
+
+def run(label, arguments, folder, cores):
+    command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(folder)]
+    print(f"{label}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / folder).mkdir(parents=True, exist_ok=True)
+    (ROOT / folder / "sim.log").write_text(result.stdout + result.stderr)
+    found = []
+    for line in result.stdout.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match:
+            bench, corner, figures = match.groups()
+            values = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
+            found.append((bench, corner, values))
+    if result.returncode != 0 or not found:
+        print(f"{label}: signoff sim failed or printed no figures, see {folder}/sim.log",
+              file=sys.stderr)
+    return command, found, result.returncode != 0 or not found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("set", choices=sorted(RUNS))
+    parser.add_argument("-j", "--cores", type=int, default=6)
+    args = parser.parse_args(argv)
+    if args.set == "step":
+        half_step_deck()
+
+    lines = [f"# {TITLES[args.set]}", "",
+             f"Written by `python3 -m lasdemod.records {args.set}` (`make {args.set}`), "
+             "schematic netlists. Each table names the command that made it.", ""]
+    failed = False
+    for index, (label, arguments) in enumerate(RUNS[args.set]):
+        command, found, broken = run(label, arguments, f"build/{args.set}/{index}", args.cores)
+        failed |= broken
+        names = []
+        for _, _, values in found:
+            names += [name for name in values if name not in names]
+        lines += [f"## {label}", "", f"`{' '.join(command)}`", ""]
+        if broken:
+            lines += ["The run failed or printed no figures; its log is not kept in the project.", ""]
+        if found:
+            lines += ["| Bench | Corner | " + " | ".join(names) + " |",
+                      "|---|---" + "|---" * len(names) + "|"]
+            lines += [f"| {bench} | {corner} | " + " | ".join(values.get(name, "-") for name in names)
+                      + " |" for bench, corner, values in found]
+            lines.append("")
+    out = ROOT / "doc" / f"{args.set}.md"
+    out.write_text("\n".join(lines))
+    print(f"wrote {out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
