@@ -10,8 +10,10 @@ from lasdemod import manchester, raw, shift
 
 FIGURES = ("errors", "supply_ua", "margin_mv", "release_ns", "rf_peak_mv", "latency_ns",
            "min_chip_ns")
-EXTRA = ("first_bit_us",)
-NODES = {"rf": "v(rf)", "env": "v(env)", "ref": "v(ref)", "out": "v(out)", "supply": "i(vdd)"}
+EXTRA = ("first_bit_us", "sh_shift_mv")
+NODES = {"rf": "v(rf)", "env": "v(env)", "ref": "v(ref)", "out": "v(out)", "supply": "i(vdd)",
+         "sh": "v(sh)"}
+LEAD_WINDOW = 500e-9
 
 
 class FigureError(Exception):
@@ -87,6 +89,15 @@ class Chain:
         self._within(start, stop, "rf_peak_mv")
         inside = (self.time >= start) & (self.time <= stop)
         return float(np.max(self.wave("rf")[inside])) * 1e3
+
+    def sh_shift_mv(self):
+        """Shift of the second clamp node over the last 500 ns of the unmodulated lead-in."""
+        start, stop = self.data_start - LEAD_WINDOW, self.data_start
+        if start < self.time[0] or self.onset < self.data_start and start < self.onset:
+            raise FigureError("sh_shift_mv needs a lead-in of 500 ns of unmodulated carrier")
+        node = shift.clamp_node(self.time, self.wave("rf"), self.wave("sh"), start, stop,
+                                self.frequency)
+        return node.shift * 1e3
 
     def smoothed_env(self):
         return shift.smooth(self.time, self.wave("env"), self.frequency)
@@ -180,7 +191,7 @@ def load(path, nodes):
 
 NEEDS = {"errors": ["out"], "latency_ns": ["out"], "first_bit_us": ["out"], "min_chip_ns": ["out"],
          "supply_ua": ["supply"], "rf_peak_mv": ["rf"], "margin_mv": ["env", "ref"],
-         "release_ns": ["env"]}
+         "release_ns": ["env"], "sh_shift_mv": ["rf", "sh"]}
 
 
 def main(argv=None):

@@ -30,7 +30,7 @@ def settled_margin(release=10e-9, high=0.20, low=0.36, ref=0.28):
 
 
 def test_figures_of_the_ideal_chain():
-    figures = {name: bench().figure(name) for name in chain.FIGURES + chain.EXTRA}
+    figures = {name: bench().figure(name) for name in chain.FIGURES + ("first_bit_us",)}
     print(figures)
     assert figures["errors"] == 0
     assert figures["latency_ns"] == pytest.approx(41, abs=0.5)
@@ -96,6 +96,21 @@ def test_first_bit_after_early_errors():
     case = bench(out_chips=chips)
     assert case.errors() == 2
     assert case.first_bit_us() == pytest.approx((6 * BIT + 41e-9) * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-0.2, 0.1])
+def test_sh_shift_in_both_directions(offset):
+    waves = synthetic.chain(data_start=800e-9)
+    waveforms = {"time": waves["time"], "rf": waves["v(rf)"], "sh": waves["v(rf)"] + offset}
+    case = chain.Chain(waveforms, synthetic.PATTERN, BIT, 800e-9, 3, vdd=1.2)
+    assert case.sh_shift_mv() == pytest.approx(-offset * 1e3, abs=0.5)
+
+
+def test_sh_shift_needs_a_lead_in():
+    waves = synthetic.chain()
+    waveforms = {"time": waves["time"], "rf": waves["v(rf)"], "sh": waves["v(rf)"]}
+    with pytest.raises(chain.FigureError, match="lead-in"):
+        chain.Chain(waveforms, synthetic.PATTERN, BIT, START, 3, onset=200e-9).sh_shift_mv()
 
 
 def test_errors_need_the_supply():
