@@ -63,6 +63,19 @@ def run(label, arguments, folder, cores):
     return command, found, result.returncode != 0 or not found
 
 
+def step_changes(tables):
+    """Relative change of each compared figure from the 20 ps run to the 10 ps run."""
+    if len(tables) != 2 or not all(len(found) == 1 for found in tables):
+        return ["The step check needs one chain_fast result from each run; it has none to compare.", ""]
+    coarse, fine = (found[0][2] for found in tables)
+    lines = ["## Change from 20 ps to 10 ps", "", "| Figure | 20 ps | 10 ps | Change, % |",
+             "|---|---|---|---|"]
+    for name in ("margin_mv", "sh_shift_mv", "release_ns"):
+        before, after = float(coarse[name]), float(fine[name])
+        lines.append(f"| {name} | {before:g} | {after:g} | {100 * (after - before) / before:+.2f} |")
+    return lines + [""]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("set", choices=sorted(RUNS))
@@ -75,9 +88,11 @@ def main(argv=None):
              f"Written by `python3 -m lasdemod.records {args.set}` (`make {args.set}`), "
              "schematic netlists. Each table names the command that made it.", ""]
     failed = False
+    tables = []
     for index, (label, arguments) in enumerate(RUNS[args.set]):
         command, found, broken = run(label, arguments, f"build/{args.set}/{index}", args.cores)
         failed |= broken
+        tables.append(found)
         names = []
         for _, _, values in found:
             names += [name for name in values if name not in names]
@@ -90,6 +105,8 @@ def main(argv=None):
             lines += [f"| {bench} | {corner} | " + " | ".join(values.get(name, "-") for name in names)
                       + " |" for bench, corner, values in found]
             lines.append("")
+    if args.set == "step":
+        lines += step_changes(tables)
     out = ROOT / "doc" / f"{args.set}.md"
     out.write_text("\n".join(lines))
     print(f"wrote {out}")
