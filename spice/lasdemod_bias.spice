@@ -1,65 +1,57 @@
 * lasdemod bias reference
 
 * The loop is closed at the gate of MN2 (port loop). Only the loop-gain testbench
-* opens it; every other user instantiates lasdemod_bias below.
+* opens it. Every other user instantiates lasdemod_bias below.
 .subckt lasdemod_bias_core vbp vbn vcp loop vdd vss
 
 * core
-* MN2 runs at a quarter of MN1's current density, so the loop gain is about 1/(1+ln 4).
-* MN2 keeps the 4 um length. At 2 um its DIBL makes the current rise by more than
-* 10 % from 1.0 V to 1.3 V at the fast corner.
-* RR sets 100 nA in MP1 at typical. rppd keeps the spread over corners smaller than rhigh.
-* MP1 drives only pc, so the mirror gates on vbp stay outside the loop.
-* MNC lifts nc one gate-source drop above vbn to bias the cascode of MNO.
-XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u
-XMN2 pc loop deg vss sg13_lv_nmos w=1u l=4u m=8
-XRR deg vss vss rppd w=0.5u l=53u b=19
-XMP1 pc pc vdd vdd sg13_lv_pmos w=1u l=4u m=2
+XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u           ; 50 nA, a unit
+XMN2 pc loop deg vss sg13_lv_nmos w=1u l=4u m=8       ; quarter density, loop gain about 1/(1+ln 4)
+XRR deg vss vss rppd w=0.5u l=53u b=19                ; 100 nA in MP1, rppd spreads less than rhigh
+XMP1 pc pc vdd vdd sg13_lv_pmos w=1u l=4u m=2         ; drives only pc, so the vbp gates stay outside the loop
 XMP2 nc pc vdd vdd sg13_lv_pmos w=1u l=4u
-XMNC nc nc vbn vss sg13_lv_nmos w=1u l=2u
+XMNC nc nc vbn vss sg13_lv_nmos w=1u l=2u             ; lifts nc one drop above vbn for MNOC
 
 * vbp line
-* MPO is two units, and its 100 nA sets the time constant of the loaded line.
-* MNO must be cascoded. Without MNOC its drain follows vdd, and DIBL moves the unit
-* current by more than 10 % while a slow supply ramp goes from 1.0 V to 1.2 V.
-* MNOC runs at MNC's density, so MNO's drain sits at vbn like MN1's.
-XMNO no vbn vss vss sg13_lv_nmos w=1u l=4u m=2
-XMNOC vbp nc no vss sg13_lv_nmos w=1u l=2u m=2
-XMPO vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u m=2
+XMNO no vbn vss vss sg13_lv_nmos w=1u l=4u            ; one unit feeds the line
+XMNOC vbp nc no vss sg13_lv_nmos w=1u l=2u           ; without it DIBL moves the unit by 10 % over a ramp
+XMPO vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 
 * vbp kick
-* MPS is one unit on vbp and MNS sinks about 0.7 of one at its high drain voltage,
-* so MK pulls the line down only while the units carry less than about 80 % of their
-* final current. A wider MNS leaves MK partly on at the fast corner.
-* MK at 0.5u/2u gives the shortest start at the slow corner. A weaker MK slews the
-* line too slowly, and a stronger one also starts it later.
-XMPS sense vbp vdd vdd sg13_lv_pmos w=1u l=4u
-XMNS sense vbn vss vss sg13_lv_nmos w=0.7u l=4u
-XMK vss sense vbp vdd sg13_lv_pmos w=0.5u l=2u
+* MK pulls the line down only while the units carry less than about 80 % of their
+* final current (MNS sinks 0.7 of what MPS sources at its high drain voltage).
+XMPS sense vbp vdd vdd sg13_lv_pmos w=1u l=4u        ; one unit
+XMNS sense vbn vss vss sg13_lv_nmos w=0.7u l=4u       ; a wider MNS leaves MK partly on at the fast corner
+XMK vss sense vbp vdd sg13_lv_pmos w=0.5u l=2u        ; shortest start at the slow corner
 
 * cascode bias
-* MPC is a copy of the w=1u l=1u cascode at the same 50 nA, so the unit under a cascode
-* sits at the drop on RC, 0.22 to 0.24 V over the corners.
-XMN3 vcp vbn vss vss sg13_lv_nmos w=1u l=4u
-XMPC vcp vcp top vdd sg13_lv_pmos w=1u l=1u
-XRC vdd top vss rhigh w=0.5u l=115u b=9
+XMN3 vcp vbn vss vss sg13_lv_nmos w=0.5u l=4u         ; half a unit
+XMPC vcp vcp top vdd sg13_lv_pmos w=0.5u l=1u         ; density of the w=1u l=1u cascodes at one unit
+XRC vdd top vss rhigh w=0.5u l=230u b=9               ; 0.22 to 0.24 V under each cascode
 
-* start-up
-* MSW feeds MSM and MS until MSD takes the whole of its current. MS then sits with
-* its gate below vbn and draws nothing.
-* MSD is wide and short, so it holds start near 60 mV once the core runs.
-* MSW sets how soon the core starts on a fast ramp at the slow corner. It draws about
-* 110 nA at typical, and a longer MSW misses the 1 us start at the slow corner.
-XMSW start vss vdd vdd sg13_lv_pmos w=0.15u l=50u
+* start-up feeder
+* MSW injects into vbn through MSM and MS until MSD takes its current. MSE holds en
+* low while start is up, and once start falls MPE lifts en and MSO cuts the feeder.
+XMSO start en feed vdd sg13_lv_pmos w=0.3u l=0.13u     ; small gate, so a fast ramp cannot couple en up
+XMSW feed vss vdd vdd sg13_lv_pmos w=0.15u l=50u      ; 110 nA at typical while on, its channel charge comes from vdd
 XMSM start start vbn vss sg13_lv_nmos w=1u l=2u
 XMS pc start vbn vss sg13_lv_nmos w=1u l=2u
-XMSD start vbn vss vss sg13_lv_nmos w=2u l=1u
+XMSD start vbn vss vss sg13_lv_nmos w=2u l=1u         ; takes the whole of MSW once the core runs
+XMPE en pc vdd vdd sg13_lv_pmos w=1u l=4u             ; conducts only while en charges
+XMSE en start vss vss sg13_lv_nmos w=0.5u l=0.5u
+XCE en vss cap_cmim w=2u l=2u                         ; holds en low through a 0.1 us ramp
+
+* leakage pull-up on start
+* With the core at zero and en still high, only leakage can lift start and let MSE turn
+* the feeder on again. This takes about 10 us at typical and more than 30 us at the slow corner.
+XMSL start vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads inside the block
 XWP vbp vss cparasitic c=20f
 XWN vbn vss cparasitic c=10f
 XWC vcp vss cparasitic c=10f
 XWPC pc vss cparasitic c=5f
+XWE en vss cparasitic c=2f
 .ends
 
 .subckt lasdemod_bias vbp vbn vcp vdd vss
