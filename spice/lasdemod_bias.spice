@@ -21,7 +21,7 @@ XMPO vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 * MK pulls the line down only while the units carry less than about 80 % of their
 * final current (MNS sinks 0.7 of what MPS sources at its high drain voltage).
 XMPS sense vbp vdd vdd sg13_lv_pmos w=1u l=4u        ; one unit
-XMNS sense vbn vss vss sg13_lv_nmos w=0.7u l=4u       ; a wider MNS leaves MK partly on at the fast corner
+XMNS sense vbn vss vss sg13_lv_nmos w=0.7u l=4u      ; a wider MNS leaves MK partly on at the fast corner
 XMK vss sense vbp vdd sg13_lv_pmos w=0.5u l=2u        ; shortest start at the slow corner
 
 * cascode bias
