@@ -32,6 +32,16 @@ Vn1 ion1 0 0.3
 Vn2 ion2 0 0.3
 Vn3 ion3 0 0.3
 
+* supply dips to 0 V and to 0.5 V for 1 us, 0.1 us edges
+Vdd5 vdd5 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0 21u 0 21.1u {vdd})
+Vdd6 vdd6 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0.5 21u 0.5 21.1u {vdd})
+X5 vdd5 iop5 ion5 bias_rig
+X6 vdd6 iop6 ion6 bias_rig
+Vp5 iop5 0 0
+Vp6 iop6 0 0
+Vn5 ion5 0 0.3
+Vn6 ion6 0 0.3
+
 * open loop at the gate of MN2, same mirror load
 * XREP puts MN2's gate capacitance back on vbn, which the break would otherwise remove.
 Vdd4 vdd4 0 {vdd}
@@ -47,7 +57,7 @@ XWN4 vbn4 0 cparasitic c=30f
 XWC4 vcp4 0 cparasitic c=30f
 
 .control
-save vdd1 vdd2 vdd3 i(vp1) i(vp2) i(vp3) i(vn1) i(vn2) i(vn3) vbn4 loop4
+save vdd1 vdd2 vdd3 vdd5 vdd6 i(vp1) i(vp2) i(vp3) i(vp5) i(vp6) i(vn1) i(vn2) i(vn3) i(vn5) i(vn6) vbn4 loop4
 tran 2n 105u
 foreach k 1 2 3
   let supply = v(vdd$k)
@@ -66,6 +76,22 @@ foreach k 1 2 3
     let iref = ipf * 1e9
     echo "iref_na = $&iref"
   end
+end
+
+* restart after each dip, from the supply's return to 1.0 V
+foreach k 5 6
+  let supply = v(vdd$k)
+  let back = vecmax(time * (supply lt 1.0))
+  let ip = i(vp$k)
+  let in = -i(vn$k)
+  let ipf = ip[length(ip)-1]
+  let inf = in[length(in)-1]
+  let late = time * ((abs(ip - ipf) gt 0.1*ipf) or (abs(in - inf) gt 0.1*inf))
+  let restart = (vecmax(late) - back) * 1e6
+  if restart lt 0
+    let restart = 0
+  end
+  echo "restart_us = $&restart"
 end
 
 ac dec 20 1k 1g

@@ -46,6 +46,11 @@ STOP = 2300
 RESTART = 2800
 END = 3500
 EDGE = 5
+
+# The judged window opens once the bias is up. Before that, the quasi-static charge partition
+# of the long mirror devices pumps their floating drains to several volts as vbp is kicked
+# down, which the real channel, filling from its source, would not do.
+SETTLED = 1000
 AMPLITUDE = 0.6
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
 
@@ -384,8 +389,15 @@ def bench(args):
         print(f"stress: simulating range {selected}", file=sys.stderr, flush=True)
         path = simulate(folder, deck(header, netlist, vdd, selected, saved, args.amp), name)
         print(f"stress: {path.name} holds {path.stat().st_size / 1e6:.0f} MB", file=sys.stderr)
-        results = measure(devices, raw.read(path))
-        report(results, f"range {selected}: ", args.limit, args.show)
+        plot = raw.read(path)
+
+        # report the start-up window apart from the judged one
+        early = measure(devices, plot)[0]
+        print(f"stress: range {selected}: from 0 us, including the supply ramp and bias start, "
+              f"worst {describe(early)}", file=sys.stderr)
+        print(f"startup_stress_v = {early.volts:.4f}", flush=True)
+        results = measure(devices, plot, SETTLED * 1e-9)
+        report(results, f"range {selected}: from {SETTLED / 1e3:g} us, ", args.limit, args.show)
         if worst is None or results[0].volts > worst.volts:
             worst = results[0]
     print(f"stress: worst of both ranges {describe(worst)}", file=sys.stderr)
