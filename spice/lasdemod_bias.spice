@@ -43,7 +43,7 @@ XCE en vss cap_cmim w=2u l=2u                         ; holds en low through a 0
 
 * leakage pull-up on start
 * With the core at zero and en still high, only leakage can lift start and let MSE turn
-* the feeder on again. This takes about 10 us at typical and more than 30 us at the slow corner.
+* the feeder on again, which takes microseconds at typical and far longer when cold.
 XMSL start vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads inside the block
