@@ -8,20 +8,50 @@ import subprocess
 import sys
 import threading
 import time as clock
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from lasdemod import raw
 
-ENV = 0.25
 STEP = 0.5e-3
 BITS = 4
 NO_CORRECTION = 0b1000
 RAMP = 1e-6
 BUFFER = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lasdemod_buf.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
+FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence",
+         "too many args")
+
+# env at a high and a low chip in the fast-range chain, V, from the shifter block bench
+# (python3 -m lasdemod.blocks shifter --corner CORNER, schematic). The slicer is tested at their mean.
+ENV_CHIPS = {
+    "typical": (0.155, 0.243),
+    "slow": (0.240, 0.322),
+    "fast": (0.099, 0.175),
+}
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    temp: float
+    vdd: float
+    chain: str
+
+    @property
+    def env(self):
+        high, low = ENV_CHIPS[self.chain]
+        return (high + low) / 2
+
+
+# The code is chosen at the first condition and then held at the others.
+CONDITIONS = (
+    Condition("27 C, 1.2 V", 27, 1.2, "typical"),
+    Condition("0 C, 1.1 V", 0, 1.1, "slow"),
+    Condition("70 C, 1.3 V", 70, 1.3, "fast"),
+)
+ENV = CONDITIONS[0].env
 
 
 class TrimError(Exception):
@@ -151,14 +181,25 @@ def polarity(low, high):
     return 1 if high > low else -1
 
 
-def procedure(measure, report=print):
-    """The whole trim, from a function that gives the threshold at a code."""
+def worst(offsets):
+    """The offset of largest magnitude, with its sign."""
+    if not offsets:
+        raise TrimError("no trimmed offset was measured")
+    return max(offsets, key=abs)
+
+
+def procedure(measure, report=print, conditions=CONDITIONS):
+    """The whole trim, from measure(code, condition), which gives the threshold.
+
+    The code is chosen at the first condition and kept at the others, as on a tested part.
+    """
+    first = conditions[0]
     thresholds = {}
 
     def offset(code):
         if code not in thresholds:
-            thresholds[code] = measure(code)
-            report(f"code {code:04b}: offset {thresholds[code].offset * 1e3:+.2f} mV, "
+            thresholds[code] = measure(code, first)
+            report(f"{first.name}, code {code:04b}: offset {thresholds[code].offset * 1e3:+.2f} mV, "
                    f"hysteresis {thresholds[code].hysteresis * 1e3:.2f} mV")
         return thresholds[code].offset
 
@@ -167,11 +208,25 @@ def procedure(measure, report=print):
     report(f"a higher code {'raises' if direction > 0 else 'lowers'} the offset")
     code, _ = successive_approximation(offset, direction)
 
-    # measure the chosen code again
-    final = measure(code)
-    report(f"code {code:04b} chosen: offset {final.offset * 1e3:+.2f} mV")
-    return {"offset_raw_mv": raw_offset * 1e3, "offset_trimmed_mv": final.offset * 1e3,
-            "code": code, "hysteresis_mv": final.hysteresis * 1e3}
+    # measure the chosen code again at every condition
+    results = []
+    for condition in conditions:
+        found = measure(code, condition)
+        report(f"{condition.name}, code {code:04b} chosen: offset {found.offset * 1e3:+.2f} mV, "
+               f"hysteresis {found.hysteresis * 1e3:.2f} mV")
+        results.append(found)
+
+    # repeat the first condition, which must give the same trip points if the draw held
+    again = measure(code, first)
+    if (again.up, again.down) != (results[0].up, results[0].down):
+        raise TrimError(f"{first.name} gives {again.offset * 1e3:+.2f} mV after the other "
+                        f"conditions against {results[0].offset * 1e3:+.2f} mV before, so the "
+                        "sample did not keep its mismatch")
+    report(f"{first.name} repeated with the same trip points, so the sample kept its mismatch")
+    return {"offset_raw_mv": raw_offset * 1e3,
+            "offset_trimmed_mv": worst([found.offset for found in results]) * 1e3,
+            "code": code,
+            "hysteresis_mv": min(found.hysteresis for found in results) * 1e3}
 
 
 def spiceinit(folder):
@@ -186,7 +241,6 @@ def spiceinit(folder):
 
 def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None):
     times, levels = staircase.points()
-    levels = levels + staircase.base
     stairs = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in zip(times, levels))
     lines = [
         "* lasdemod slicer trim search",
@@ -207,7 +261,8 @@ def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None):
         f"Venv envsource 0 {env}",
         "Renv envsource env 10k",
         "Cenv env 0 1p",
-        f"Vstairs refsource 0 pwl({stairs})",
+        f"Vstairs refsource refbase pwl({stairs})",
+        f"Vbase refbase 0 {staircase.base}",
         "Rref refsource ref 10k",
         "Cref ref 0 1p",
         "",
@@ -300,10 +355,21 @@ class Bench:
         self.session = Session(folder, "trim.sp")
         self.runs = 0
 
-    def threshold(self, code):
+    def set_condition(self, code, condition):
+        """Temperature, supply and env level of a condition, with the trim pins at code."""
+        self.session.command(f"option temp={condition.temp:g}")
+        self.session.command(f"alter @vdd[pwl] = [ 0 0 {RAMP:g} {condition.vdd:g} ]")
         for bit in range(BITS):
-            level = self.vdd if code >> bit & 1 else 0
-            self.session.command(f"alter @vtrim{bit}[pwl] = [ 0 0 {RAMP:g} {level} ]")
+            level = condition.vdd if code >> bit & 1 else 0
+            self.session.command(f"alter @vtrim{bit}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
+        self.session.command(f"alter @venv[dc] = {condition.env:g}")
+        self.staircase = replace(self.staircase, base=condition.env - self.staircase.window)
+        self.session.command(f"alter @vbase[dc] = {self.staircase.base:g}")
+        self.vdd = condition.vdd
+        self.env = condition.env
+
+    def threshold(self, code, condition=CONDITIONS[0]):
+        self.set_condition(code, condition)
 
         started = clock.monotonic()
         # ngspice caps its time step at the print step, so that step is half a dwell, not an edge.
@@ -326,7 +392,7 @@ class Bench:
         plot = raw.read(self.folder / name, "tran")
         found = trip_points(plot["time"].real, plot["v(cmp)"].real, self.staircase, self.vdd / 2,
                             self.env)
-        print(f"trim: run {self.runs} at code {code:04b} took {clock.monotonic() - started:.1f} s, "
+        print(f"trim: run {self.runs} at {condition.name}, code {code:04b} took {clock.monotonic() - started:.1f} s, "
               f"flip {found.delay * 1e9:.0f} ns after its step", file=sys.stderr)
         return found
 
@@ -336,7 +402,6 @@ class Bench:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lasdemod.trim", description=__doc__)
-    parser.add_argument("--env", type=float, default=ENV, help="env level in V")
     parser.add_argument("--window-mv", type=float, default=60,
                         help="search from env minus this to env plus this")
     parser.add_argument("--dwell-ns", type=float, default=200, help="time on each 0.5 mV step")
@@ -354,14 +419,14 @@ def main(argv=None):
         print(f"trim: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
         return 1
 
-    staircase = Staircase(base=args.env - args.window_mv * 1e-3, window=args.window_mv * 1e-3,
+    staircase = Staircase(base=ENV - args.window_mv * 1e-3, window=args.window_mv * 1e-3,
                           dwell=args.dwell_ns * 1e-9)
     print(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED', '?')}, vdd {vdd} V", file=sys.stderr)
     bench = None
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        bench = Bench(folder, header, netlist, vdd, staircase, args.env)
+        bench = Bench(folder, header, netlist, vdd, staircase, ENV)
         figures = procedure(bench.threshold,
                             report=lambda text: print(f"trim: {text}", file=sys.stderr))
     except (TrimError, raw.RawError, OSError) as error:

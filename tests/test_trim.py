@@ -120,28 +120,87 @@ def test_wrong_direction_misses():
     assert abs(offset(code)) > 5e-3
 
 
+def drifting(offset, drift_mv, calls=None):
+    """measure(code, condition) of a slicer whose offset moves by drift_mv at each condition."""
+    shifts = {condition.name: shift * 1e-3 for condition, shift in zip(trim.CONDITIONS, drift_mv)}
+
+    def measure(trial, condition):
+        if calls is not None:
+            calls.append((trial, condition.name))
+        level = offset(trial) + shifts[condition.name]
+        return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
+
+    return measure
+
+
 @pytest.mark.parametrize("direction, code", [(1, 0b0011), (-1, 0b1101)])
 def test_procedure_measures_the_direction(direction, code):
     offset = dac(13.2e-3, 2.9e-3, direction)
     calls = []
-
-    def measure(trial):
-        calls.append(trial)
-        return trim.Threshold(ENV + offset(trial) + 9e-3, ENV + offset(trial) - 9e-3)
-
-    figures = trim.procedure(measure)
+    figures = trim.procedure(drifting(offset, (0, 0, 0), calls))
+    first = trim.CONDITIONS[0].name
     assert figures["code"] == code
     assert figures["offset_raw_mv"] == pytest.approx(13.2)
     assert figures["offset_trimmed_mv"] == pytest.approx(offset(code) * 1e3)
     assert abs(figures["offset_trimmed_mv"]) < 1.5
     assert figures["hysteresis_mv"] == pytest.approx(18.0)
-    assert calls[:3] == [0b1000, 0b0000, 0b1111]
-    assert calls[-1] == code
+    assert calls[:3] == [(0b1000, first), (0b0000, first), (0b1111, first)]
+
+    # the chosen code at every condition, then the first again
+    assert calls[-4:] == [(code, condition.name) for condition in trim.CONDITIONS] + [(code, first)]
+
+
+@pytest.mark.parametrize("drift_mv, worst", [((0, -2.6, 1.9), -2.6), ((0, 1.9, -2.6), -2.6),
+                                             ((0, 0.7, 3.1), 3.1), ((0, 3.1, 0.7), 3.1)])
+def test_procedure_prints_the_worst_condition(drift_mv, worst):
+    offset = dac(-0.2e-3, 2.9e-3, 1)
+    figures = trim.procedure(drifting(offset, drift_mv))
+    assert figures["code"] == 0b1000
+    assert figures["offset_trimmed_mv"] == pytest.approx(-0.2 + worst)
+
+
+def test_code_is_chosen_at_the_first_condition_alone():
+    offset = dac(5.9e-3, 2.9e-3, -1)
+    # a large drift at the other conditions must not move the code
+    figures = trim.procedure(drifting(offset, (0, 9.0, -9.0)))
+    assert figures["code"] == 0b1010
+    assert figures["offset_trimmed_mv"] == pytest.approx(5.9 - 2 * 2.9 + 9.0)
+
+
+def test_procedure_fails_when_the_draw_changes():
+    offset = dac(13.2e-3, 2.9e-3, 1)
+    runs = []
+
+    def measure(trial, condition):
+        runs.append(trial)
+        # a new draw after the other conditions shifts the first one
+        level = offset(trial) + (1.5e-3 if len(runs) > 9 else 0.0)
+        return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
+
+    with pytest.raises(trim.TrimError, match="did not keep its mismatch"):
+        trim.procedure(measure)
+
+
+def test_worst_keeps_the_sign():
+    assert trim.worst([1.0e-3, -2.5e-3, 2.0e-3]) == -2.5e-3
+    assert trim.worst([-2.0e-3, 2.5e-3]) == 2.5e-3
+    with pytest.raises(trim.TrimError):
+        trim.worst([])
+
+
+def test_env_levels_are_the_chip_means():
+    levels = {condition.name: condition.env for condition in trim.CONDITIONS}
+    assert list(levels) == ["27 C, 1.2 V", "0 C, 1.1 V", "70 C, 1.3 V"]
+    assert [condition.temp for condition in trim.CONDITIONS] == [27, 0, 70]
+    assert [condition.vdd for condition in trim.CONDITIONS] == [1.2, 1.1, 1.3]
+    assert levels["27 C, 1.2 V"] == pytest.approx(0.199)
+    assert levels["0 C, 1.1 V"] == pytest.approx(0.281)
+    assert levels["70 C, 1.3 V"] == pytest.approx(0.137)
 
 
 def test_procedure_without_trim_effect_fails():
     with pytest.raises(trim.TrimError, match="no effect"):
-        trim.procedure(lambda code: trim.Threshold(ENV + 0.01, ENV - 0.01))
+        trim.procedure(lambda code, condition: trim.Threshold(ENV + 0.01, ENV - 0.01))
 
 
 def test_spiceinit_lines(cases, monkeypatch):
@@ -222,7 +281,7 @@ def test_deck_loads_cmp_with_the_project_buffer(cases):
     text = trim.deck("header.spice", "cells.spice", 1.2, stairs, True, buffer=trim.BUFFER)
     assert f".include {trim.BUFFER}" in text
     assert "Xbuf cmp out vdd vss lasdemod_buf" in text
-    assert "Venv envsource 0 0.25" in text and "Renv envsource env 10k" in text
+    assert f"Venv envsource 0 {trim.ENV}" in text and "Vstairs refsource refbase pwl(" in text and "Renv envsource env 10k" in text
     assert "Vtrim3 trim3 0 pwl(0 0 1e-06 1.2)" in text and "Vtrim0 trim0 0 pwl(0 0 1e-06 0)" in text
 
 
