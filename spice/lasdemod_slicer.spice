@@ -30,10 +30,14 @@ XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * hysteresis
-* About 10 nA is steered into the branch that is already winning. Long channels keep the
-* crowbar current of the hold inverter small while cmp crosses mid-supply.
-XIP hold cmp vdd vdd sg13_lv_pmos w=0.15u l=1u
-XIN hold cmp vss vss sg13_lv_nmos w=0.15u l=1u
+* About 10 nA is steered into the branch that is already winning. The hold inverter is
+* starved to one bias unit (about 50 nA) on each side, which caps its crowbar current
+* while cmp crosses mid-supply and also delays the steering a little, which evens out
+* the rise and fall delays.
+XIP hold cmp hp vdd sg13_lv_pmos w=0.15u l=1u
+XIN hold cmp hn vss sg13_lv_nmos w=0.15u l=1u
+XLP hp vbp vdd vdd sg13_lv_pmos w=1u l=4u
+XLN hn vbn vss vss sg13_lv_nmos w=1u l=4u
 XH hsrc vbp vdd vdd sg13_lv_pmos w=1u l=20u
 XHA a hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 XHB b cmp hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -67,6 +71,8 @@ XWA a vss cparasitic c=3f
 XWB b vss cparasitic c=3f
 XWM mirror vss cparasitic c=1f
 XWH hold vss cparasitic c=1f
+XWHP hp vss cparasitic c=0.5f
+XWHN hn vss cparasitic c=0.5f
 XWO cmp vss cparasitic c=2f
 .ends
 

@@ -19,12 +19,13 @@ Rddb buffersupply vddb 10
 Xbias vbp vbn vcp vdd 0 lasdemod_bias
 
 * inputs through the follower's source impedance
-* mode 0 is a slow triangle for the trip points. Mode 1 steps env to lower, then to upper.
+* mode 0 is a slow triangle for the trip points. Mode 1 holds env at upper, steps it to lower,
+* then back to upper, so each delay starts from the same 20 mV past the other trip point.
 * With toggle set, env then swings between upper and lower every chip from 5 us on,
 * which gives 7.5 million edges a second at the default chip.
 Vref refsrc 0 {cm}
 Vtoggle envsrc envbase pulse(0 {toggle*(lower-upper)} 5u 2n 2n {chip-2n} {2*chip})
-Venv envbase 0 pwl(0 {cm+0.05} {2u+mode*1u} {cm+0.05}
+Venv envbase 0 pwl(0 {(1-mode)*(cm+0.05)+mode*(cm+upper)} {2u+mode*1u} {(1-mode)*(cm+0.05)+mode*(cm+upper)}
 + {(1-mode)*(2u+period/2)+mode*(3u+1n)} {(1-mode)*(cm-0.05)+mode*(cm+lower)}
 + {(1-mode)*(2u+period)+mode*4u} {(1-mode)*(cm+0.05)+mode*(cm+lower)}
 + {(1-mode)*(2u+period)+mode*4u+1n} {(1-mode)*(cm+0.05)+mode*(cm+upper)})
