@@ -208,11 +208,11 @@ def procedure(measure, report=print, conditions=CONDITIONS):
     report(f"a higher code {'raises' if direction > 0 else 'lowers'} the offset")
     code, _ = successive_approximation(offset, direction)
 
-    # measure the chosen code again at every condition
-    results = []
-    for condition in conditions:
+    # hold the chosen code at the other conditions
+    results = [thresholds[code]]
+    for condition in conditions[1:]:
         found = measure(code, condition)
-        report(f"{condition.name}, code {code:04b} chosen: offset {found.offset * 1e3:+.2f} mV, "
+        report(f"{condition.name}, code {code:04b}: offset {found.offset * 1e3:+.2f} mV, "
                f"hysteresis {found.hysteresis * 1e3:.2f} mV")
         results.append(found)
 

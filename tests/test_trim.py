@@ -146,8 +146,10 @@ def test_procedure_measures_the_direction(direction, code):
     assert figures["hysteresis_mv"] == pytest.approx(18.0)
     assert calls[:3] == [(0b1000, first), (0b0000, first), (0b1111, first)]
 
-    # the chosen code at every condition, then the first again
-    assert calls[-4:] == [(code, condition.name) for condition in trim.CONDITIONS] + [(code, first)]
+    # the chosen code at the other conditions, then the first again
+    others = [(code, condition.name) for condition in trim.CONDITIONS[1:]]
+    assert calls[-3:] == others + [(code, first)]
+    assert calls.count((code, first)) == 2
 
 
 @pytest.mark.parametrize("drift_mv, worst", [((0, -2.6, 1.9), -2.6), ((0, 1.9, -2.6), -2.6),
@@ -174,7 +176,7 @@ def test_procedure_fails_when_the_draw_changes():
     def measure(trial, condition):
         runs.append(trial)
         # a new draw after the other conditions shifts the first one
-        level = offset(trial) + (1.5e-3 if len(runs) > 9 else 0.0)
+        level = offset(trial) + (1.5e-3 if len(runs) > 8 else 0.0)
         return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
 
     with pytest.raises(trim.TrimError, match="did not keep its mismatch"):
