@@ -18,26 +18,25 @@ XI2m sh vss i2m vdd sg13_lv_pmos w=1u l=1u
 XW2 sh vss cparasitic c=2f
 
 * slow-range clamp capacitors
+* The switches are long because a short channel leaked the floating plates into v1 and sh at
+* the fast corner, more than the compensation current of stage 1.
 XX1 p1 rf cap_cmim w=28.2u l=28.2u              ; 1.2 pF, triples the stage 1 hold
-XS1 p1 rg v1 vss sg13_lv_pmos w=1u l=0.13u      ; equalizes near the tops only
+XS1 p1 rg v1 vss sg13_lv_pmos w=1u l=0.5u       ; equalizes near the tops only
 XX2 p2 v1 cap_cmim w=18.2u l=18.2u              ; 0.5 pF, triples the stage 2 hold
-XS2 p2 rg sh vss sg13_lv_pmos w=1u l=0.13u
+XS2 p2 rg sh vss sg13_lv_pmos w=1u l=0.5u
 
 * range rectifier
-* The wells of Da and Db sit on g, which the return ties to vss in the slow range and which
-* rises with a in the fast range, so their junctions stay reverse biased in both ranges.
+* The wells of Da and Db sit on range, at vss in the slow range for a strong doubler and at
+* vdd in the fast range, where a floats up to about 0.9 V. Ps closes the pump onto rg in the
+* fast range, so its charge circulates and g stays near rg instead of rising above vdd.
 XCa rf a cap_cmim w=8.1u l=8.1u                 ; 0.1 pF, a few fF of port load behind it
-XDa g g a g sg13_lv_pmos w=4u l=0.13u           ; short and wide, the clamp must settle within a lead-in
-XDb a a rg g sg13_lv_pmos w=2u l=0.13u
+XDa g g a range sg13_lv_pmos w=4u l=0.13u       ; short and wide, the clamp must settle within a lead-in
+XDb a a rg range sg13_lv_pmos w=2u l=0.13u
 XCs rg vss cap_cmim w=5.7u l=5.7u               ; 50 fF, only switch gates hang on rg
 XCg g vss cap_cmim w=6u l=6u                    ; holds g against the carrier through Da
-XNc g vdd gm vss sg13_lv_nmos w=1u l=0.5u       ; cascode, g rises above vdd in the fast range
+XNc g vdd gm vss sg13_lv_nmos w=1u l=0.5u
 XNs gm rangeb vss vss sg13_lv_nmos w=1u l=0.5u
-
-* hold a high in the fast range
-* Hb's gate is on vcp, a mid-rail line, to keep its gate within 1.5 V of a in both ranges.
-XHa ah rangeb vdd vdd sg13_lv_pmos w=1u l=0.5u
-XHb a vcp ah vdd sg13_lv_pmos w=0.15u l=1u        ; megohms and little gate area, so the tank sees neither
+XPs g vss rg vdd sg13_lv_pmos w=1u l=1u         ; off in the slow range, where g is at vss and rg below it
 
 * range inverter
 XPi rangeb range vdd vdd sg13_lv_pmos w=0.5u l=0.5u
@@ -51,6 +50,8 @@ XL vss vss rg vdd sg13_lv_pmos w=0.15u l=8u     ; weak diode, rg near 0.5 V and 
 XW4 rg vss cparasitic c=3f
 
 * trough follower
+* Mf keeps its n-well at vdd. With the well on env, the gate-to-well capacitance couples the
+* carrier onto env and the chip swing came out smaller than with the well at vdd.
 XMf vss sh env vdd sg13_lv_pmos w=0.8u l=0.5u   ; env high chip near 0.17 V at 400 mV
 XFa fa vbp vdd vdd sg13_lv_pmos w=1u l=4u m=8   ; 400 nA
 XFk env vcp fa vdd sg13_lv_pmos w=1u l=1u m=8

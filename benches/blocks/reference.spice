@@ -4,17 +4,15 @@ reference block bench
 .options reltol=1e-4 method=gear
 .csparam onset={onset} low={low} step={step}
 
-* supply and range gate levels
+* supply
 Vdd vdd 0 {vdd}
-Vfast rgfast 0 0.65
-Vslow rgslow 0 -0.45
 
 * 0.6 V fall on env with a 5 ns edge
 Venv env 0 PWL(0 {low+step} {onset} {low+step} {onset+5n} {low})
 
 * both ranges side by side
-Xfast env reffast rgfast vdd 0 lasdemod_ref
-Xslow env refslow rgslow vdd 0 lasdemod_ref
+Xfast env reffast vdd vdd 0 lasdemod_ref
+Xslow env refslow 0 vdd 0 lasdemod_ref
 
 .control
 save v(env) v(reffast) v(refslow)

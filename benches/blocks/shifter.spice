@@ -23,7 +23,7 @@ Xantenna envelope rf 0 antenna_fixture
 
 * block and its loads
 Xshifter rf env rg range vbp vcp vdd 0 lasdemod_shifter
-Xref env ref rg vdd 0 lasdemod_ref
+Xref env ref range vdd 0 lasdemod_ref
 Cslicer env 0 10f
 
 .control
@@ -94,6 +94,14 @@ let ta = t1 + 5.25*chip
 let tb = t1 + 5.75*chip
 meas tran env_l3 avg v(env) from=$&ta to=$&tb
 
+* follower headroom and input window over the pattern
+let ta = t1
+let tb = t1 + 6*chip
+meas tran env_min min v(env) from=$&ta to=$&tb
+meas tran env_max max v(env) from=$&ta to=$&tb
+meas tran ref_min min v(ref) from=$&ta to=$&tb
+meas tran ref_max max v(ref) from=$&ta to=$&tb
+
 * droop of sh over the two-chip low run
 let ta = t1 + 4.1*chip
 let tb = t1 + 4.2*chip
@@ -146,6 +154,10 @@ echo "env_swing = $&env_swing"
 echo "env_high_run = $&env_h2"
 echo "env_low_run = $&env_l3"
 echo "env_droop_mv = $&env_droop_mv"
+echo "env_min = $&env_min"
+echo "env_max = $&env_max"
+echo "ref_min = $&ref_min"
+echo "ref_max = $&ref_max"
 echo "droop_mv = $&droop_mv"
 echo "release_ns = $&release_ns"
 echo "attack_ns = $&attack_ns"

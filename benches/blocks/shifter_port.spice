@@ -15,7 +15,7 @@ Xbias vbp vbn vcp vdd 0 lasdemod_bias
 * small signal on the port at the operating point
 Vrf rf 0 dc 0 ac 1
 Xshifter rf env rg range vbp vcp vdd 0 lasdemod_shifter
-Xref env ref rg vdd 0 lasdemod_ref
+Xref env ref range vdd 0 lasdemod_ref
 Cslicer env 0 10f
 
 .control

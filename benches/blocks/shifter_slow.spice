@@ -21,7 +21,7 @@ Xantenna envelope rf 0 antenna_fixture
 
 * block and its loads
 Xshifter rf env rg range vbp vcp vdd 0 lasdemod_shifter
-Xref env ref rg vdd 0 lasdemod_ref
+Xref env ref range vdd 0 lasdemod_ref
 Cslicer env 0 10f
 
 .control
