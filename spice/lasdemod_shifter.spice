@@ -3,8 +3,8 @@
 
 * stage 1 clamp
 XC1 v1 rf cap_cmim w=20u l=20u                  ; 0.6 pF, 0.95 of the carrier onto v1
-XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 10 nA, width bounded by port capacitance
-XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=20u      ; 10 nA, one fifth of a mirror unit
+XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 7 nA, width bounded by port capacitance
+XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=30u      ; 7 nA, low enough for 100 mV of shift on v1 at ss
 XI1k i1m vcp i1 vdd sg13_lv_pmos w=1u l=1u
 XI1m v1 vss i1m vdd sg13_lv_pmos w=1u l=1u      ; second cascode splits vdd plus the trough
 XW1 v1 vss cparasitic c=2f
@@ -18,10 +18,11 @@ XI2m sh vss i2m vdd sg13_lv_pmos w=1u l=1u
 XW2 sh vss cparasitic c=2f
 
 * slow-range clamp capacitors
-* The switches are long because a short channel leaked the floating plates into v1 and sh at
-* the fast corner, more than the compensation current of stage 1.
+* In the fast range p1 floats, and after onset its tops rose above rg and emptied it into v1
+* through S1 at about 28 nA. Dp1 clamps p1's own tops to vss, so S1 stays off.
 XX1 p1 rf cap_cmim w=28.2u l=28.2u              ; 1.2 pF, triples the stage 1 hold
-XS1 p1 rg v1 vss sg13_lv_pmos w=1u l=0.5u       ; equalizes near the tops only
+XS1 p1 rg v1 vss sg13_lv_pmos w=1u l=0.5u       ; equalizes near the tops only, long for low leakage
+XDp1 vss vss p1 vss sg13_lv_pmos w=0.5u l=0.5u  ; small, p1 has no compensation current and X1 puts it on the port
 XX2 p2 v1 cap_cmim w=18.2u l=18.2u              ; 0.5 pF, triples the stage 2 hold
 XS2 p2 rg sh vss sg13_lv_pmos w=1u l=0.5u
 

@@ -124,6 +124,7 @@ let stress_shifter_i2k_mv = 1000*vecmax(max(max(abs(v(xshifter.i2m)-v(vcp)),abs(
 let stress_shifter_i2m_mv = 1000*vecmax(max(max(abs(v(xshifter.sh)),abs(-v(xshifter.i2m))),abs(v(xshifter.sh)-v(xshifter.i2m))))
 let stress_shifter_x1_mv = 1000*vecmax(abs(v(xshifter.p1)-v(rf)))
 let stress_shifter_s1_mv = 1000*vecmax(max(max(abs(v(xshifter.p1)-v(rg)),abs(v(rg)-v(xshifter.v1))),abs(v(xshifter.p1)-v(xshifter.v1))))
+let stress_shifter_dp1_mv = 1000*vecmax(abs(-v(xshifter.p1)))
 let stress_shifter_x2_mv = 1000*vecmax(abs(v(xshifter.p2)-v(xshifter.v1)))
 let stress_shifter_s2_mv = 1000*vecmax(max(max(abs(v(xshifter.p2)-v(rg)),abs(v(rg)-v(xshifter.sh))),abs(v(xshifter.p2)-v(xshifter.sh))))
 let stress_shifter_ca_mv = 1000*vecmax(abs(v(rf)-v(xshifter.a)))
@@ -159,6 +160,7 @@ let stress_worst_mv = max(stress_worst_mv, stress_shifter_i2k_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_i2m_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_x1_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_s1_mv)
+let stress_worst_mv = max(stress_worst_mv, stress_shifter_dp1_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_x2_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_s2_mv)
 let stress_worst_mv = max(stress_worst_mv, stress_shifter_ca_mv)
@@ -193,6 +195,7 @@ echo "stress_shifter_i2k_mv = $&stress_shifter_i2k_mv"
 echo "stress_shifter_i2m_mv = $&stress_shifter_i2m_mv"
 echo "stress_shifter_x1_mv = $&stress_shifter_x1_mv"
 echo "stress_shifter_s1_mv = $&stress_shifter_s1_mv"
+echo "stress_shifter_dp1_mv = $&stress_shifter_dp1_mv"
 echo "stress_shifter_x2_mv = $&stress_shifter_x2_mv"
 echo "stress_shifter_s2_mv = $&stress_shifter_s2_mv"
 echo "stress_shifter_ca_mv = $&stress_shifter_ca_mv"
