@@ -3,8 +3,8 @@
 
 * stage 1 clamp
 XC1 v1 rf cap_cmim w=20u l=20u                  ; 0.6 pF, 0.95 of the carrier onto v1
-XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 7 nA, width bounded by port capacitance
-XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=30u      ; 7 nA, low enough for 100 mV of shift on v1 at ss
+XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 5 nA, width bounded by port capacitance
+XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=40u      ; 5 nA, low enough for 100 mV of shift on v1 at ss
 XI1k i1m vcp i1 vdd sg13_lv_pmos w=1u l=1u
 XI1m v1 vss i1m vdd sg13_lv_pmos w=1u l=1u      ; second cascode splits vdd plus the trough
 XW1 v1 vss cparasitic c=2f
