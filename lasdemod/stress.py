@@ -214,8 +214,12 @@ def peak(time, values):
     return best, float(time[index])
 
 
-def measure(devices, plot, start=0.0):
-    """Worst terminal pair of every device from start on, the worst device first."""
+def measure(devices, plot, start=0.0, bulk=False):
+    """Worst terminal pair of every device from start on, the worst device first.
+
+    Pairs with the bulk are left out, or with bulk set they are the only ones measured, so the
+    gate, channel and capacitor stress stays apart from the reverse bias of wells and substrate.
+    """
     time = np.asarray(plot.scale, dtype=float)
     if len(time) < 3:
         raise StressError(f"{plot.path}: only {len(time)} points")
@@ -247,6 +251,8 @@ def measure(devices, plot, start=0.0):
     for device in devices:
         worst = None
         for first, second in itertools.combinations(device.nets, 2):
+            if ("bulk" in (first, second)) != bulk:
+                continue
             nodes = tuple(sorted((device.nets[first], device.nets[second])))
             if nodes[0] == nodes[1]:
                 continue
@@ -398,6 +404,11 @@ def bench(args):
         print(f"startup_stress_v = {early.volts:.4f}", flush=True)
         results = measure(devices, plot, SETTLED * 1e-9)
         report(results, f"range {selected}: from {SETTLED / 1e3:g} us, ", args.limit, args.show)
+
+        # report the wells and substrate apart, against no limit
+        body = measure(devices, plot, SETTLED * 1e-9, bulk=True)[0]
+        print(f"stress: range {selected}: largest bulk bias {describe(body)}", file=sys.stderr)
+        print(f"max_bulk_v = {body.volts:.4f}", flush=True)
         if worst is None or results[0].volts > worst.volts:
             worst = results[0]
     print(f"stress: worst of both ranges {describe(worst)}", file=sys.stderr)

@@ -74,6 +74,24 @@ def test_known_answer(cases):
     assert by_name["xdut.xn1"].volts == pytest.approx(1.9, abs=1e-3)
 
 
+def test_bulk_pairs_apart(cases):
+    print("the same run, wells and substrate only")
+    time, phase = carrier()
+    rf = 0.6 * np.sin(phase)
+    plot = write(cases, {"time": time, "v(rf)": rf, "v(vdd)": np.full_like(time, 1.3),
+                         "v(xdut.inner)": rf - 0.45})
+    terminals = stress.measure(devices(), plot)
+    body = stress.measure(devices(), plot, bulk=True)
+    assert all("bulk" not in item.pair for item in terminals)
+    assert all("bulk" in item.pair for item in body)
+
+    # the resistor's plus end dips to -1.05 V over its substrate, and vdd sits 1.3 V above it
+    assert body[0].device == "xdut.xr1"
+    assert body[0].volts == pytest.approx(1.3, abs=1e-3)
+    by_name = {item.device: item for item in body}
+    assert by_name["xdut.xleaf.xp1"].volts == pytest.approx(1.05, abs=1e-3)
+
+
 def test_sign_matters(cases):
     print("inner above rf, so the trough no longer adds to vdd")
     time, phase = carrier()
@@ -106,7 +124,7 @@ def test_worst_in_both_orders(cases, order):
     # b to c swings from +1.0 V to -1.0 V, a to vss reaches 0.9 V
     assert [item.device for item in results] == ["xdut.xn2", "xdut.xn1"]
     assert results[0].volts == pytest.approx(1.2, abs=1e-9)
-    assert results[0].pair in (("drain", "source"), ("drain", "bulk"))
+    assert results[0].pair == ("drain", "source")
     assert results[1].volts == pytest.approx(0.9, abs=1e-9)
 
 
