@@ -137,3 +137,91 @@ message avoids the solver's wording, which signoff reads as a failed run.
 
 **Start-up bench read an unsaved vector.** The bias_ready_us measure used v(vdd), which the deck's
 .save line left out, so every later measure failed. v(vdd) is now saved.
+
+**Sampling latency at the edge of a plateau.** The stricter error counter first took the latency
+that maximised the correlation of out with the expected chips. With chips of unequal width that
+correlation is flat over a range of latencies, and its first maximum put every sampling window at
+one end of that range, so an 80 ns chip that a decoder reads was counted as an error. The counter
+now takes the latency that serves the most chips, at the middle of the widest such range
+(tests/test_manchester.py, narrow and unequal chips in both orders).
+
+**Operating point lost at the slow corner.** Newton iteration, gmin stepping and source stepping
+all fail from a cold start at ss, 1.1 V, 0 C. ngspice then falls back to a transient operating
+point at the sources' time-zero values, which in a deck with a ramped supply is a dead circuit at
+0 V. The settled start-up and port benches now take their operating point from 40 us of idle
+supply after a 1 us ramp at 100 ns steps (`optran`), and the settle block bench shows that this
+equals a 40 us transient at 2 ns steps within 0.02 mV on every node it prints
+(`python3 -m lasdemod.blocks settle --corner slow`).
+
+## Second revision: level shifter and reference
+
+**Follower well on its own source.** Mf with its n-well on env was expected to give a gain near 1.
+The gate-to-well capacitance coupled 42 to 67 mV of carrier onto env, and the 0.65 V of
+source-gate drop that env's level needs put Mf into strong inversion at the troughs, so the chip
+swing fell from 88 to 64 mV (shifter block bench). The well stays at vdd.
+
+**Lumped capacitance of Rr.** The kit's rppd model puts half of a resistor's own capacitance on
+each terminal, about 95 fF on env, which made env's attack slower than its release (55 against
+32.5 ns at typical). Rr is now eight segments of one line, so its capacitance is spread as it
+will be in the layout (attack 23 ns, release 25 ns on the shifter block bench).
+
+**Longer and wider D1.** A 1 um D1 settled more slowly and raised v1's top by 12 mV at 1.5 us
+after onset. A 40 um D1 added 7.4 fF at the port, detuned the antenna and cut the carrier at the
+slow corner from 383 to 302 mV. Both were reverted, and Ic1 was lowered to 5 nA instead.
+
+**Floating plate emptied rg into v1.** A longer S1 alone still carried 28 nA at 600 mV, because p1's
+own charge after onset lifted its tops above rg. A small PMOS diode from p1 to vss now clamps p1
+(S1 carries 0.03 nA at the fast corner, 600 mV).
+
+**Rectifier pumped its return node.** In the fast range the open return let the doubler pump g
+above 1.5 V. Ps, a PMOS from g to rg with its gate at vss, closes the pump onto rg in the fast
+range, and g now peaks at 0.51 V (shifter_stress block bench, fast corner, 600 mV).
+
+## Second revision: slicer and trim
+
+**Degenerated and clamped loads.** Degenerated diode loads with a limited output stage gave 340 and
+400 ns of delay, because the rhigh's own capacitance bypasses the degeneration at chip rate. A
+mirror-load first stage with NMOS clamps gave 137 and 120 ns, because the clamps act only at 0.13
+to 0.2 V and their width loads b.
+
+**Hysteresis switch fed from a source.** A PMOS switch on cmp with its source on a current source
+acts as a follower, stays on through mid-supply and left under 1 mV of half hysteresis. The
+complementary steering pair stays.
+
+**Output copies and DIBL.** Output sinks at half-supply drain voltage carried 2 to 3 times the
+diode current, and a 3u/2u copy of a 2u/2u diode took the slicer to 968 nA. A short NMOS on vbn
+(1u/0.5u) spans 20 to 138 nA over the corners, so current sources on vbn use 2 um or more.
+
+**Delay bench started unequally.** The slicer bench started the rising delay 50 mV and the falling
+one 20 mV past the trip points, which made part of the first cut's 101 / 69 ns asymmetry. Both now
+start 20 mV past the other trip point (81 / 69 ns for the first cut).
+
+**Long PWL alter.** An alter with several hundred PWL points fails with 'too many args', and the
+trim went on at the old level. The staircase now rides on a DC source that one alter moves, and
+that message fails the run.
+
+**Tester-style thresholds through the reference.** With env stepped through lasdemod_ref in the
+fast range, ref caught up within about 1 us of each step, and a triangle of half cycles of four
+Rr Cr held 18 mV for only 250 ns, while the slicer needs more than 75 ns near its threshold. cmp
+never toggled below 30 to 40 mV, so the trim still drives env and ref from the tester's sources.
+
+## Second revision: bias and buffer
+
+**Start-up feeder held on or cut early.** With the core at half density MSD could not take MSW's
+current and the feeder never turned off at the slow corner. A strong MSD stopped injection at 50 to
+70 % of the final current, and the core's own tail then took 1.2 to 2.7 us. The core is back at
+unit density with MSD 2u/1u against MSW 0.15u/50u.
+
+**Switched feeder pulled start negative.** With MSW below the switch, forming MSW's channel took
+charge from start (-0.15 V on a 1 us ramp). MSW now sits at vdd.
+
+**Kick comparator left on.** A narrow MNS or a long pair kept MK partly on at the fast corner, and
+the unit current followed vdd by 16 % on the 100 us ramp. MPS stays one unit and MNS 0.7u/4u.
+
+**Starved buffer cost a chip.** A current-starved first buffer stage saved about 23 fC a cycle,
+but the low chip of bit 11 at out shrank to 46 ns and first_bit_us rose to 2.506 us at the slow
+corner (startup bench). The buffer is back to the first-cut chain.
+
+**Stress during the supply ramp.** The charge split of long devices with floating drains pumps
+some nodes to -3.8 and +4.3 V during the supply ramp and the bias kick. The stress row is judged
+from 1 us, when the bias is up, and the start-up window is printed apart (startup_stress_v).
