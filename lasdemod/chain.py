@@ -71,11 +71,18 @@ class Chain:
         return self.decoded().latency * 1e9
 
     def min_chip_ns(self):
-        """Shortest time between two edges of out over the counted bits, after the latency."""
+        """Shortest time between two edges of out over the counted bits, after the latency.
+
+        The span reaches up to half a chip beyond the counted bits at both ends, so the edges
+        that bound the first and last chips are inside it even where out leads the latency.
+        """
         start, stop = self.counted
         latency = self.decoded().latency
-        return manchester.shortest_chip(self.time, self.wave("out"), start + latency,
-                                        stop + latency, self.vdd) * 1e9
+        self._within(start + latency, stop + latency, "min_chip_ns")
+        margin = self.bit_period / 4
+        first = max(start + latency - margin, self.time[0])
+        last = min(stop + latency + margin, self.time[-1])
+        return manchester.shortest_chip(self.time, self.wave("out"), first, last, self.vdd) * 1e9
 
     def supply_ua(self):
         start, stop = self.counted

@@ -113,6 +113,15 @@ def test_sh_shift_needs_a_lead_in():
         chain.Chain(waveforms, synthetic.PATTERN, BIT, START, 3, onset=200e-9).sh_shift_mv()
 
 
+def test_shortest_chip_at_the_edge_of_the_counted_bits():
+    # low chips 40 ns wide of their slot, so the first counted edge comes before the latency
+    time, out = synthetic.shaped_out(pattern="01101", bit=1e-6, fall=-20e-9, rise=20e-9)
+    waveforms = {"time": time, "out": out}
+    case = chain.Chain(waveforms, "01101", 1e-6, START, 3, vdd=1.2)
+    assert case.errors() == 0
+    assert case.min_chip_ns() == pytest.approx(540, abs=1)
+
+
 def test_errors_need_the_supply():
     waves = synthetic.chain()
     waveforms = {"time": waves["time"]}

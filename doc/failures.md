@@ -225,3 +225,9 @@ corner (startup bench). The buffer is back to the first-cut chain.
 **Stress during the supply ramp.** The charge split of long devices with floating drains pumps
 some nodes to -3.8 and +4.3 V during the supply ramp and the bias kick. The stress row is judged
 from 1 us, when the bias is up, and the start-up window is printed apart (startup_stress_v).
+
+**Shortest chip missed at the window's edge.** min_chip_ns first looked for edges of out only
+between the counted bits' start and end shifted by the latency. In chain_slow at the slow corner
+out fell slightly before that shifted start, so the first chip's leading edge was outside the span
+and the figure read 982 ns for 500 ns chips. The span now reaches up to half a chip beyond both
+ends (510 ns on the same raw file).
