@@ -26,9 +26,10 @@ Bic ic 0 v = i(vprobe) * cos(2*pi*fcarrier*time)
 Bis is 0 v = i(vprobe) * sin(2*pi*fcarrier*time)
 
 .control
-* operating point from 40 us of idle supply after a 1 us ramp, at 100 ns steps, because
-* Newton iteration from a cold start does not converge at the slow corner
-optran 0 0 0 100n 40u 1u
+* Newton iteration from a cold start does not converge at the slow corner, so the fallback is
+* 40 us of idle supply at 100 ns steps. A supply ramp in that fallback stalls on the antenna
+* coil at the typical and fast corners, so it has none.
+optran 1 1 1 100n 40u 0
 
 * small-signal capacitance at the operating point, before the carrier starts
 ac lin 1 2.4e9 2.4e9

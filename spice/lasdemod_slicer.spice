@@ -2,11 +2,8 @@
 
 .subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss
 
-* tail
-* Six units set the delay at 20 mV overdrive near 70 ns at the slow corner, which keeps single
-* 100 ns chips valid through their middle half. No cascode, to leave room across the tail at
-* 1.1 V with the inputs at 0.6 V.
-XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=6
+* tail, four units, no cascode to leave 0.15 V across it at 1.1 V with inputs at 0.6 V
+XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=4
 
 * input pair
 * Short and wide gives a lower source-gate voltage than 16u/0.5u with under a third of
@@ -33,7 +30,7 @@ XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
 * hysteresis
-* About 15 nA is steered into the branch that is already winning. The hold inverter is
+* About 10 nA is steered into the branch that is already winning. The hold inverter is
 * starved to one bias unit (about 50 nA) on each side, which caps its crowbar current
 * while cmp crosses mid-supply and also delays the steering a little, which evens out
 * the rise and fall delays.
@@ -41,7 +38,7 @@ XIP hold cmp hp vdd sg13_lv_pmos w=0.15u l=1u
 XIN hold cmp hn vss sg13_lv_nmos w=0.15u l=1u
 XLP hp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 XLN hn vbn vss vss sg13_lv_nmos w=1u l=4u
-XH hsrc vbp vdd vdd sg13_lv_pmos w=1.5u l=20u   ; 15 nA, scaled with the tail to hold the hysteresis in mV
+XH hsrc vbp vdd vdd sg13_lv_pmos w=1u l=20u
 XHA a hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 XHB b cmp hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -53,12 +50,12 @@ XTI3 trim3 bar3 vdd vss lasdemod_slicer_inv
 
 * trim DAC
 * Each bit steers its current into a when set and into b when clear. The extra LSB on b
-* balances code 1000. One LSB source is 1/8.9 of a unit, about 5.6 nA, scaled with the tail so the LSB in mV holds.
-XD0 d0 vbp vdd vdd sg13_lv_pmos w=0.45u l=16u
-XD1 d1 vbp vdd vdd sg13_lv_pmos w=0.45u l=16u m=2
-XD2 d2 vbp vdd vdd sg13_lv_pmos w=0.45u l=16u m=4
-XD3 d3 vbp vdd vdd sg13_lv_pmos w=0.45u l=16u m=8
-XDB b vbp vdd vdd sg13_lv_pmos w=0.45u l=16u
+* balances code 1000. One LSB source is 1/13.3 of a unit, about 3.8 nA.
+XD0 d0 vbp vdd vdd sg13_lv_pmos w=0.3u l=16u
+XD1 d1 vbp vdd vdd sg13_lv_pmos w=0.3u l=16u m=2
+XD2 d2 vbp vdd vdd sg13_lv_pmos w=0.3u l=16u m=4
+XD3 d3 vbp vdd vdd sg13_lv_pmos w=0.3u l=16u m=8
+XDB b vbp vdd vdd sg13_lv_pmos w=0.3u l=16u
 XSA0 a bar0 d0 vdd sg13_lv_pmos w=0.3u l=0.13u
 XSB0 b trim0 d0 vdd sg13_lv_pmos w=0.3u l=0.13u
 XSA1 a bar1 d1 vdd sg13_lv_pmos w=0.3u l=0.13u

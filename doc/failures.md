@@ -231,3 +231,16 @@ between the counted bits' start and end shifted by the latency. In chain_slow at
 out fell slightly before that shifted start, so the first chip's leading edge was outside the span
 and the figure read 982 ns for 500 ns chips. The span now reaches up to half a chip beyond both
 ends (510 ns on the same raw file).
+
+**Six tail units in the slicer.** To decide single chips sooner, the tail was raised from four to
+six units with the hysteresis current and trim DAC scaled alike. The delay at 20 mV fell from 89 to
+69 ns at the slow corner (slicer block bench), min_chip_ns rose to 71.5 ns at every corner and the
+settled start-up met 1.5 us with 1.263 us, at 1.86 uA on constant data (clean-clone run of
+commit 0c89f8a). In the same run the trim of sample 23 failed, because at code 0000 cmp chattered
+once at its threshold (flip, flip back 118 ns later on the next 0.5 mV step, flip again). The
+slicer went back to four units, and the settled start-up row stays open.
+
+**Port bench operating point with a supply ramp.** Forcing the fallback operating point to a 40 us
+transient with a 1 us supply ramp (`optran 0 0 0 100n 40u 1u`) stalled with 'timestep too small'
+on the antenna coil at the typical and fast corners, so port_capacitance had no value there. The
+port bench now tries Newton iteration first and falls back to 40 us of idle supply without a ramp.
