@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was simulated, in two rounds. Each finding below is a
+The plan was reviewed before any circuit was simulated, in two rounds, and again after the first cut. Each finding below is a
 failing case worked by hand or with a behavioural calculation, the fix that the plan now carries,
 and the run that covers it in this project. The status column says what that run shows today.
 
@@ -24,7 +24,7 @@ and the run that covers it in this project. The status column says what that run
      - Shifter block bench at every corner (tops, means, shifts, idle and env levels). Slicer
        block bench at the slow corner (window, tail headroom). chain_fast and startup at the
        slow corner.
-     - Met in the chain: chain_fast has no errors at every corner and startup gives 1.494 us at the slow corner. Clamp tops at typical are 0.21 V (v1) and 0.16 V (sh). The slicer keeps only 0.14 V across its tail at the slow corner (slicer block bench), so that part is open.
+     - Met in the chain: chain_fast has no errors at every corner and startup gives 1.475 us at the slow corner (clean-clone run of commit 8b9c7a7). The slicer keeps only 0.144 V across its tail at the slow corner (slicer block bench), so that part is open.
    * - 2
      - Envelope release too slow on a loaded clamp node (83 to 285 ns against 30 ns).
      - blocker
@@ -50,7 +50,7 @@ and the run that covers it in this project. The status column says what that run
      - rg is held at +0.5 to +0.8 V in the fast range by a stacked PMOS pull-up.
      - Shifter block bench: each switch's average current and the charge-up after onset in
        both ranges.
-     - Partly met. In the fast range rg sits at 0.43 to 0.48 V and S1 carries 0.8 nA at typical, but 23 nA (typical) and 27 nA (fast corner) with a 600 mV carrier, because the slow-range plates float and drain through S1 for tens of microseconds. Open.
+     - Met. A small diode now clamps the floating plate p1 in the fast range, and S1 carries 0.03 nA at the fast corner with a 600 mV carrier (it carried 27 nA in the first cut). rg sits at 0.30 to 0.49 V in the fast range, below the planned 0.5 V, and the switches still stay off (shifter block bench).
    * - 6
      - The model's shift error divides by a shift that crosses zero.
      - blocker for model_shift
@@ -64,13 +64,13 @@ and the run that covers it in this project. The status column says what that run
      - Pair at least 0.5 um wide, folded and hysteresis NMOS of 60 um2 or more, LSB 3 mV or
        less.
      - trim bench prints offset_raw_mv per sample. README gives its sigma.
-     - Partly met. The trim bench's 30 samples give an untrimmed sigma of 8.4 mV (mean -4.5 mV) against the 5 mV plan, because the fold diodes were shortened for speed. Every sample still lies within the trim range and trims to +-1.75 mV.
+     - Partly met. The 30 samples give an untrimmed sigma of 6.4 mV (mean -4.5 mV, -15.5 to +7.3 mV) against the 5 mV plan. Every sample trims to within -3.5 to +3.5 mV, worst of three conditions with one code (clean-clone run of commit 8b9c7a7).
    * - 8
      - Bias start-up not budgeted. The first good bit then ends 1.6 to 2 us after onset.
      - major
      - Bias within 10 % 0.3 us after vdd reaches 1.0 V, start-up branch on until half current.
      - bias bench with every mirror gate loaded. startup bench prints bias_ready_us.
-     - Met on the bias bench: start_us at most 0.59 us over the three ramps and corners, with the chain's mirror load. The 0.3 us plan is missed at the slow corner (0.51 us).
+     - Met on the bias bench: start_us at most 0.67 us over the three ramps and corners (clean-clone run of commit 8b9c7a7). The 0.3 us plan is missed at the slow corner.
    * - 9
      - The onset step of env (about 0.6 V) leaves a negative margin at bit 3.
      - major
@@ -83,7 +83,7 @@ and the run that covers it in this project. The status column says what that run
      - minor
      - Minimum-size first stage, sharp slicer edge.
      - chain_fast at typical prints supply_ua.
-     - Met. supply_ua is 1.87 uA at typical in chain_fast. The first buffer stage has a long channel, and the slicer's hold inverter too.
+     - Met. supply_ua is 1.54 uA at typical in chain_fast and 1.70 uA on constant data. The first buffer stage has a long channel, and the slicer's hold inverter is starved to one bias unit on each side.
    * - 11
      - A diode clamp cannot both charge within 100 ns and droop only 5 mV over a run.
      - major
@@ -103,20 +103,20 @@ and the run that covers it in this project. The status column says what that run
      - Both tops at 0.18 V or less at typical, leakage below half the compensation current.
      - Shifter block bench at the slow and fast corners, 400 and 600 mV: every shift and each
        diode's reverse current.
-     - Open. The shift of v1 is 95 mV at the slow corner with 400 mV, under the 100 mV floor. At 600 mV the shifts are 277 mV (v1) and 306 mV (sh) at the slow corner and 385 and 419 mV at the fast corner. Leakage is 0.27 (D1) and 0.25 (D2) of the compensation current at the fast corner.
+     - Met on the shifter block bench with Ic1 at 5 nA: v1 and sh shift by 102 and 114 mV at the slow corner. Open in the chain: chain_fast at the slow corner gives sh_shift_mv of 59 mV at the end of the lead-in, and the cause of the difference is not found. First cut: the shift of v1 was 95 mV at the slow corner with 400 mV. At 600 mV the shifts are 277 mV (v1) and 306 mV (sh) at the slow corner and 385 and 419 mV at the fast corner. Leakage is 0.27 (D1) and 0.25 (D2) of the compensation current at the fast corner.
    * - 14
      - env falls below the slicer window at the fast corner and at 600 mV.
      - major
      - env high-chip level +0.15 to +0.25 V at typical. Slicer window -0.25 to +0.6 V.
      - Shifter block bench (env levels at both corners and amplitudes). Slicer block bench at
        the fast corner with a -0.2 V input.
-     - Open. env's high-chip level is 0.16 V at typical and 0.10 V at the fast corner with 400 mV, and it floors near +0.03 V at 600 mV, where its chip swing shrinks to 23 mV at the fast corner. The present slicer loses its hysteresis with both inputs at -0.25 V, and at the fast corner with a -0.2 V input it shows 20 mV of offset and no hysteresis (slicer block bench).
+     - Open. env's high-chip level is 0.16 V at typical and 0.10 V at the fast corner with 400 mV, and it floors near +0.05 V at 600 mV, where its chip swing shrinks to 14 mV at the fast corner (shifter block bench). The slicer shows 21 to 38 mV of offset and little hysteresis with both inputs at -0.25 V (slicer block bench).
    * - 15
      - Rr's current rule excludes 0.5 to 1 MOhm. Release 43 ns against 40 ns.
      - minor
      - If of 400 nA, Rr of 1 to 1.5 MOhm at minimum width.
      - chain_fast prints release_ns at the slow corner.
-     - Open. release_ns is 57 ns at the slow corner, against 40 ns.
+     - Open. With Rr split into eight segments the shifter block bench gives a release of 28 ns at the slow corner, but chain_fast's release_ns is 46.8 ns there, against 40 ns.
 
 Findings from the first cut
 ---------------------------
@@ -138,9 +138,11 @@ form.
      - With Mf's n-well at vdd the follower's gain is about 1/n, so env swings about 85 to 100 mV
        per chip, not 150 mV.
      - major
-     - None yet. The slicer's hysteresis was reduced so that the smaller swing still decides.
+     - Mf's n-well on env was tried and cut the swing further (88 to 64 mV), because the gate-to-well
+       capacitance couples the carrier onto env. The margin is now won from env's capacitance and
+       the reference instead.
      - chain_fast prints margin_mv. Shifter block bench prints env's chip levels.
-     - Open
+     - Open for the swing (93 mV at typical), met for the margin (finding 21).
    * - 17
      - The slicer's delay at 20 mV overdrive (100 ns and more) exceeds a 100 ns chip, so single
        chips were missed while margin_mv was positive.
@@ -148,17 +150,197 @@ form.
      - Smaller input pair, one-to-one output sinks, lighter hysteresis, long-channel inverters on
        cmp.
      - chain_fast at typical (errors). Slicer block bench (delay).
-     - Met in the chain at every corner. The delay at 20 mV is still 101 ns (rise) at typical and 140 ns at the slow corner.
+     - Met in the chain at every corner. With a fair bench (both delays from 20 mV past the other trip point) the delay at 20 mV is 75 / 70 ns at typical and 89 / 86 ns at the slow corner, against 20 ns in the plan. Six tail units gave 69 ns at the slow corner, but one trim sample chattered, so the tail stays at four units.
    * - 18
      - The rectifier diodes with their n-wells at vdd leave rg at -0.1 V in the slow range.
      - major
-     - The wells of Da and Db are tied to the rectifier's ground return g, which is vss in the slow
-       range and follows a in the fast range. This departs from the literal node-voltage rule.
+     - The wells of Da and Db sit on range, at vss in the slow range and at vdd in the fast range,
+       and a PMOS from the return node to rg shorts the pump in the fast range.
      - shifter_slow block bench prints rg (-0.21 V at typical after 1.6 us).
-     - Open: rg reaches only -0.21 V.
+     - Fixed for the rule: the diodes' n-wells now sit on range, at vss in the slow range and at vdd
+       in the fast range. rg reaches -0.22 V at typical and only -0.04 V at the slow corner 1.6 us
+       after onset, and the slow range still decides with margin.
    * - 19
      - One cascode on vcp leaves up to 1.85 V across it at 1.3 V and a 600 mV carrier.
      - major
      - A second cascode with its gate at vss under each compensation source.
-     - Not simulated. Checked by hand only.
-     - Fixed in the netlist, not yet shown by a bench
+     - Row device_stress (stress bench at the fast corner).
+     - Met. The worst gate, drain or source pair of any device is 1.32 V at the fast corner with a 600 mV carrier.
+
+Review of the first cut
+-----------------------
+
+The first cut was read at a review with its netlists, benches and chain waveforms. Its findings
+continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 20
+     - Isolated low chips at out are 52 to 74 ns long, because env releases on If alone and the
+       slicer rises slower than it falls. Half-bit means still decode them, a decoder that samples
+       each chip does not.
+     - blocker
+     - The counter requires both chips of every counted bit at a valid level (below 0.3 or above
+       0.7 of vdd) through their middle half after one common latency. env's edges and the
+       slicer's delays are made nearly symmetric.
+     - tests/test_manchester.py (late chip, 80 ns chips, unequal chips in both orders).
+       chain_fast, chain_slow, chain_constant and both start-up benches print errors and
+       min_chip_ns.
+     - Met. chain_fast has zero errors at every corner with min_chip_ns of 58.8 / 55.6 / 59.6 ns at typical / slow / fast, and chain_slow has zero errors with 476 / 511 / 481 ns chips (clean-clone run of commit 8b9c7a7). The rise and fall delays of the slicer now differ by 5 ns or less.
+   * - 21
+     - margin_mv is 7.8 mV (fast range) and 4.2 mV (slow range) at the slow corner, less than a
+       trimmed offset of 4 mV plus the half hysteresis. Part of it is clamp drift when data starts
+       after the lead-in.
+     - major
+     - margin_mv at least 12 mV at every corner in both ranges, as project rows.
+     - Rows margin_fast and margin_slow.
+     - Met. margin_mv is 26.3 / 22.0 / 23.2 mV in chain_fast and 24.8 / 28.1 / 16.1 mV in chain_slow at typical / slow / fast (clean-clone run of commit 8b9c7a7).
+   * - 22
+     - Constant data has more chip edges than the bench pattern, and each costs crowbar current.
+       All ones drew about 2.13 uA at typical, and the bias start-up branch drew 110 nA for ever.
+     - major
+     - Current-limited inverters on cmp, a start-up branch that turns off, and a chain run on
+       constant data.
+     - Rows supply_constant and constant_errors (chain_constant at typical).
+     - Met. chain_constant gives zero errors at 1.70 uA at typical (`signoff sim signoff/lasdemod.toml chain_constant --corner typical` on the same netlists). The start-up feeder turns off. A starved buffer saved 23 fC a cycle but cost the start-up row a chip, so the buffer is unchanged.
+   * - 23
+     - At 600 mV the chain makes errors at the fast corner, env pins to its floor, and D1, D2 and Mf
+       see about 1.75 V near 1 V at the port.
+     - major
+     - Zero errors from 400 to 600 mV at every corner, no device above 1.5 V at 600 mV.
+     - make range (doc/range.md). Row max_stress.
+     - Partly met. No device sees more than 1.32 V across gate, drain or source at the fast corner with a 600 mV carrier (device_stress). The chain at 600 mV has not been run (make range), and env still floors near +0.05 V there, so this stays open.
+   * - 24
+     - In the slow range, with Ha off, ah floats to 0.91 V at the fast corner while a swings to
+       -0.63 V, so Hb sees 1.54 V.
+     - major
+     - Hold device and its gate at vss in the slow range, or another topology.
+     - Row max_stress.
+     - Fixed. Ha and Hb are removed, and device_stress gives 1.32 V at most in both ranges.
+   * - 25
+     - With the supply settled before onset, env, ref and the off range plate start from their idle
+       levels, and the first correct bit came later than 1.5 us at the slow corner.
+     - major
+     - The start-up row is shown both with the carrier at the end of the ramp and with the circuit
+       settled.
+     - Rows startup and startup_settled at the slow corner.
+     - Open. startup gives 1.475 us (clean-clone run of commit 8b9c7a7), but startup_settled gives 2.483 us at the slow corner: env and ref settle by bit 6, and single chips at bits 10 and 11 are decided too late by the slicer. Six tail units gave 1.263 us but left one trim sample chattering.
+   * - 26
+     - The port bench's operating point converged only through ngspice's transient fallback.
+     - minor
+     - The operating point is taken from 40 us of idle supply after a ramp (`optran`), shown to
+       equal a long transient.
+     - port bench at every corner. make settle.
+     - Fixed. The port bench tries Newton iteration first and falls back to 40 us of idle supply. signoff still notes the fallback at the slow corner, and make settle shows that the fallback's state equals a 40 us transient within 0.02 mV.
+   * - 27
+     - The CPU time of CI was estimated at 226 CPU minutes. Measured, it was 104.
+     - none
+     - make check is kept at or below 200 CPU minutes.
+     - The README states the CPU time of the last clean-clone run.
+     - Exceeded. The clean-clone run of commit 0c89f8a took 255 CPU minutes, over the 200 that a 2-core machine allows, and is listed as open.
+   * - 28
+     - Untrimmed sigma 8.4 mV against a trim range of about +-20 mV, and the code is chosen again at
+       each condition, so its drift over temperature is never seen.
+     - major
+     - Sigma 5 mV or less (or 4 sigma of range with a code to spare), LSB 3 mV or less. The code is
+       chosen once at 27 C and 1.2 V and held at 0 C, 1.1 V and 70 C, 1.3 V.
+     - trim bench (offset_raw_mv, worst offset_trimmed_mv over the three conditions).
+     - Partly met. The code is chosen once and held over the three conditions, and all 30 samples trim within +-3.5 mV (clean-clone run of commit 8b9c7a7). Sigma is 6.4 mV, over the 5 mV plan, and the range still covers every sample.
+   * - 29
+     - Another 12-bit pattern failed at the slow corner, because ref wanders with the data when
+       Rr Cr is near two chips and the margin is thin.
+     - major
+     - The margin rows of finding 21, and a pseudo-random pattern run outside CI.
+     - make range (doc/range.md), pseudo-random data at the slow corner in both ranges.
+     - Open. make range is written but has not been run on this revision.
+
+A further review of the plan
+----------------------------
+
+These cases were found by reading the plan and the specification again, without simulation.
+Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 30
+     - An output whose low chips are 10 ns glitches decodes without error by half-bit means, while
+       a decoder that samples each chip loses the data.
+     - blocker
+     - The counter of finding 20.
+     - tests/test_manchester.py (a chip low for its last 10 ns is an error).
+     - Fixed, as finding 20.
+   * - 31
+     - With the carrier stopped in the slow range, env and ref charge towards 1.3 V while rg stays
+       near -0.4 V, so the PMOS switch of the extra Cr sees 1.7 V or more.
+     - major
+     - The extra Cr hangs on ref, and its switch sits between its other plate and vdd, driven by
+       range logic levels. rg serves only the clamp switches.
+     - Row max_stress (carrier on, stopped and restarted, both ranges).
+     - Fixed. Cx hangs on ref and its switch sees logic levels. device_stress passes at 1.32 V.
+   * - 32
+     - The trim search drove env and ref directly, which a tester cannot do: with a steady carrier
+       ref equals env.
+     - major
+     - The search steps the input ahead of the real reference, and one sample is trimmed through
+       rf and out on the whole chip.
+     - trim bench (through lasdemod_ref). make trim-rf.
+     - Still open and listed. Stepping env through the real reference failed, because ref follows a step within about 1 us while the slicer needs more than 75 ns near its threshold. make trim-rf is not built.
+   * - 33
+     - The trim code was chosen afresh at every corner, so the drift of Itrim/gm over temperature
+       (about 14 % from 27 C to 70 C) was never measured.
+     - major
+     - As finding 28.
+     - trim bench.
+     - Fixed. The trim chooses the code at 27 C and 1.2 V and prints the worst offset over the three conditions.
+   * - 34
+     - The start-up bench applies the carrier before env and ref reach their idle level, so it
+       misses the slower start of a settled circuit.
+     - major
+     - A second start-up run from a settled circuit.
+     - Row startup_settled.
+     - Built and missed. The row startup_settled gives 2.483 us at the slow corner, as finding 25.
+   * - 35
+     - In the fast range the open ground return lets the rectifier pump its return node to about
+       1.7 V, beyond 1.5 V across the return NMOS.
+     - major
+     - A PMOS between rg and the return node shorts the pump in the fast range.
+     - Row max_stress in the fast range at 600 mV.
+     - Fixed. Ps closes the pump onto rg, g peaks at 0.51 V (shifter_stress block bench) and device_stress passes.
+
+Found in the second revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 36
+     - Halving the 20 ps step raises the carrier at the port from 337 to 395 mV at typical. Gear
+       integration at twenty points a period damps the Q = 10 antenna tank, so the chain rows are
+       judged at a carrier about 15 % below the one that the bench sets. (Found by the step check.)
+     - major
+     - None yet. Trapezoidal integration or a finer step, shown by the same check.
+     - make step (doc/step.md).
+     - Open

@@ -24,7 +24,7 @@ def figures(output):
     for line in output.splitlines():
         if blocks.FIGURE.match(line):
             name, value = (part.strip() for part in line.split("=", 1))
-            found[name] = value
+            found[name] = f"{found[name]} / {value}" if name in found else value
     return found
 
 

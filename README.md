@@ -5,17 +5,79 @@ takes the carrier at the antenna port and delivers the Manchester chip stream at
 The supply is 1.1 to 1.3 V, the temperature 0 to 70 C, and every device is sg13_lv or a kit
 passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim the slicer offset.
 
-## How it works
+## Block diagram
 
 ```
             stage 1              stage 2             follower
- rf ──┬──C1──┬── v1 ──C2──┬── sh ─────────┤ Mf ├──── env ──┬─────────────┐
-      │      D1  Ic1      D2  Ic2                  If      Rr (rppd)     │
-      │      vss          vss                               └── ref ─ Cr  │
-      └── range rectifier ── rg (range switches)                  │       │
+ rf ──┬──C1──┬── v1 ──C2──┬── sh ─────────┤ Mf ├──── env ──┬──────────────────┐
+      │      D1  Ic1      D2  Ic2                  If      Rr (rppd, 8 parts) │
+      │      vss          vss                               └── ref ─ Cr, Cx  │
+      └── range rectifier ── rg (clamp range switches)            │           │
                                               slicer, hysteresis, trim ── cmp ── buffer ── out
  range ─► shifter, reference       bias (beta multiplier) ─► vbp, vcp, vbn
 ```
+
+## Results
+
+Every figure below is from the schematic: transistor netlists with junction areas and estimated
+wire loads. Nothing is drawn or extracted yet, and the model is not built. The row figures come
+from `bash .ci/run` on a clean clone of commit 8b9c7a7 (`make check`, then
+`signoff run signoff/lasdemod.toml`), whose verdict was SIGNOFF OPEN. The chain benches take the
+carrier through the antenna fixture, and their own step check shows that the 20 ps step damps the
+tank, so the carrier at the port is 323 to 349 mV in these runs instead of 400 mV (see Still
+pending).
+
+| Row (limit) | typical | slow | fast | Status |
+|---|---|---|---|---|
+| demod_typical: errors, 5 Mb/s, 400 mV (0) | 0 | | | met |
+| fast_errors: errors, 5 Mb/s (0) | 0 | 0 | 0 | met |
+| slow_errors: errors, 1 Mb/s (0) | 0 | 0 | 0 | met |
+| startup: first_bit_us, carrier at the end of the supply ramp (1.5 us at slow) | | 1.475 | | met |
+| trimmed_offset: mV after trim, worst of 27 C 1.2 V, 0 C 1.1 V and 70 C 1.3 V, 30 samples (+-4) | -3.5 to +3.5 | | | met |
+| supply_current: uA (2.0 at typical) | 1.539 | | | met |
+| port_capacitance: cin_ff, AC and carrier (80) | 44.3, 42.7 | 45.8, 44.3 | 42.5, 41.0 | met |
+| bias_startup: start_us, ramps of 0.1, 1 and 100 us (1.0) | 0.46, 0.56, 0 | 0.67, 0.65, 0 | 0.40, 0.62, 0 | met |
+| bias_loop: loop_gain_db (-3) | -8.1 | -8.0 | -7.9 | met |
+| model_shift: % (10) | | | | pending, no model yet |
+| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | @SENS0@ | @SENS1@ | @SENS2@ | gates nothing |
+
+The project's own rows, from the same run:
+
+| Row (limit) | typical | slow | fast | Status |
+|---|---|---|---|---|
+| margin_fast: chain_fast margin_mv (12 or more) | 26.3 | 22.0 | 23.2 | met |
+| margin_slow: chain_slow margin_mv (12 or more) | 24.8 | 28.1 | 16.1 | met |
+| constant_errors: errors on twelve ones (0) | 0 | | | met |
+| supply_constant: uA on twelve ones (2.0) | 1.702 | | | met |
+| startup_settled: first_bit_us, circuit settled before onset (1.5 us at slow) | | 2.483 | | missed, pending |
+| device_stress: max_stress_v, 600 mV, both ranges, on, off and on again (1.5 V at fast) | | | 1.317 | met |
+
+Other figures of the same run:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| chain_fast min_chip_ns (100 ns chips) | 58.8 | 55.6 | 59.6 |
+| chain_fast release_ns | 42.2 | 46.8 | 45.8 |
+| chain_fast latency_ns | 64.5 | 73.3 | 56.5 |
+| chain_fast rf_peak_mv | 336.6 | 322.9 | 348.8 |
+| chain_fast sh_shift_mv, end of the lead-in | 122.7 | 59.3 | 212.2 |
+| chain_slow min_chip_ns (500 ns chips) | 476 | 511 | 481 |
+| startup bias_ready_us | | 0.558 | |
+| bias iref_na (one unit) | 48.9 | 37.3 | 63.6 |
+| stress max_bulk_v, wells and substrate (no limit) | | | 2.15 |
+
+The trim bench's 30 samples give an untrimmed offset (offset_raw_mv) of -4.5 mV mean and 6.4 mV sigma (-15.5 to +7.3 mV), codes 0011 to 1010, hysteresis 1.5 to 7.5 mV. Every sample trims
+within the trim range. The code is chosen at 27 C and 1.2 V and held for the other two conditions,
+and the printed offset is the worst of the three.
+
+The stress row counts gate, drain and source pairs of every transistor and both plates of every
+capacitor, from 1 us on, once the bias is up. The reverse bias of wells and substrate is printed
+apart as max_bulk_v, because the node-voltage rule puts the wells of the PMOS on sub-ground
+nodes at vdd, which sets their junctions at vdd plus the trough. During the supply ramp and the
+bias kick the model's charge split pumps floating drains of long devices to several volts
+(startup_stress_v, 4.33 V), which is printed and not judged.
+
+## How it works
 
 A two-stage passive negative level shifter moves the carrier below ground. Each stage is a
 cap_cmim coupling capacitor, a PMOS diode that clamps the node's tops to vss, and a
@@ -28,15 +90,28 @@ env into the slicing reference ref, and a continuous-time comparator with hyster
 chip. A higher carrier makes env lower, so out is high while the carrier is high. The output is
 the IEEE 802.3 chip stream (a 1 rises at mid-bit).
 
-In the slow range (range low) PMOS switches add clamp capacitance to both stages and to the
-reference. Their gate line rg is pulled below ground by a small rectifier fed from rf, and held at
-about +0.45 V by a weak pull-up in the fast range. Because range is static, rg may settle for
-several microseconds after a change of range.
+Rr is drawn as one rppd line and simulated as eight segments, so its own capacitance is spread
+along it and only the near part loads env at chip rate. That makes env's attack and release
+nearly equal (23 and 25 ns at typical on the shifter block bench).
+
+In the slow range (range low) PMOS switches on rg add clamp capacitance to both stages. rg is
+pulled below ground by a small doubler fed from rf, whose diodes have their n-wells on range (at
+vss in the slow range, at vdd in the fast range). In the fast range a weak pull-up holds rg near
++0.3 to +0.5 V, and a PMOS from the doubler's return node to rg closes the pump onto rg, so the
+return node stays near rg. A small diode clamps the floating slow-range plate of stage 1 in the
+fast range, so it cannot empty rg into v1. The extra reference capacitor Cx hangs on ref, and its
+switch connects the far plate to vdd at ordinary logic levels, so rg serves only the clamp
+switches. Because range is static, rg may settle for several microseconds after a change of
+range.
+
+The slicer's hold inverter is starved to one bias unit on each side, which limits its crowbar
+current while cmp slews and evens out the rise and fall delays. The bias block's start-up feeder
+turns itself off once the core runs.
 
 Only cap_cmim plates and PMOS devices touch the nodes that swing below ground (v1, sh, the
-switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd except
-the rectifier's two diodes, whose n-wells sit on the rectifier's ground return (finding 18 in
-doc/design_review.rst). env and ref carry only PMOS gates and diffusions, cap_cmim and rppd.
+switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd (for the
+rectifier's diodes, whichever range selects). env and ref carry only PMOS gates and diffusions,
+cap_cmim and rppd.
 
 ## Ports
 
@@ -48,97 +123,43 @@ doc/design_review.rst). env and ref carry only PMOS gates and diffusions, cap_cm
 | out | out | chip stream, high while the carrier is high |
 | vdd, vss | supply | 1.1 to 1.3 V; vss is also the substrate |
 
-## Results
-
-Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads); nothing is drawn or extracted yet, and the model is not built. The row figures come
-from `signoff run signoff/lasdemod.toml` on a clean clone through `.ci/run` (34 minutes on 8 cores),
-whose verdict was SIGNOFF OPEN with model_shift as the only failing row.
-
-| Row (the specification's limit) | typical | slow | fast | Status |
-|---|---|---|---|---|
-| demod_typical: errors, 5 Mb/s, 400 mV (0) | 0 | | | met |
-| fast_errors: errors, 5 Mb/s (0) | 0 | 0 | 0 | met |
-| slow_errors: errors, 1 Mb/s (0) | 0 | 0 | 0 | met |
-| startup: first_bit_us (1.5 us at slow) | | 1.494 | | met, 6 ns to spare |
-| trimmed_offset: mV, 30 samples (+-4) | -1.75 to +1.5 | | | met |
-| supply_current: uA (2.0 at typical) | 1.868 | 1.206 | 3.040 | met |
-| port_capacitance: cin_ff, AC and carrier (80) | 44.9, 42.8 | 46.7, 44.5 | 43.2, 41.1 | met |
-| bias_startup: start_us, ramps of 0.1, 1 and 100 us (1.0) | 0.43, 0.51, 0 | 0.53, 0.51, 0 | 0.41, 0.59, 0 | met |
-| bias_loop: loop_gain_db (-3) | -8.1 | -8.0 | -8.2 | met |
-| model_shift: % (10) | | | | pending, no model yet |
-| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | 0 | 3 | 0 | missed at slow, gates nothing |
-
-Other figures of the same runs:
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| chain_fast margin_mv | 13.6 | 7.8 | 17.9 |
-| chain_fast release_ns | 51.7 | 57.0 | 49.1 |
-| chain_fast rf_peak_mv | 332 | 317 | 345 |
-| chain_fast latency_ns | 79.0 | 87.4 | 55.8 |
-| chain_slow margin_mv | 13.9 | 4.2 | 20.5 |
-| startup bias_ready_us | | 0.54 | |
-| bias iref_na (one unit) | 49.0 | 37.5 | 64.2 |
-
-The AC figure of the port bench rests on an operating point that ngspice reached only through its
-transient fallback, which signoff notes; the carrier figure does not depend on it.
-
-The carrier at the port reaches 317 to 345 mV rather than 400 mV, because the clamps and the range
-rectifier load the tuned antenna fixture. The rows are judged at that amplitude.
-
-The trim bench's 30 samples at typical give an untrimmed offset (offset_raw_mv) of -4.5 mV mean and
-8.4 mV sigma, against the 5 mV sigma that the plan budgets. The largest is -19 mV, which code 0010
-corrects, so two codes are left at that end of the range. Every trimmed offset lies within
-+-1.75 mV, and the hysteresis is 4.5 to 6.5 mV.
-
 ## Block benches
 
-These come from `python3 -m lasdemod.blocks BENCH --corner CORNER` (schematic). The shifter,
-reference and bias figures are from the netlists as committed; the slicer figures are from the
-final slicer.
+These come from `python3 -m lasdemod.blocks BENCH --corner CORNER` on the schematic. The shifter
+figures were taken on the level shifter and reference of this revision before the blocks were
+merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the slicer
+netlist as committed (commit 0b8e8fa), with both delays started 20 mV past the other trip point.
 
 | Figure (plan's estimate) | typical | slow | fast |
 |---|---|---|---|
-| v1 top, V (0.12 to 0.18) | 0.206 | 0.266 | 0.130 |
-| sh top, V (0.05 to 0.12) | 0.158 | 0.233 | 0.090 |
-| v1 shift, mV (100 or more) | 158 | 95 | 233 |
-| sh shift, mV (100 or more) | 187 | 110 | 253 |
-| carrier on sh / rf | 0.896 | 0.903 | 0.889 |
-| env, high chip / low chip, V (0.15 to 0.25 high) | 0.155 / 0.243 | 0.240 / 0.322 | 0.099 / 0.175 |
-| sh droop over a two-chip run, mV (10) | 7.7 | 5.6 | 13.5 |
-| D1 reverse current at 0.4 V, nA | 0.094 | 0.004 | 3.46 |
-| rg in the fast range, V (0.5 to 0.8) | 0.484 | 0.439 | 0.434 |
-| port capacitance from the shifter alone, fF (45) | 44.9 | 46.0 | 43.2 |
-| reference residual at bit 3 / bit 5 after 0.6 V, fast range, mV | 18.8 / 2.0 | 28.6 / 3.7 | 15.6 / 5.2 |
-| reference residual at bit 3 / bit 5, slow range, mV | 17.7 / 1.7 | 31.1 / 4.4 | 8.5 / 0.5 |
-| Rr Cr, fast / slow range, ns (150 to 200 / 750 to 1000) | 172 / 848 | 196 / 1010 | 151 / 702 |
-| slicer offset, mV, code 1000, no mismatch | 4.5 | 2.7 | 6.9 |
-| slicer half hysteresis, mV (8 to 10) | 2.7 | 2.7 | 2.6 |
-| slicer delay at 20 mV, rise / fall, ns (20) | 101 / 69 | 140 / 84 | 70 / 57 |
-| slicer tail headroom, V (0.15 at 1.1 V) | 0.31 | 0.14 | 0.49 |
-| slicer supply current, nA (500) | 534 | 351 | 879 |
+| v1 / sh shift, mV (100 or more) | 167 / 191 | 102 / 114 | 244 / 258 |
+| env, high / low chip, V | 0.157 / 0.250 | 0.239 / 0.332 | 0.103 / 0.175 |
+| env chip swing, mV (150) | 93 | 93 | 72 |
+| env release / attack, ns (40 / 10) | 25.4 / 23.4 | 28.3 / 27.5 | 22.5 / 12.9 |
+| rg in the fast range, V | 0.49 | 0.30 | 0.37 |
+| S1 average current, fast range, nA | 0.00005 | 0.0015 | 0.006 |
+| rg 1.6 us after onset, slow range, V (-0.4) | -0.22 | -0.04 | -0.40 |
+| port capacitance of the shifter alone, fF (45) | 44.3 | 46.1 | 42.6 |
+| Rr Cr, fast / slow range, ns | 173 / 848 | 198 / 1010 | 151 / 702 |
+| slicer delay at 20 mV, rise / fall, ns (20) | 75.2 / 70.3 | 88.7 / 86.0 | 61.3 / 55.6 |
+| slicer half hysteresis, mV | 3.27 | 3.43 | 2.21 |
+| slicer offset, code 1000, no mismatch, mV | 3.86 | 1.98 | 7.33 |
+| slicer tail headroom, V (0.15 at 1.1 V) | 0.311 | 0.144 | 0.492 |
+| slicer current, nA (500) | 510 | 345 | 805 |
 
-With a 600 mV carrier (`python3 -m lasdemod.blocks shifter --corner CORNER --param amp=0.6`):
+With a 600 mV carrier (`--param amp=0.6`) the shifts are 280 / 304 mV at the slow corner and
+411 / 429 mV at the fast corner, and S1 carries 0.71 and 0.029 nA. env runs into its floor near
++0.05 V, where Mf has almost no drain-source voltage left, so its chip swing falls to 14 mV at
+the fast corner. Keeping Mf in saturation there and env within the slicer's window at the slow
+corner conflict by about 0.27 V with any follower size, so a port limiter is the next step.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| v1 shift / sh shift, mV | 316 / 358 | 277 / 306 | 385 / 419 |
-| env, high chip / low chip, V | 0.034 / 0.077 | 0.036 / 0.102 | 0.034 / 0.057 |
-| S1 average current, nA | 23 | 0.004 | 27 |
+The shifter_stress block bench (fast corner, 600 mV, carrier on, off and on again) gives a worst
+gate, drain or source pair of 1.30 V in the fast range and 1.32 V in the slow range.
 
-At 600 mV env runs into its floor near +0.03 V, where Mf has almost no drain-source voltage left,
-so its chip swing shrinks to 23 to 65 mV. The chain has not been run at 600 mV.
-
-The slicer's tail keeps only 0.14 V at the slow corner, just under the 0.15 V that the plan asks
-for. The shifter
-bench in the slow range (shifter_slow) gives rg = -0.21 V at typical 1.6 us after onset, against the
-planned -0.4 V.
-
-The plan's 150 mV chip swing on env is not reached (85 to 100 mV), because the follower's gain is
-about 1/n with its n-well at vdd. The slicer's hysteresis was cut to 2.7 mV (half) so that single
-100 ns chips are decided, and its delay is still well above the plan's 20 ns.
-
+The slicer's tail keeps only 0.144 V at the slow corner, under the 0.15 V that the plan asks for,
+and with both inputs at -0.25 V it shows 21 to 39 mV of offset and little hysteresis. Its delay is
+still three to four times the plan's 20 ns, which leaves the shortest single chip at out near
+56 ns at the slow corner.
 
 ## Using the project
 
@@ -149,36 +170,44 @@ that every failing item is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the fast-range chain at the typical corner, prints its figures (errors, supply_ua, margin_mv, release_ns, rf_peak_mv, latency_ns) and writes doc/chain_typical.png |
+| `make sim` | runs the fast-range chain at the typical corner, prints its figures and writes doc/chain_typical.png |
 | `make check` | runs the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make blocks` | runs the block benches (shifter, reference, slicer) at the three corners |
+| `make blocks` | runs the block benches at the three corners |
+| `make settle` | compares the idle operating point with a 40 us transient at the slow corner, in both ranges |
+| `make range` | runs the chain at 600 mV at every corner in both ranges and with pseudo-random data at the slow corner, and writes doc/range.md |
+| `make step` | runs chain_fast at typical with 20 and 10 ps steps and writes doc/step.md |
+| `make crossings` | runs the block benches at the crossings of the ranges and writes doc/crossings.md |
 
-The chain benches are long: 2.4 GHz at steps of 20 ps or less takes about 13 minutes of CPU for
-chain_fast and twice that for chain_slow, so `make check` takes about an hour on 8 cores.
+The error counter finds one common latency, then requires both chips of every counted bit to
+hold below 0.3 or above 0.7 of vdd through the middle half of the chip, as a decoder that samples
+every chip needs. min_chip_ns is the shortest time between two edges of out over the counted bits.
+
+The clean-clone run of the first revision of these benches (commit 0c89f8a) took 255 CPU minutes
+(user plus system) and 47 minutes on 8 cores. That is over the 200 CPU minutes that a 2-core CI
+machine allows, and it is listed as open. The longest runs are chain_slow (about 35 CPU minutes a
+corner, six runs with the stretch row), the stress bench (two runs of about 20 minutes) and the
+trim (30 samples).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | spice/ | one cell a file: lasdemod (top level), lasdemod_shifter, lasdemod_ref, lasdemod_slicer, lasdemod_bias, lasdemod_buf |
-| benches/ | signoff benches (chain_fast, chain_slow, startup, port, bias), the antenna fixture, and block benches under benches/blocks/ |
-| lasdemod/ | raw-file reader, Manchester error counter, clamp-shift extractor, chain figures, trim procedure, stimulus writer, plots |
+| benches/ | signoff benches (chain_fast, chain_slow, chain_constant, startup, startup_settled, port, bias, and the pseudo-random chain decks), the antenna fixture, and block benches under benches/blocks/ |
+| lasdemod/ | raw-file reader, Manchester error counter, clamp-shift extractor, chain figures, trim procedure, device-stress measurement, stimulus writer, block and recorded-run runners, plots |
 | tests/ | pytest cases for the measurement code |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review table, design failures, plots |
 
 ## Still pending
 
-signoff/pending lists what is not met or not built, and `make check` prints it:
-
-- the model_shift row, because the Python model and its bench are not built;
-- the model, the layouts of the level shifter and slicer with their extracted runs, the planted
-  faults and the datasheet;
-- the block benches at the crossings of the ranges, and the check that halving the transient step
-  moves every shift by less than 2 %;
-- the slicer's input window at -0.25 V, and v1's shift at the slow corner (95 mV against 100 mV);
-- env's floor with a 600 mV carrier, the leakage of the floating slow-range plates in the fast
-  range, and a bench for the 1.5 V device-stress limit, which is checked by hand only.
-
-The design review table in doc/design_review.rst gives the state of every finding, and
-doc/failures.md the failures met while designing.
+signoff/pending lists what is not met or not built, and `make check` prints it. The model and its
+row, the layouts of the level shifter and slicer with their extracted runs and analog
+configurations, two of the three planted faults and the datasheet are not built. `make step`
+has been run (doc/step.md) and fails its 2 % check, because Gear integration at 20 ps damps the
+antenna tank: halving the step raises the carrier at the port from 337 to 395 mV at typical, so
+every chain figure here is taken at a carrier about 15 % low. `make range` has not been run on
+this revision, and `make crossings` ran once while the slicer was being changed, so its record
+is not kept. The settled start-up row misses at the slow corner (2.483 us), because the slicer
+decides single chips too late there. The design review table in doc/design_review.rst gives the
+state of every finding, and doc/failures.md the failures met while designing.

@@ -244,3 +244,14 @@ slicer went back to four units, and the settled start-up row stays open.
 transient with a 1 us supply ramp (`optran 0 0 0 100n 40u 1u`) stalled with 'timestep too small'
 on the antenna coil at the typical and fast corners, so port_capacitance had no value there. The
 port bench now tries Newton iteration first and falls back to 40 us of idle supply without a ramp.
+
+## Time step
+
+**Antenna tank damped by the integration.** `make step` ran chain_fast at typical with the 20 ps
+step and again with 10 ps (doc/step.md, on the six-unit slicer variant, whose shifter and
+reference are those of this revision). The carrier's peak at the port rose from 337 to 395 mV,
+sh_shift_mv from 123 to 179 mV and margin_mv from 25.2 to 29.9 mV. Gear integration at twenty
+points a period damps the Q = 10 antenna tank, so every chain figure of this project is taken at a
+carrier about 15 % below the one that the bench sets, and the first cut's remark that the clamps
+load the tank to 317 to 345 mV rests largely on this. The 2 % step check fails. It is open, and
+the next step is trapezoidal integration or a finer step, checked the same way.
