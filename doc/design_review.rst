@@ -210,7 +210,7 @@ continue the numbering.
      - Current-limited inverters on cmp, a start-up branch that turns off, and a chain run on
        constant data.
      - Rows supply_constant and constant_errors (chain_constant at typical).
-     - Met. chain_constant gives zero errors at 1.70 uA at typical (`signoff sim signoff/lasdemod.toml chain_constant --corner typical` on the same netlists). The start-up feeder turns off. A starved buffer saved 23 fC a cycle but cost the start-up row a chip, so the buffer is unchanged.
+     - Met. chain_constant gives zero errors at 1.70 uA at typical (clean-clone run of commit 8b9c7a7). The start-up feeder turns off. A starved buffer saved 23 fC a cycle but cost the start-up row a chip, so the buffer is unchanged.
    * - 23
      - At 600 mV the chain makes errors at the fast corner, env pins to its floor, and D1, D2 and Mf
        see about 1.75 V near 1 V at the port.
