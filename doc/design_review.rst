@@ -245,7 +245,7 @@ continue the numbering.
      - none
      - make check is kept at or below 200 CPU minutes.
      - The README states the CPU time of the last clean-clone run.
-     - Exceeded. The clean-clone run of commit 0c89f8a took 255 CPU minutes, over the 200 that a 2-core machine allows, and is listed as open.
+     - Exceeded. The clean-clone run of commit 8b9c7a7 took 296 CPU minutes (255 for commit 0c89f8a), over the 200 that a 2-core machine allows, and is listed as open.
    * - 28
      - Untrimmed sigma 8.4 mV against a trim range of about +-20 mV, and the code is chosen again at
        each condition, so its drift over temperature is never seen.

@@ -22,7 +22,8 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 Every figure below is from the schematic: transistor netlists with junction areas and estimated
 wire loads. Nothing is drawn or extracted yet, and the model is not built. The row figures come
 from `bash .ci/run` on a clean clone of commit 8b9c7a7 (`make check`, then
-`signoff run signoff/lasdemod.toml`), whose verdict was SIGNOFF OPEN. The chain benches take the
+`signoff run signoff/lasdemod.toml`), whose verdict was SIGNOFF OPEN, with model_shift and startup_settled as the failing rows, both
+pending. The chain benches take the
 carrier through the antenna fixture, and their own step check shows that the 20 ps step damps the
 tank, so the carrier at the port is 323 to 349 mV in these runs instead of 400 mV (see Still
 pending).
@@ -39,7 +40,7 @@ pending).
 | bias_startup: start_us, ramps of 0.1, 1 and 100 us (1.0) | 0.46, 0.56, 0 | 0.67, 0.65, 0 | 0.40, 0.62, 0 | met |
 | bias_loop: loop_gain_db (-3) | -8.1 | -8.0 | -7.9 | met |
 | model_shift: % (10) | | | | pending, no model yet |
-| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | @SENS0@ | @SENS1@ | @SENS2@ | gates nothing |
+| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | 0 | 0 | 0 | met, gates nothing |
 
 The project's own rows, from the same run:
 
@@ -182,8 +183,9 @@ The error counter finds one common latency, then requires both chips of every co
 hold below 0.3 or above 0.7 of vdd through the middle half of the chip, as a decoder that samples
 every chip needs. min_chip_ns is the shortest time between two edges of out over the counted bits.
 
-The clean-clone run of the first revision of these benches (commit 0c89f8a) took 255 CPU minutes
-(user plus system) and 47 minutes on 8 cores. That is over the 200 CPU minutes that a 2-core CI
+The clean-clone run of commit 8b9c7a7 took 296 CPU minutes (user plus system) and 53 minutes on
+8 cores, with other simulations sharing the machine; an earlier one of commit 0c89f8a took 255 CPU
+minutes and 47 minutes. That is over the 200 CPU minutes that a 2-core CI
 machine allows, and it is listed as open. The longest runs are chain_slow (about 35 CPU minutes a
 corner, six runs with the stretch row), the stress bench (two runs of about 20 minutes) and the
 trim (30 samples).
