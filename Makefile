@@ -5,7 +5,7 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test signoff pending blocks crossings range step settle clean
+.PHONY: all deps sim check test layout pictures signoff pending blocks crossings range step settle clean
 
 all: check
 
@@ -34,6 +34,23 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 check: test signoff
+
+# drawn blocks, GDS under build/gds
+LAYOUT_CELLS := lasdemod_shifter lasdemod_slicer
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
+
+# layout pictures for the documents, written by layout/picture.py
+pictures: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py \
+	    -rd input=build/gds/$$cell.gds -rd output=doc/layout_$$cell.png || exit 1; \
+	done
 
 blocks:
 	@for corner in $(BLOCK_CORNERS); do \
