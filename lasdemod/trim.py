@@ -15,8 +15,12 @@ import numpy as np
 from lasdemod import raw
 
 STEP = 0.5e-3
+COARSE_STEP = 4e-3
 BITS = 4
 NO_CORRECTION = 0b1000
+# The slicer creeps through mid-supply and can ring once at code 1111, so the direction of the
+# trim is taken four codes either side of no correction.
+POLARITY_CODES = (0b0100, 0b1100)
 RAMP = 1e-6
 BUFFER = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lasdemod_buf.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -148,6 +152,19 @@ def trip_points(time, cmp, staircase, threshold, env=ENV):
     return Threshold(staircase.level_up(up), staircase.level_down(down), env, delay)
 
 
+def refine(coarse, template, coarse_step=COARSE_STEP):
+    """Fine staircase from one coarse step below the falling trip to one above the rising trip.
+    coarse holds the levels at which cmp flipped on a staircase of coarse_step, so the rising
+    trip lies within one coarse step below coarse.up and the falling one within one above coarse.down.
+    """
+    if coarse.up < coarse.down:
+        raise TrimError(f"the coarse search found a rising trip at {coarse.up * 1e3:.1f} mV "
+                        f"below the falling trip at {coarse.down * 1e3:.1f} mV")
+    base = coarse.down - coarse_step
+    window = (coarse.up + coarse_step - base) / 2
+    return replace(template, base=base, window=window)
+
+
 def successive_approximation(measure, direction):
     """Code with the smallest offset, from trials that set one bit at a time, MSB first.
 
@@ -174,10 +191,10 @@ def successive_approximation(measure, direction):
 
 
 def polarity(low, high):
-    """+1 if the offset rises from code 0000 to 1111, -1 if it falls."""
+    """+1 if the offset rises from the lower polarity code to the upper one, -1 if it falls."""
     if high == low:
-        raise TrimError(f"the offset is {low * 1e3:.2f} mV at both code 0000 and 1111, "
-                        "so the trim has no effect")
+        raise TrimError(f"the offset is {low * 1e3:.2f} mV at both code "
+                        f"{POLARITY_CODES[0]:04b} and {POLARITY_CODES[1]:04b}, so the trim has no effect")
     return 1 if high > low else -1
 
 
@@ -204,7 +221,7 @@ def procedure(measure, report=print, conditions=CONDITIONS):
         return thresholds[code].offset
 
     raw_offset = offset(NO_CORRECTION)
-    direction = polarity(offset(0), offset((1 << BITS) - 1))
+    direction = polarity(*(offset(code) for code in POLARITY_CODES))
     report(f"a higher code {'raises' if direction > 0 else 'lowers'} the offset")
     code, _ = successive_approximation(offset, direction)
 
@@ -335,8 +352,9 @@ class Session:
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, staircase, env=ENV):
+    def __init__(self, folder, header, netlist, vdd, staircase, env=ENV, coarse_step=COARSE_STEP):
         self.folder = folder
+        self.coarse_step = coarse_step
         self.vdd = vdd
         self.staircase = staircase
         self.env = env
@@ -364,18 +382,28 @@ class Bench:
             self.session.command(f"alter @vtrim{bit}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
         self.session.command(f"alter @venv[dc] = {condition.env:g}")
         self.staircase = replace(self.staircase, base=condition.env - self.staircase.window)
-        self.session.command(f"alter @vbase[dc] = {self.staircase.base:g}")
         self.vdd = condition.vdd
         self.env = condition.env
 
     def threshold(self, code, condition=CONDITIONS[0]):
+        """Trip points from a coarse staircase over the whole window, then a fine one around them."""
         self.set_condition(code, condition)
+        coarse = replace(self.staircase, step=self.coarse_step)
+        found = self.search(code, condition, coarse, "coarse")
+        fine = refine(found, self.staircase, self.coarse_step)
+        return self.search(code, condition, fine, "fine")
+
+    def search(self, code, condition, staircase, name):
+        times, levels = staircase.points()
+        points = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in zip(times, levels))
+        self.session.command(f"alter @vbase[dc] = {staircase.base:g}")
+        self.session.command(f"alter @vstairs[pwl] = [ {points} ]")
 
         started = clock.monotonic()
         # ngspice caps its time step at the print step, so that step is half a dwell, not an edge.
-        step = self.staircase.dwell / 2
+        step = staircase.dwell / 2
         try:
-            self.session.command(f"tran {step:.6e} {self.staircase.stop:.6e} 0 {step:.6e} uic")
+            self.session.command(f"tran {step:.6e} {staircase.stop:.6e} 0 {step:.6e} uic")
         except TrimError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -385,14 +413,15 @@ class Bench:
             print(f"trim: the solver stalled at code {code:04b}; rerunning with a step of "
                   f"{step / 10:.1e} s", file=sys.stderr)
             step /= 10
-            self.session.command(f"tran {step:.6e} {self.staircase.stop:.6e} 0 {step:.6e} uic")
+            self.session.command(f"tran {step:.6e} {staircase.stop:.6e} 0 {step:.6e} uic")
         self.runs += 1
-        name = f"code{code:04b}_{self.runs}.raw"
-        self.session.command(f"write {name} v(cmp) v(ref)")
-        plot = raw.read(self.folder / name, "tran")
-        found = trip_points(plot["time"].real, plot["v(cmp)"].real, self.staircase, self.vdd / 2,
+        raw_name = f"code{code:04b}_{self.runs}.raw"
+        self.session.command(f"write {raw_name} v(cmp) v(ref)")
+        plot = raw.read(self.folder / raw_name, "tran")
+        found = trip_points(plot["time"].real, plot["v(cmp)"].real, staircase, self.vdd / 2,
                             self.env)
-        print(f"trim: run {self.runs} at {condition.name}, code {code:04b} took {clock.monotonic() - started:.1f} s, "
+        print(f"trim: run {self.runs} at {condition.name}, code {code:04b}, {name} "
+              f"{staircase.step * 1e3:g} mV steps, took {clock.monotonic() - started:.1f} s, "
               f"flip {found.delay * 1e9:.0f} ns after its step", file=sys.stderr)
         return found
 
@@ -404,7 +433,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lasdemod.trim", description=__doc__)
     parser.add_argument("--window-mv", type=float, default=60,
                         help="search from env minus this to env plus this")
-    parser.add_argument("--dwell-ns", type=float, default=200, help="time on each 0.5 mV step")
+    parser.add_argument("--dwell-ns", type=float, default=200, help="time on each step")
+    parser.add_argument("--coarse-mv", type=float, default=COARSE_STEP * 1e3,
+                        help="step of the first search over the whole window")
     args = parser.parse_args(argv)
 
     try:
@@ -426,7 +457,7 @@ def main(argv=None):
     bench = None
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        bench = Bench(folder, header, netlist, vdd, staircase, ENV)
+        bench = Bench(folder, header, netlist, vdd, staircase, ENV, args.coarse_mv * 1e-3)
         figures = procedure(bench.threshold,
                             report=lambda text: print(f"trim: {text}", file=sys.stderr))
     except (TrimError, raw.RawError, OSError) as error:

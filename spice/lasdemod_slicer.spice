@@ -2,8 +2,8 @@
 
 .subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss
 
-* tail, four units, no cascode to leave 0.15 V across it at 1.1 V with inputs at 0.6 V
-XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=4
+* tail, five units, no cascode to leave 0.15 V across it at 1.1 V with inputs at 0.6 V
+XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=5
 
 * input pair
 * Short and wide gives a lower source-gate voltage than 16u/0.5u with under a third of

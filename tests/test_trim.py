@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import subprocess
 import sys
@@ -92,6 +93,35 @@ def test_short_run_fails():
         trim.trip_points(time[keep], cmp[keep], stairs, 0.6)
 
 
+@pytest.mark.parametrize("offset, hysteresis", [(6.23e-3, 4.31e-3), (-11.13e-3, 2.74e-3),
+                                                (0.11e-3, 18.37e-3)])
+def test_fine_search_around_the_coarse_trips_gives_the_full_search(offset, hysteresis):
+    full = staircase()
+    time, cmp = comparator(full, offset, hysteresis)
+    expected = trim.trip_points(time, cmp, full, 0.6)
+
+    coarse = dataclasses.replace(full, step=4e-3)
+    time, cmp = comparator(coarse, offset, hysteresis)
+    rough = trim.trip_points(time, cmp, coarse, 0.6)
+    fine = trim.refine(rough, full, 4e-3)
+    print(f"coarse {rough.down * 1e3:.1f} to {rough.up * 1e3:.1f} mV, fine from "
+          f"{fine.base * 1e3:.1f} mV over {fine.count} steps")
+
+    # the fine staircase is shorter, starts below the falling trip and ends above the rising one
+    assert fine.count < full.count / 2
+    assert fine.base < expected.down and fine.base + 2 * fine.window > expected.up
+    time, cmp = comparator(fine, offset, hysteresis)
+    found = trim.trip_points(time, cmp, fine, 0.6)
+    assert found.up == pytest.approx(expected.up, abs=1e-9)
+    assert found.down == pytest.approx(expected.down, abs=1e-9)
+
+
+def test_refine_fails_on_crossed_trips():
+    crossed = trim.Threshold(up=ENV - 4e-3, down=ENV + 4e-3)
+    with pytest.raises(trim.TrimError, match="below the falling trip"):
+        trim.refine(crossed, staircase())
+
+
 def dac(raw_offset, lsb, direction):
     return lambda code: raw_offset + direction * lsb * (code - trim.NO_CORRECTION)
 
@@ -144,7 +174,7 @@ def test_procedure_measures_the_direction(direction, code):
     assert figures["offset_trimmed_mv"] == pytest.approx(offset(code) * 1e3)
     assert abs(figures["offset_trimmed_mv"]) < 1.5
     assert figures["hysteresis_mv"] == pytest.approx(18.0)
-    assert calls[:3] == [(0b1000, first), (0b0000, first), (0b1111, first)]
+    assert calls[:3] == [(0b1000, first), (0b0100, first), (0b1100, first)]
 
     # the chosen code at the other conditions, then the first again
     others = [(code, condition.name) for condition in trim.CONDITIONS[1:]]
@@ -171,12 +201,13 @@ def test_code_is_chosen_at_the_first_condition_alone():
 
 def test_procedure_fails_when_the_draw_changes():
     offset = dac(13.2e-3, 2.9e-3, 1)
-    runs = []
+    others = []
 
     def measure(trial, condition):
-        runs.append(trial)
         # a new draw after the other conditions shifts the first one
-        level = offset(trial) + (1.5e-3 if len(runs) > 8 else 0.0)
+        if condition != trim.CONDITIONS[0]:
+            others.append(condition)
+        level = offset(trial) + (1.5e-3 if others else 0.0)
         return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
 
     with pytest.raises(trim.TrimError, match="did not keep its mismatch"):
