@@ -23,12 +23,13 @@ LOW_LEVEL = 0.5
 EDGE_SHARE = 0.05
 
 # onset, lead-in, bit period and pattern of each chain bench (times in ns)
+# The chain benches start from a settled operating point, so their carrier starts at 100 ns.
 BENCHES = {
-    "chain_fast": dict(onset=1000, lead_in=2000, bit=200, pattern=FAST_PATTERN),
-    "chain_constant": dict(onset=1000, lead_in=2000, bit=200, pattern=CONSTANT_PATTERN),
-    "chain_slow": dict(onset=1000, lead_in=4000, bit=1000, pattern=SLOW_PATTERN),
-    "chain_fast_prbs": dict(onset=1000, lead_in=2000, bit=200, pattern=prbs7(PRBS_SEED, 12)),
-    "chain_slow_prbs": dict(onset=1000, lead_in=4000, bit=1000, pattern=prbs7(PRBS_SEED, 8)),
+    "chain_fast": dict(onset=100, lead_in=2000, bit=200, pattern=FAST_PATTERN),
+    "chain_constant": dict(onset=100, lead_in=2000, bit=200, pattern=CONSTANT_PATTERN),
+    "chain_slow": dict(onset=100, lead_in=2000, bit=1000, pattern=SLOW_PATTERN),
+    "chain_fast_prbs": dict(onset=100, lead_in=2000, bit=200, pattern=prbs7(PRBS_SEED, 12)),
+    "chain_slow_prbs": dict(onset=100, lead_in=2000, bit=1000, pattern=prbs7(PRBS_SEED, 8)),
     "startup": dict(onset=1000, lead_in=0, bit=200, pattern=FAST_PATTERN + "010"),
     "startup_settled": dict(onset=100, lead_in=0, bit=200, pattern=FAST_PATTERN + "010"),
 }

@@ -240,6 +240,18 @@ commit 0c89f8a). In the same run the trim of sample 23 failed, because at code 0
 once at its threshold (flip, flip back 118 ns later on the next 0.5 mV step, flip again). The
 slicer went back to four units, and the settled start-up row stays open.
 
+**Settled start-up with four tail units.** Trapezoidal integration raised the carrier at the port
+by about 15 %, but the settled start-up at the slow corner still gave its first correct bit at
+2.277 us (`signoff sim signoff/lasdemod.toml startup_settled --corner slow` with four tail units).
+Five tail units gave 1.269 us in the same run, and all 30 trim samples then held within -3.5 to
++2.75 mV, so the slicer now has five.
+
+**Trim direction taken at the extreme codes.** With the coarse 4 mV staircase, sample 1 failed at
+code 1111: cmp crept from 0.05 to 0.5 V over four steps (16 mV), rose to 0.74 V and fell back to
+0.19 V before it switched. At that code the trim current into one branch is large against the
+hysteresis current, and the output stage stays near its linear region. The direction of the trim
+is now taken at codes 0100 and 1100, and the behaviour at codes 0000 and 1111 is listed as open.
+
 **Port bench operating point with a supply ramp.** Forcing the fallback operating point to a 40 us
 transient with a 1 us supply ramp (`optran 0 0 0 100n 40u 1u`) stalled with 'timestep too small'
 on the antenna coil at the typical and fast corners, so port_capacitance had no value there. The
@@ -253,5 +265,11 @@ reference are those of this revision). The carrier's peak at the port rose from 
 sh_shift_mv from 123 to 179 mV and margin_mv from 25.2 to 29.9 mV. Gear integration at twenty
 points a period damps the Q = 10 antenna tank, so every chain figure of this project is taken at a
 carrier about 15 % below the one that the bench sets, and the first cut's remark that the clamps
-load the tank to 317 to 345 mV rests largely on this. The 2 % step check fails. It is open, and
-the next step is trapezoidal integration or a finer step, checked the same way.
+load the tank to 317 to 345 mV rests largely on this. The 2 % step check fails.
+
+**Trapezoidal integration at 20 ps.** With method=trap the carrier at the port reached 402 mV at
+20 ps and 396 mV at 10 ps (chain_fast at typical, run by `signoff sim` with trap in place of gear).
+margin_mv moved by 1.3 % and sh_shift_mv by 3.3 % (185.4 against 179.5 mV), so the tank is no
+longer damped. The remaining error is the frequency warping of the trapezoidal rule, which
+detunes the Q = 10 tank by about 0.75 % at 20 ps. Every bench now uses trap. The 2 % check still
+fails on sh_shift_mv, and a 15 ps step would cost a third more CPU time.
