@@ -341,6 +341,23 @@ Found in the second revision
        integration at twenty points a period damps the Q = 10 antenna tank, so the chain rows are
        judged at a carrier about 15 % below the one that the bench sets. (Found by the step check.)
      - major
-     - None yet. Trapezoidal integration or a finer step, shown by the same check.
+     - Every bench integrates with the trapezoidal rule, which does not damp the tank.
      - make step (doc/step.md).
-     - Open
+     - Partly fixed. At typical the carrier is 402 mV with 20 ps and 396 mV with 10 ps, margin_mv moves by 1.3 % and sh_shift_mv by 3.3 %, so the 2 % check still fails on the shift (frequency warping of the trapezoidal rule, about 0.75 % of detuning at 20 ps). Listed as step_check.
+   * - 37
+     - At trim code 1111 cmp creeps from 0.05 to 0.5 V over 16 mV of input and rings once before it
+       switches (trim sample 1, coarse 4 mV staircase). The trim current into one branch is then
+       large against the hysteresis current. A part whose offset needs an end code may chatter.
+     - major
+     - None in the circuit yet. The trim takes its direction at codes 0100 and 1100, and the 30
+       samples choose codes 0010 to 1011.
+     - trim bench (its log prints every run).
+     - Open, listed as slicer_end_codes.
+   * - 38
+     - The slicer's hysteresis spreads from 0.5 to 6.5 mV over the 30 samples (sample 25 gives 0.5 mV
+       at 70 C and 1.3 V). The steering devices HA and HB are 0.3 by 0.13 um, so their mismatch
+       sets the hysteresis.
+     - minor
+     - None yet. Larger steering devices, checked on the trim's hysteresis figure.
+     - trim bench (hysteresis_mv, the smallest over the three conditions).
+     - Open, listed as slicer_hysteresis.
