@@ -22,7 +22,9 @@ NO_CORRECTION = 0b1000
 # trim is taken four codes either side of no correction.
 POLARITY_CODES = (0b0100, 0b1100)
 RAMP = 1e-6
-BUFFER = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lasdemod_buf.spice"
+SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
+BUFFER = SPICE / "lasdemod_buf.spice"
+BIAS = SPICE / "lasdemod_bias.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence",
          "too many args")
@@ -256,7 +258,7 @@ def spiceinit(folder):
     path.write_text("\n".join(lines) + "\n")
 
 
-def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None):
+def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None, bias=None):
     times, levels = staircase.points()
     stairs = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in zip(times, levels))
     lines = [
@@ -264,6 +266,7 @@ def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None):
         f".include {header}",
         f".include {netlist}",
         *([f".include {buffer}"] if buffer else []),
+        *([f".include {bias}"] if bias else []),
         ".options reltol=1e-4 method=gear",
         "",
         "* supply ramp, so the bias starts as it does in the chip",
@@ -359,16 +362,23 @@ class Bench:
         self.staircase = staircase
         self.env = env
         text = pathlib.Path(netlist).read_text().lower()
-        for cell in ("lasdemod_bias", "lasdemod_slicer"):
-            if f".subckt {cell}" not in text:
-                raise TrimError(f"{netlist} holds no {cell}")
+        if ".subckt lasdemod_slicer" not in text:
+            raise TrimError(f"{netlist} holds no lasdemod_slicer")
+
+        # bias the slicer from the project's bias cell where the netlist has none
+        bias = None
+        if ".subckt lasdemod_bias" not in text:
+            if not BIAS.exists():
+                raise TrimError(f"{netlist} holds no lasdemod_bias, and {BIAS} is missing")
+            bias = BIAS
 
         # load cmp with the output buffer
         buffer = None
         if ".subckt lasdemod_buf" not in text and BUFFER.exists():
             buffer = BUFFER
         load = ".subckt lasdemod_buf" in text or buffer is not None
-        (folder / "trim.sp").write_text(deck(header, netlist, vdd, staircase, load, env, buffer))
+        (folder / "trim.sp").write_text(deck(header, netlist, vdd, staircase, load, env, buffer,
+                                                   bias))
         spiceinit(folder)
         self.session = Session(folder, "trim.sp")
         self.runs = 0

@@ -321,8 +321,16 @@ def test_deck_loads_cmp_with_the_project_buffer(cases):
 def test_command_fails_without_the_cells(cases):
     result = run_trim(cases, "* empty\n")
     assert result.returncode != 0
-    assert "lasdemod_bias" in result.stderr
+    assert "lasdemod_slicer" in result.stderr
     assert result.stdout == ""
+
+
+def test_deck_takes_the_project_bias_when_the_netlist_has_none(cases):
+    stairs = staircase()
+    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, True, bias=trim.BIAS)
+    assert f".include {trim.BIAS}" in text
+    assert "Xbias vbp vbn vcp vdd vss lasdemod_bias" in text
+    assert f".include {trim.BIAS}" not in trim.deck("header.spice", "cells.spice", 1.2, stairs, True)
 
 
 def test_command_fails_without_environment():
