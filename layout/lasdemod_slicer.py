@@ -1,0 +1,370 @@
+# Slicer layout
+
+import pya
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lasdemod_slicer")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2),
+    "metal3_text": (30, 25), "nwell": (31, 0),
+}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "cmp", "vbp", "vbn", "vdd", "vss"]
+PITCH = 0.6
+PAD = 0.3
+STUB = 0.2
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):
+    square("metal1", x, y, PAD)
+    square("via1", x, y, 0.19)
+    square("metal2", x, y, PAD)
+
+
+def via2(x, y):
+    square("metal2", x, y, PAD)
+    square("via2", x, y, 0.19)
+    square("metal3", x, y, PAD)
+
+
+def contact(x, y):
+    square("cont", x, y, 0.16)
+
+
+# kit devices, one PCell variant per size
+variants = {}
+
+
+def variant(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in variants:
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        boxes = {}
+        for name in ("activ", "poly", "metal1"):
+            boxes[name] = [shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box()]
+        active = pya.DBox()
+        for item in boxes["activ"]:
+            active += item
+        stripes = sorted({(item.left, item.bottom, item.right, item.top) for item in boxes["metal1"]})
+        fingers = sorted({(item.left, item.bottom, item.right, item.top) for item in boxes["poly"]})
+        variants[key] = (cell, active, stripes, fingers)
+    return variants[key]
+
+
+class Device:
+    """A transistor or tap in a row, with the net of each stripe and of its gate."""
+
+    def __init__(self, kind, nets, gate=None, **params):
+        self.kind = kind
+        self.nets = nets
+        self.gate = gate
+        self.cell, self.active, self.stripes, self.fingers = variant(kind, **params)
+        self.x = 0.0
+        self.y = 0.0
+
+    @property
+    def width(self):
+        return self.active.width()
+
+    @property
+    def height(self):
+        return self.active.height()
+
+    def stripe_pins(self):
+        """(net, x, y) at the bottom of every source or drain stripe, or of a tap's metal."""
+        if self.kind in ("ntap1", "ptap1"):
+            return [(self.nets[0], self.x + self.active.center().x, self.y + 0.1)]
+        return [(self.nets[index % len(self.nets)], self.x + (left + right) / 2, self.y + bottom)
+                for index, (left, bottom, right, top_edge) in enumerate(self.stripes)]
+
+    def gate_pin(self):
+        if self.gate is None:
+            return None
+        left = self.fingers[0][0]
+        right = self.fingers[-1][2]
+        return (self.gate, self.x + (left + right) / 2, self.y + self.height + 0.3)
+
+    def draw(self):
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(self.x, self.y)))
+        if self.gate is None:
+            return
+
+        # join the fingers above the active area and contact them there
+        left = self.x + self.fingers[0][0]
+        right = self.x + self.fingers[-1][2]
+        middle = (left + right) / 2
+        ceiling = self.y + self.height
+        for finger in self.fingers:
+            box("poly", self.x + finger[0], ceiling - 0.05, self.x + finger[2], ceiling + 0.2)
+        box("poly", min(left, middle - 0.15), ceiling + 0.15, max(right, middle + 0.15), ceiling + 0.45)
+        contact(middle, ceiling + 0.3)
+        box("metal1", middle - 0.13, ceiling + 0.22, middle + 0.13, ceiling + 0.38)
+
+
+def ntap():
+    return Device("ntap1", ["vdd"], w="1u", l="1u")
+
+
+def ptap():
+    return Device("ptap1", ["vss"], w="1u", l="1u")
+
+
+def pmos(source, gate, drain, w, l, ng=1):
+    return Device("pmos", [source, drain], gate, w=w, l=l, ng=ng)
+
+
+def nmos(source, gate, drain, w, l, ng=1):
+    return Device("nmos", [source, drain], gate, w=w, l=l, ng=ng)
+
+
+# rows, bottom up
+# Every half of a matched pair sits on the common centroid of its row, with dummies at the ends.
+nmos_row = [
+    ptap(),
+    nmos("vss", "vss", "vss", "1u", "0.5u"),
+    nmos("vss", "a", "mirror", "1u", "0.5u"),
+    nmos("vss", "b", "cmp", "1u", "0.5u"),
+    nmos("vss", "b", "a", "0.7u", "0.5u"),
+    nmos("vss", "a", "b", "0.7u", "0.5u"),
+    nmos("vss", "a", "a", "1u", "0.5u"),
+    nmos("vss", "b", "b", "1u", "0.5u"),
+    nmos("vss", "b", "b", "1u", "0.5u"),
+    nmos("vss", "a", "a", "1u", "0.5u"),
+    nmos("vss", "a", "b", "0.7u", "0.5u"),
+    nmos("vss", "b", "a", "0.7u", "0.5u"),
+    nmos("vss", "b", "cmp", "1u", "0.5u"),
+    nmos("vss", "a", "mirror", "1u", "0.5u"),
+    nmos("vss", "vss", "vss", "1u", "0.5u"),
+    ptap(),
+    nmos("hn", "cmp", "hold", "0.15u", "1u"),
+    nmos("vss", "vbn", "hn", "1u", "4u"),
+    *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
+    ptap(),
+]
+
+pmos_row = [
+    ntap(),
+    pmos("vdd", "mirror", "mirror", "0.6u", "0.3u"),
+    pmos("vdd", "mirror", "cmp", "0.6u", "0.3u"),
+    pmos("hp", "cmp", "hold", "0.15u", "1u"),
+    pmos("vdd", "vbp", "hp", "1u", "4u"),
+    pmos("hsrc", "hold", "a", "0.3u", "0.13u"),
+    pmos("hsrc", "cmp", "b", "0.3u", "0.13u"),
+    ntap(),
+    *[device for bit in range(4) for device in (
+        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
+        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
+    ntap(),
+    *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
+    ntap(),
+    pmos("vdd", "vbp", "hsrc", "1u", "20u"),
+    ntap(),
+]
+
+
+# input pair quad: halves of M1 (env) and M2 (ref) on the diagonals, drains in the middle
+def pair_half(gate, drain):
+    return pmos("tail", gate, drain, "8u", "0.15u", 2)
+
+
+def pair_dummy():
+    return pmos("vdd", "vdd", "vdd", "8u", "0.15u", 2)
+
+
+quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap()]
+quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
+rows = [nmos_row, pmos_row, quad_lower, quad_upper]
+
+# x placement
+for row in rows:
+    x = 0.0
+    for device in row:
+        device.x = x
+        x += device.width + 0.8
+
+# nets of each channel; channel k lies under row k, and row k's gates go up to channel k + 1
+channels = [{"sd": [], "gate": []} for _ in range(len(rows) + 1)]
+for index, row in enumerate(rows):
+    for device in row:
+        channels[index]["sd"] += [pin[0] for pin in device.stripe_pins()]
+        if device.gate is not None:
+            channels[index + 1]["gate"].append(device.gate)
+
+# y placement: gate tracks at the bottom of a channel, source and drain tracks at the top
+tracks = []
+y = 0.0
+for index, channel in enumerate(channels):
+    for key in ("gate", "sd"):
+        channel[key + "_y"] = {}
+        for net in dict.fromkeys(channel[key]):
+            channel[key + "_y"][net] = y
+            y += PITCH
+    if index < len(rows):
+        for device in rows[index]:
+            device.y = y
+        y += max(device.height for device in rows[index]) + 0.95
+channel_top = y
+
+# pins at their places, each on its own track
+for index, channel in enumerate(channels):
+    channel["sd"] = [pin for device in rows[index] for pin in device.stripe_pins()] if index < len(rows) else []
+    channel["gate"] = [device.gate_pin() for device in rows[index - 1] if device.gate is not None] if index else []
+    for key in ("gate", "sd"):
+        for net, y_track in channel[key + "_y"].items():
+            tracks.append((net, y_track, [pin[1] for pin in channel[key] if pin[0] == net]))
+
+for row in rows:
+    for device in row:
+        device.draw()
+
+# stripes down to their tracks, gates up to theirs
+for channel in channels:
+    for net, x, y_pin in channel["sd"]:
+        y_track = channel["sd_y"][net]
+        box("metal1", x - STUB / 2, y_track, x + STUB / 2, y_pin + 0.1)
+        via1(x, y_track)
+    for net, x, y_pin in channel["gate"]:
+        y_track = channel["gate_y"][net]
+        box("metal1", x - STUB / 2, y_pin, x + STUB / 2, y_track)
+        via1(x, y_track)
+
+
+# trim DAC and tail: long units stacked in columns, source bar on the left, drains to the right
+# Each bit's units sit symmetrically about the column's middle, with D0 and DB on the two middle places.
+DAC_ORDER = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "d0", "b",
+             "d3", "d2", "d3", "d1", "d3", "d2", "d3"]
+trunks = {}
+
+
+def add_trunk(net, x, y_top):
+    trunks.setdefault(net, []).append((x, y_top))
+
+
+def column(x0, y0, drains, w, l, pitch, drain_x):
+    """Units of one gate net (vbp) between two dummies tied to vdd. Returns the column's top."""
+    cell, active, stripes, fingers = variant("pmos", w=w, l=l, ng=1)
+    height = active.height()
+    length = active.width()
+    count = len(drains) + 2
+    places = [y0 + index * pitch for index in range(count)]
+    for place in places:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, place)))
+    poly_left, poly_right = x0 + fingers[0][0], x0 + fingers[0][2]
+    drain_left, drain_right = x0 + stripes[-1][0], x0 + stripes[-1][2]
+    source_left, source_right = x0 + stripes[0][0], x0 + stripes[0][2]
+
+    # one poly sheet over the units, contacted in every gap
+    box("poly", poly_left, places[1] - 0.18, poly_right, places[-2] + height + 0.18)
+    gate_x = (poly_left + poly_right) / 2
+    for place in places[1:-2]:
+        middle = place + height + (pitch - height) / 2
+        box("metal1", poly_left + 0.6, middle - 0.1, poly_right - 0.6, middle + 0.1)
+        contact_x = poly_left + 0.7
+        while contact_x < poly_right - 0.6:
+            contact(contact_x, middle)
+            contact_x += 1.0
+        via1(gate_x, middle)
+        via2(gate_x, middle)
+    box("metal3", gate_x - 0.15, places[1], gate_x + 0.15, places[-2] + height)
+    add_trunk("vbp", gate_x, places[-2] + height)
+
+    # dummies: gate, source and drain on vdd through a strap on the outer side
+    for place, side in ((places[0], -1), (places[-1], 1)):
+        edge = place if side < 0 else place + height
+        strap = edge + side * 0.38
+        box("poly", poly_left, edge, poly_right, edge + side * 0.55)
+        contact_x = poly_left + 0.4
+        while contact_x < poly_right - 0.3:
+            contact(contact_x, strap)
+            contact_x += 1.0
+        box("metal1", source_left, strap - 0.1, drain_right, strap + 0.1)
+        box("metal1", drain_left, edge, drain_right, strap)
+
+        # ties to the well just outside the strap
+        tap_x = x0 + 0.2
+        while tap_x + 1.0 < x0 + length:
+            tap_y = edge + side * 0.9 if side > 0 else edge - 1.9
+            top.insert(pya.DCellInstArray(variant("ntap1", w="1u", l="1u")[0].cell_index(),
+                                          pya.DTrans(tap_x, tap_y)))
+            box("metal1", tap_x + 0.3, strap, tap_x + 0.7, tap_y + 0.5)
+            tap_x += 4.0
+
+    # source bar on vdd, with its own trunk
+    bar_bottom = places[0] - 0.48
+    bar_top = places[-1] + height + 0.48
+    box("metal1", source_left, bar_bottom, source_right, bar_top)
+    source_x = (source_left + source_right) / 2
+    for place in places[1:-1]:
+        middle = place + height + (pitch - height) / 2 if place != places[-2] else place - (pitch - height) / 2
+        via1(source_x, middle)
+        via2(source_x, middle)
+    box("metal3", source_x - 0.15, places[0], source_x + 0.15, places[-1] + height)
+    add_trunk("vdd", source_x, places[-1] + height)
+
+    # drains to their trunks
+    for place, net in zip(places[1:-1], drains):
+        x = drain_x[net]
+        box("metal1", drain_left, place + height / 2 - 0.15, x + 0.15, place + height / 2 + 0.15)
+        via1(x, place + height / 2)
+        via2(x, place + height / 2)
+    for net, x in drain_x.items():
+        add_trunk(net, x, places[-2] + height)
+    return places[-1] + height + 2.4
+
+
+dac_y = channel_top + 2.2
+dac_drain_x = {net: 17.3 + PITCH * index for index, net in enumerate(["d0", "d1", "d2", "d3", "b"])}
+dac_top = column(0.0, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
+tail_x = 17.3 + PITCH * 5 + 0.9
+tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
+block_top = max(dac_top, tail_top)
+
+# every net on more than one track, and every port, gets a trunk; ports on the left edge
+track_count = {}
+for net, y_track, xs in tracks:
+    track_count[net] = track_count.get(net, 0) + 1
+left_nets = [net for net in dict.fromkeys([net for net, _, _ in tracks] + PORTS)
+             if net in PORTS or (track_count.get(net, 0) > 1 and net not in trunks)]
+left_edge = min(device.x for row in rows for device in row) - 1.0
+bottom_edge = min(y_track for _, y_track, _ in tracks) - 1.0
+for index, net in enumerate(left_nets):
+    add_trunk(net, left_edge - PITCH * index, None)
+
+# tracks from their pins to every trunk of the net
+for net, y_track, xs in tracks:
+    ends = xs + [x for x, _ in trunks.get(net, [])]
+    box("metal2", min(ends) - 0.15, y_track - 0.15, max(ends) + 0.15, y_track + 0.15)
+    for x, _ in trunks.get(net, []):
+        via2(x, y_track)
+
+# trunks from the lowest track of their net, ports from the bottom edge
+for net, places in trunks.items():
+    heights = [y_track for name, y_track, _ in tracks if name == net]
+    for x, y_top in places:
+        low = bottom_edge if y_top is None else min(heights)
+        high = max(heights) if y_top is None else y_top
+        box("metal3", x - 0.15, low, x + 0.15, high)
+        if y_top is None and net in PORTS:
+            box("metal3_pin", x - 0.15, low, x + 0.15, low + 0.6)
+            top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.3))
+
+# one n-well over every PMOS, from just under the PMOS row to the top
+pmos_bottom = pmos_row[0].y - 1.2
+box("nwell", left_edge - PITCH * len(left_nets), pmos_bottom,
+    max(device.x + device.width for row in rows for device in row) + 1.0, block_top)
+
+layout.write(output)
+print(f"layout: {output}, {len(left_nets)} port and shared trunks, top at {block_top:.2f} um")
