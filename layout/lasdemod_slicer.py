@@ -40,6 +40,13 @@ def via2(x, y):
     square("metal3", x, y, PAD)
 
 
+def stack(x, y):
+    """Metal1 to Metal3, with enough Metal2 between them for its least area."""
+    via1(x, y)
+    via2(x, y)
+    box("metal2", x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+
+
 def contact(x, y):
     square("cont", x, y, 0.16)
 
@@ -272,12 +279,11 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     for place in places[1:-2]:
         middle = place + height + (pitch - height) / 2
         box("metal1", poly_left + 0.6, middle - 0.1, poly_right - 0.6, middle + 0.1)
-        contact_x = poly_left + 0.7
-        while contact_x < poly_right - 0.6:
+        contact_x = poly_left + 0.75
+        while contact_x <= poly_right - 0.75:
             contact(contact_x, middle)
             contact_x += 1.0
-        via1(gate_x, middle)
-        via2(gate_x, middle)
+        stack(gate_x, middle)
     box("metal3", gate_x - 0.15, places[1], gate_x + 0.15, places[-2] + height)
     add_trunk("vbp", gate_x, places[-2] + height)
 
@@ -309,8 +315,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     source_x = (source_left + source_right) / 2
     for place in places[1:-1]:
         middle = place + height + (pitch - height) / 2 if place != places[-2] else place - (pitch - height) / 2
-        via1(source_x, middle)
-        via2(source_x, middle)
+        stack(source_x, middle)
     box("metal3", source_x - 0.15, places[0], source_x + 0.15, places[-1] + height)
     add_trunk("vdd", source_x, places[-1] + height)
 
@@ -318,8 +323,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     for place, net in zip(places[1:-1], drains):
         x = drain_x[net]
         box("metal1", drain_left, place + height / 2 - 0.15, x + 0.15, place + height / 2 + 0.15)
-        via1(x, place + height / 2)
-        via2(x, place + height / 2)
+        stack(x, place + height / 2)
     for net, x in drain_x.items():
         add_trunk(net, x, places[-2] + height)
     return places[-1] + height + 2.4

@@ -9,23 +9,31 @@ XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=5
 * Short and wide gives a lower source-gate voltage than 16u/0.5u with under a third of
 * the gate area, which keeps the load on env small. The wells sit at vdd, and the body
 * effect keeps the pair conducting down to -0.25 V.
-XM1 a env tail vdd sg13_lv_pmos w=16u l=0.15u ng=4
-XM2 b ref tail vdd sg13_lv_pmos w=16u l=0.15u ng=4
+XM1A a env tail vdd sg13_lv_pmos w=8u l=0.15u ng=2  ; halves on the diagonals of a quad
+XM1B a env tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
+XM2A b ref tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
+XM2B b ref tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
 
 * folded branches
 * Small diodes keep a and b fast and low enough for the pair at -0.25 V. The cross-coupled
 * pair at 0.7 of the diodes adds gain without latching, which divides the offset of the
 * output stage.
-XMN1 a a vss vss sg13_lv_nmos w=2u l=0.5u
-XMN2 b b vss vss sg13_lv_nmos w=2u l=0.5u
-XMX1 a b vss vss sg13_lv_nmos w=1.4u l=0.5u
-XMX2 b a vss vss sg13_lv_nmos w=1.4u l=0.5u
+XMN1A a a vss vss sg13_lv_nmos w=1u l=0.5u      ; halves placed ABBA in the row
+XMN1B a a vss vss sg13_lv_nmos w=1u l=0.5u
+XMN2A b b vss vss sg13_lv_nmos w=1u l=0.5u
+XMN2B b b vss vss sg13_lv_nmos w=1u l=0.5u
+XMX1A a b vss vss sg13_lv_nmos w=0.7u l=0.5u
+XMX1B a b vss vss sg13_lv_nmos w=0.7u l=0.5u
+XMX2A b a vss vss sg13_lv_nmos w=0.7u l=0.5u
+XMX2B b a vss vss sg13_lv_nmos w=0.7u l=0.5u
 
 * output stage
 * The sinks copy the diodes one to one. A smaller copy saved current but slewed cmp too
 * slowly for single 100 ns chips.
-XMO1 mirror a vss vss sg13_lv_nmos w=2u l=0.5u
-XMO2 cmp b vss vss sg13_lv_nmos w=2u l=0.5u
+XMO1A mirror a vss vss sg13_lv_nmos w=1u l=0.5u ; halves at the ends of the diode row
+XMO1B mirror a vss vss sg13_lv_nmos w=1u l=0.5u
+XMO2A cmp b vss vss sg13_lv_nmos w=1u l=0.5u
+XMO2B cmp b vss vss sg13_lv_nmos w=1u l=0.5u
 XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 
@@ -64,16 +72,6 @@ XSA2 a bar2 d2 vdd sg13_lv_pmos w=0.3u l=0.13u
 XSB2 b trim2 d2 vdd sg13_lv_pmos w=0.3u l=0.13u
 XSA3 a bar3 d3 vdd sg13_lv_pmos w=0.3u l=0.13u
 XSB3 b trim3 d3 vdd sg13_lv_pmos w=0.3u l=0.13u
-
-* wire loads
-XWT tail vss cparasitic c=3f
-XWA a vss cparasitic c=3f
-XWB b vss cparasitic c=3f
-XWM mirror vss cparasitic c=1f
-XWH hold vss cparasitic c=1f
-XWHP hp vss cparasitic c=0.5f
-XWHN hn vss cparasitic c=0.5f
-XWO cmp vss cparasitic c=2f
 .ends
 
 .subckt lasdemod_slicer_inv in out vdd vss
