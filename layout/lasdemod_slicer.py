@@ -16,6 +16,8 @@ layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "cmp", "vbp", "vbn", "vdd", "vss"]
 PITCH = 0.6
+# pairs kept off neighbouring tracks, to keep the coupling between them small
+APART = [{"a", "b"}, {"env", "ref"}]
 PAD = 0.3
 STUB = 0.2
 
@@ -164,18 +166,18 @@ nmos_row = [
 
 pmos_row = [
     ntap(),
-    pmos("vdd", "mirror", "mirror", "0.6u", "0.3u"),
-    pmos("vdd", "mirror", "cmp", "0.6u", "0.3u"),
-    pmos("hp", "cmp", "hold", "0.15u", "1u"),
-    pmos("vdd", "vbp", "hp", "1u", "4u"),
     pmos("hsrc", "hold", "a", "0.3u", "0.13u"),
     pmos("hsrc", "cmp", "b", "0.3u", "0.13u"),
-    ntap(),
     *[device for bit in range(4) for device in (
         pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
         pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
+    ntap(),
+    pmos("vdd", "mirror", "mirror", "0.6u", "0.3u"),
+    pmos("vdd", "mirror", "cmp", "0.6u", "0.3u"),
+    pmos("hp", "cmp", "hold", "0.15u", "1u"),
+    pmos("vdd", "vbp", "hp", "1u", "4u"),
     ntap(),
     pmos("vdd", "vbp", "hsrc", "1u", "20u"),
     ntap(),
@@ -214,10 +216,14 @@ for index, row in enumerate(rows):
 tracks = []
 y = 0.0
 for index, channel in enumerate(channels):
+    previous = None
     for key in ("gate", "sd"):
         channel[key + "_y"] = {}
         for net in dict.fromkeys(channel[key]):
+            if {previous, net} in APART:
+                y += PITCH
             channel[key + "_y"][net] = y
+            previous = net
             y += PITCH
     if index < len(rows):
         for device in rows[index]:
@@ -336,28 +342,40 @@ tail_x = 17.3 + PITCH * 5 + 0.9
 tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
 block_top = max(dac_top, tail_top)
 
-# every net on more than one track, and every port, gets a trunk; ports on the left edge
+# every net on more than one track, and every port, gets a trunk on the left
+# a and b go nearest, with vss between them, and vbn and vdd keep env and ref apart.
+# The DAC's trunk of b then stops at the highest track of b, which keeps b as short as a.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-left_nets = [net for net in dict.fromkeys([net for net, _, _ in tracks] + PORTS)
-             if net in PORTS or (track_count.get(net, 0) > 1 and net not in trunks)]
+nearest = ["a", "vss", "b", "vdd", "env", "vbn", "ref"]
+left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
+             if net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks)]
 left_edge = min(device.x for row in rows for device in row) - 1.0
 bottom_edge = min(y_track for _, y_track, _ in tracks) - 1.0
 for index, net in enumerate(left_nets):
     add_trunk(net, left_edge - PITCH * index, None)
 
-# tracks from their pins to every trunk of the net
+
+def reaches(net, x, y_top, y_track):
+    """Whether the trunk at x meets the track at y_track."""
+    if y_top is None or net not in left_nets:
+        return True
+    return y_track == max(y for name, y, _ in tracks if name == net)
+
+
+# tracks from their pins to every trunk of the net that they meet
 for net, y_track, xs in tracks:
-    ends = xs + [x for x, _ in trunks.get(net, [])]
+    places = [x for x, y_top in trunks.get(net, []) if reaches(net, x, y_top, y_track)]
+    ends = xs + places
     box("metal2", min(ends) - 0.15, y_track - 0.15, max(ends) + 0.15, y_track + 0.15)
-    for x, _ in trunks.get(net, []):
+    for x in places:
         via2(x, y_track)
 
-# trunks from the lowest track of their net, ports from the bottom edge
+# trunks from the lowest track that they meet, ports from the bottom edge
 for net, places in trunks.items():
-    heights = [y_track for name, y_track, _ in tracks if name == net]
     for x, y_top in places:
+        heights = [y_track for name, y_track, _ in tracks if name == net and reaches(net, x, y_top, y_track)]
         low = bottom_edge if y_top is None else min(heights)
         high = max(heights) if y_top is None else y_top
         box("metal3", x - 0.15, low, x + 0.15, high)
