@@ -16,7 +16,7 @@ layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "cmp", "vbp", "vbn", "vdd", "vss"]
 PITCH = 0.6
-# pairs kept off neighbouring tracks, to keep the coupling between them small
+# Keep these pairs off neighbouring tracks, so that they couple little.
 APART = [{"a", "b"}, {"env", "ref"}]
 PAD = 0.3
 STUB = 0.2
@@ -53,7 +53,7 @@ def contact(x, y):
     square("cont", x, y, 0.16)
 
 
-# kit devices, one PCell variant per size
+# read the kit's devices, one PCell variant per size
 variants = {}
 
 
@@ -111,7 +111,7 @@ class Device:
         if self.gate is None:
             return
 
-        # join the fingers above the active area and contact them there
+        # join the fingers above the active area and contact them
         left = self.x + self.fingers[0][0]
         right = self.x + self.fingers[-1][2]
         middle = (left + right) / 2
@@ -139,8 +139,8 @@ def nmos(source, gate, drain, w, l, ng=1):
     return Device("nmos", [source, drain], gate, w=w, l=l, ng=ng)
 
 
-# rows, bottom up
-# Every half of a matched pair sits on the common centroid of its row, with dummies at the ends.
+# list the rows, bottom up
+# Every matched pair is split into halves on a common centroid, with dummies at the row's ends.
 nmos_row = [
     ptap(),
     nmos("vss", "vss", "vss", "1u", "0.5u"),
@@ -179,12 +179,10 @@ pmos_row = [
     pmos("hp", "cmp", "hold", "0.15u", "1u"),
     pmos("vdd", "vbp", "hp", "1u", "4u"),
     ntap(),
-    pmos("vdd", "vbp", "hsrc", "1u", "20u"),
-    ntap(),
 ]
 
 
-# input pair quad: halves of M1 (env) and M2 (ref) on the diagonals, drains in the middle
+# draw the input quad with M1 (env) and M2 (ref) on the diagonals, drains in the middle
 def pair_half(gate, drain):
     return pmos("tail", gate, drain, "8u", "0.15u", 2)
 
@@ -193,18 +191,21 @@ def pair_dummy():
     return pmos("vdd", "vdd", "vdd", "8u", "0.15u", 2)
 
 
-quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap()]
+# Put the long hysteresis source in the lower quad row, which is otherwise short.
+quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap(),
+              pmos("vdd", "vbp", "hsrc", "1u", "20u"), ntap()]
 quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
 rows = [nmos_row, pmos_row, quad_lower, quad_upper]
 
-# x placement
+# space the devices along each row
 for row in rows:
     x = 0.0
     for device in row:
         device.x = x
         x += device.width + 0.8
 
-# nets of each channel; channel k lies under row k, and row k's gates go up to channel k + 1
+# collect the nets of each channel
+# Channel k lies under row k, whose gates go up to channel k + 1.
 channels = [{"sd": [], "gate": []} for _ in range(len(rows) + 1)]
 for index, row in enumerate(rows):
     for device in row:
@@ -212,7 +213,7 @@ for index, row in enumerate(rows):
         if device.gate is not None:
             channels[index + 1]["gate"].append(device.gate)
 
-# y placement: gate tracks at the bottom of a channel, source and drain tracks at the top
+# stack the channels and rows, gate tracks low in a channel and source and drain tracks high
 tracks = []
 y = 0.0
 for index, channel in enumerate(channels):
@@ -231,7 +232,7 @@ for index, channel in enumerate(channels):
         y += max(device.height for device in rows[index]) + 0.95
 channel_top = y
 
-# pins at their places, each on its own track
+# list the pins of every track
 for index, channel in enumerate(channels):
     channel["sd"] = [pin for device in rows[index] for pin in device.stripe_pins()] if index < len(rows) else []
     channel["gate"] = [device.gate_pin() for device in rows[index - 1] if device.gate is not None] if index else []
@@ -239,11 +240,12 @@ for index, channel in enumerate(channels):
         for net, y_track in channel[key + "_y"].items():
             tracks.append((net, y_track, [pin[1] for pin in channel[key] if pin[0] == net]))
 
+# draw the rows
 for row in rows:
     for device in row:
         device.draw()
 
-# stripes down to their tracks, gates up to theirs
+# run stripes down to their tracks and gates up to theirs
 for channel in channels:
     for net, x, y_pin in channel["sd"]:
         y_track = channel["sd_y"][net]
@@ -255,7 +257,7 @@ for channel in channels:
         via1(x, y_track)
 
 
-# trim DAC and tail: long units stacked in columns, source bar on the left, drains to the right
+# stack the long DAC and tail units in columns, sources on the left, drains on the right
 # Each bit's units sit symmetrically about the column's middle, with D0 and DB on the two middle places.
 DAC_ORDER = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "d0", "b",
              "d3", "d2", "d3", "d1", "d3", "d2", "d3"]
@@ -279,7 +281,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     drain_left, drain_right = x0 + stripes[-1][0], x0 + stripes[-1][2]
     source_left, source_right = x0 + stripes[0][0], x0 + stripes[0][2]
 
-    # one poly sheet over the units, contacted in every gap
+    # cover the units with one poly sheet, contacted in every gap
     box("poly", poly_left, places[1] - 0.18, poly_right, places[-2] + height + 0.18)
     gate_x = (poly_left + poly_right) / 2
     for place in places[1:-2]:
@@ -293,7 +295,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     box("metal3", gate_x - 0.15, places[1], gate_x + 0.15, places[-2] + height)
     add_trunk("vbp", gate_x, places[-2] + height)
 
-    # dummies: gate, source and drain on vdd through a strap on the outer side
+    # tie each dummy's gate, source and drain to vdd by a strap on its outer side
     for place, side in ((places[0], -1), (places[-1], 1)):
         edge = place if side < 0 else place + height
         strap = edge + side * 0.38
@@ -305,7 +307,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
         box("metal1", source_left, strap - 0.1, drain_right, strap + 0.1)
         box("metal1", drain_left, edge, drain_right, strap)
 
-        # ties to the well just outside the strap
+        # tie the well just outside the strap
         tap_x = x0 + 0.2
         while tap_x + 1.0 < x0 + length:
             tap_y = edge + side * 0.9 if side > 0 else edge - 1.9
@@ -314,7 +316,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
             box("metal1", tap_x + 0.3, strap, tap_x + 0.7, tap_y + 0.5)
             tap_x += 4.0
 
-    # source bar on vdd, with its own trunk
+    # join the sources in a bar on vdd, with its own trunk
     bar_bottom = places[0] - 0.48
     bar_top = places[-1] + height + 0.48
     box("metal1", source_left, bar_bottom, source_right, bar_top)
@@ -325,7 +327,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     box("metal3", source_x - 0.15, places[0], source_x + 0.15, places[-1] + height)
     add_trunk("vdd", source_x, places[-1] + height)
 
-    # drains to their trunks
+    # run the drains to their trunks
     for place, net in zip(places[1:-1], drains):
         x = drain_x[net]
         box("metal1", drain_left, place + height / 2 - 0.15, x + 0.15, place + height / 2 + 0.15)
@@ -342,13 +344,13 @@ tail_x = 17.3 + PITCH * 5 + 0.9
 tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
 block_top = max(dac_top, tail_top)
 
-# every net on more than one track, and every port, gets a trunk on the left
-# a and b go nearest, with vss between them, and vbn and vdd keep env and ref apart.
-# The DAC's trunk of b then stops at the highest track of b, which keeps b as short as a.
+# give a trunk on the left to every port and every net on more than one track
+# a and b go nearest, each between two quiet nets, and a static trim pin keeps env and ref apart.
+# The DAC's trunk of b then stops at the highest track of b, which keeps b about as short as a.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-nearest = ["a", "vss", "b", "vdd", "env", "vbn", "ref"]
+nearest = ["vdd", "a", "vss", "b", "vbn", "env", "trim3", "ref"]
 left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
              if net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks)]
 left_edge = min(device.x for row in rows for device in row) - 1.0
@@ -364,7 +366,7 @@ def reaches(net, x, y_top, y_track):
     return y_track == max(y for name, y, _ in tracks if name == net)
 
 
-# tracks from their pins to every trunk of the net that they meet
+# run the tracks from their pins to every trunk that they meet
 for net, y_track, xs in tracks:
     places = [x for x, y_top in trunks.get(net, []) if reaches(net, x, y_top, y_track)]
     ends = xs + places
@@ -372,7 +374,7 @@ for net, y_track, xs in tracks:
     for x in places:
         via2(x, y_track)
 
-# trunks from the lowest track that they meet, ports from the bottom edge
+# run the trunks, and label the ports at the bottom edge
 for net, places in trunks.items():
     for x, y_top in places:
         heights = [y_track for name, y_track, _ in tracks if name == net and reaches(net, x, y_top, y_track)]
@@ -383,10 +385,11 @@ for net, places in trunks.items():
             box("metal3_pin", x - 0.15, low, x + 0.15, low + 0.6)
             top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.3))
 
-# one n-well over every PMOS, from just under the PMOS row to the top
+# cover every PMOS with one n-well
 pmos_bottom = pmos_row[0].y - 1.2
-box("nwell", left_edge - PITCH * len(left_nets), pmos_bottom,
-    max(device.x + device.width for row in rows for device in row) + 1.0, block_top)
+pmos_right = max(device.x + device.width for row in rows[1:] for device in row)
+box("nwell", -1.0, pmos_bottom, max(pmos_right + 1.0, tail_x + 6.0), block_top)
 
+# write the cell
 layout.write(output)
 print(f"layout: {output}, {len(left_nets)} port and shared trunks, top at {block_top:.2f} um")
