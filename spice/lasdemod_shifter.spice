@@ -7,7 +7,6 @@ XD1 vss vss v1 vss sg13_lv_pmos w=28u l=0.5u ng=4 ; top near 0.2 V at 5 nA, widt
 XI1 i1 vbp vdd vdd sg13_lv_pmos w=1u l=40u      ; 5 nA, low enough for 100 mV of shift on v1 at ss
 XI1k i1m vcp i1 vdd sg13_lv_pmos w=1u l=1u
 XI1m v1 vss i1m vdd sg13_lv_pmos w=1u l=1u      ; second cascode splits vdd plus the trough
-XW1 v1 vss cparasitic c=2f
 
 * stage 2 clamp
 XC2 sh v1 cap_cmim w=12.8u l=12.8u              ; 0.25 pF, about 15 times the shunt on sh
@@ -15,7 +14,6 @@ XD2 vss vss sh vss sg13_lv_pmos w=12u l=0.5u ng=4 ; top near 0.16 V at 5 nA
 XI2 i2 vbp vdd vdd sg13_lv_pmos w=1u l=40u      ; 5 nA, one tenth of a mirror unit
 XI2k i2m vcp i2 vdd sg13_lv_pmos w=1u l=1u
 XI2m sh vss i2m vdd sg13_lv_pmos w=1u l=1u
-XW2 sh vss cparasitic c=2f
 
 * slow-range clamp capacitors
 * In the fast range p1 floats, and after onset its tops rose above rg and emptied it into v1
@@ -48,7 +46,6 @@ XPa pu2 rangeb vdd vdd sg13_lv_pmos w=1u l=1u
 XPm pu3 vbp pu2 vdd sg13_lv_pmos w=1u l=40u     ; 5 nA, holds rg at every corner
 XPc rg vss pu3 vdd sg13_lv_pmos w=1u l=1u       ; takes the drop when rg is below ground
 XL vss vss rg vdd sg13_lv_pmos w=0.15u l=8u     ; weak diode, rg near 0.5 V and 0.27 V above the clamp tops
-XW4 rg vss cparasitic c=3f
 
 * trough follower
 * Mf keeps its n-well at vdd. With the well on env, the gate-to-well capacitance couples the
@@ -56,8 +53,4 @@ XW4 rg vss cparasitic c=3f
 XMf vss sh env vdd sg13_lv_pmos w=0.8u l=0.5u   ; env high chip near 0.17 V at 400 mV
 XFa fa vbp vdd vdd sg13_lv_pmos w=1u l=4u m=8   ; 400 nA
 XFk env vcp fa vdd sg13_lv_pmos w=1u l=1u m=8
-XW3 env vss cparasitic c=3f
-
-* port wiring
-XW5 rf vss cparasitic c=2f
 .ends lasdemod_shifter
