@@ -108,7 +108,8 @@ class Mos:
 
 
 # channel between the rows: one Metal3 track a net
-TRACK_ORDER = ["vdd", "vss", "vbp", "vcp", "fa", "env", "range", "rangeb", "gm", "a", "g", "rg", "p2", "sh", "v1", "p1"]
+# Vias onto a track get no pads of their own: pads wider than the track leave notches between neighbours.
+TRACK_ORDER = ["vdd", "vbp", "vcp", "fa", "env", "range", "rangeb", "gm", "sh", "p2", "v1", "p1", "a", "g", "rg", "vss"]
 TRACK_BOTTOM, TRACK_PITCH = 11.6, 0.6
 TRACKS = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(TRACK_ORDER)}
 reach = {net: [] for net in TRACK_ORDER}
@@ -119,7 +120,7 @@ def down(net, x, y):
     via("Metal1", x, y, pad=0.145)
     track = TRACKS[net]
     box("Metal2", x - 0.1, track - 0.15, x + 0.1, y)
-    via("Metal2", x, track, pad=0.145)
+    square("Via2", x, track, 0.095)
     reach[net].append(x)
 
 
@@ -131,7 +132,7 @@ def up(net, x, y, lower="Metal1"):
         stack(x, y, lower, "Metal4")
     track = TRACKS[net]
     box("Metal4", x - 0.1, min(y, track - 0.15), x + 0.1, max(y, track + 0.15))
-    via("Metal3", x, track)
+    square("Via3", x, track, 0.095)
     reach[net].append(x)
 
 
@@ -174,36 +175,36 @@ def upper(kind, x, w, l, nets, gate, ng=1, side="right"):
     return device
 
 
-# clamp diodes and slow-range switches, wells on vss
-ntap("vss", 1.0, ROW, 1, down)
-upper("pmos", 3.0, 28, 0.5, ["vss", "v1", "vss", "v1", "vss"], "vss", ng=4)
-upper("pmos", 8.2, 0.5, 0.5, ["vss", "p1"], "vss")
-upper("pmos", 10.7, 1, 0.5, ["p1", "v1"], "rg")
-upper("pmos", 13.2, 1, 0.5, ["p2", "sh"], "rg")
-upper("pmos", 15.7, 12, 0.5, ["vss", "sh", "vss", "sh", "vss"], "vss", ng=4)
-well(0.5, ROW - 0.5, 20.4, ROW + 7.4)
-
-# range rectifier diodes, well on range
-ntap("range", 22.9, ROW, 1, down)
-upper("pmos", 24.9, 4, 0.13, ["g", "a"], "g")
-upper("pmos", 27.0, 2, 0.13, ["a", "rg"], "a")
-well(22.4, ROW - 0.5, 28.8, ROW + 4.4)
+# range rectifier diodes under Ca, well on range
+ntap("range", 3.0, ROW, 1, down)
+upper("pmos", 5.0, 4, 0.13, ["g", "a"], "g")
+upper("pmos", 7.1, 2, 0.13, ["a", "rg"], "a")
+well(2.5, ROW - 0.5, 8.9, ROW + 4.4)
 
 # switch drive and range inverter, substrate
-ptap("vss", 30.2, ROW, down)
-upper("nmos", 32.2, 1, 0.5, ["g", "gm"], "vdd")
-upper("nmos", 34.7, 1, 0.5, ["gm", "vss"], "rangeb")
-upper("nmos", 37.2, 0.5, 0.5, ["rangeb", "vss"], "range")
+ptap("vss", 10.3, ROW, down)
+upper("nmos", 12.3, 1, 0.5, ["g", "gm"], "vdd")
+upper("nmos", 14.8, 1, 0.5, ["gm", "vss"], "rangeb")
+upper("nmos", 17.3, 0.5, 0.5, ["rangeb", "vss"], "range")
 
-# vdd well: inverter, pump switch, rg diode, trough follower and its cascodes
-ntap("vdd", 40.7, ROW, 1, down)
-upper("pmos", 42.7, 0.5, 0.5, ["rangeb", "vdd"], "range")
-upper("pmos", 45.2, 1, 1, ["g", "rg"], "vss")
-upper("pmos", 48.2, 0.15, 8, ["vss", "rg"], "vss", side="inside")
-upper("pmos", 58.2, 0.8, 0.5, ["vss", "env"], "sh")
+# range inverter, pump switch and rg diode, well on vdd
+ntap("vdd", 20.8, ROW, 1, down)
+upper("pmos", 22.8, 0.5, 0.5, ["rangeb", "vdd"], "range")
+upper("pmos", 25.3, 1, 1, ["g", "rg"], "vss")
+upper("pmos", 28.3, 0.15, 8, ["vss", "rg"], "vss", side="inside")
+well(20.3, ROW - 0.5, 37.6, ROW + 2.4)
 
-# cascodes Fk, eight fingers between two dummies
-follower_left = Mos("pmos", 60.7, ROW, 1, 1)
+# first clamp stage under the corner of X1 and C1, well on vss
+ntap("vss", 39.9, ROW, 1, down)
+upper("pmos", 41.4, 0.5, 0.5, ["vss", "p1"], "vss")
+upper("pmos", 43.9, 1, 0.5, ["p1", "v1"], "rg")
+upper("pmos", 46.4, 28, 0.5, ["vss", "v1", "vss", "v1", "vss"], "vss", ng=4)
+well(39.4, ROW - 0.5, 51.3, ROW + 7.4)
+
+# trough follower and its cascodes Fk, eight fingers between two dummies, well on vdd
+ntap("vdd", 53.5, ROW, 1, down)
+upper("pmos", 55.0, 0.8, 0.5, ["vss", "env"], "sh")
+follower_left = Mos("pmos", 57.5, ROW, 1, 1)
 follower_left.dummy_gate()
 strip_pins(follower_left, ["vdd", "vdd"], down)
 cascode = Mos("pmos", follower_left.right + 0.5, ROW, 8, 1, 8)
@@ -214,7 +215,14 @@ strip_pins(cascode, ["fa", "env"] * 4 + ["fa"], down)
 down("vcp", follower_right.right + 0.45, cascode.gate_strap(follower_right.right + 0.45))
 ntap("vdd", follower_right.right + 1.2, ROW, 1, down)
 implant(follower_left, follower_right)
-well(40.2, ROW - 0.5, follower_right.right + 2.7, ROW + 2.4)
+well(53.0, ROW - 0.5, follower_right.right + 2.7, ROW + 2.4)
+
+# second clamp stage under the corner of C2 and X2, well on vss
+SECOND = follower_right.right + 4.5
+ntap("vss", SECOND, ROW, 1, down)
+upper("pmos", SECOND + 1.5, 1, 0.5, ["p2", "sh"], "rg")
+upper("pmos", SECOND + 4.0, 12, 0.5, ["vss", "sh", "vss", "sh", "vss"], "vss", ng=4)
+well(SECOND - 0.5, ROW - 0.5, SECOND + 9.3, ROW + 3.4)
 
 # lower row, pins up to the channel
 well(0.4, 0.2, 61.0, 10.7)
@@ -312,47 +320,55 @@ def exit_up(net, x, plate_bottom, island):
     up(net, x, island + 0.4, lower="Metal5")
 
 
-# rf plate under X1 and C1
-box("Metal5", 0, PLATES, 50.5, PLATES + 29.4)
+def exit_left(net, x, y, plate_left):
+    """TopMetal1 from a top plate out to the left to a Metal5 island, then Metal4 down to the track."""
+    box("TopMetal1", 0, y - 1, plate_left + 1, y + 1)
+    box("Metal5", 0, y - 1, 2.0, y + 1)
+    top_via(1.3, y + 0.3)
+    up(net, x, y - 0.6, lower="Metal5")
+
+
+# Ca, its bottom plate on a right above the range diodes
+box("Metal5", 3.0, PLATES, 12.3, PLATES + 9.3)
+box("Metal5", 5.0, PLATES - 1.5, 7.0, PLATES)
+ca_top = cmim(3.6, PLATES + 0.6, 8.1)
+up("a", 6.0, PLATES - 1.0, lower="Metal5")
+
+# Cs and Cg on a vss plate above Ca, top plates out to the left
+box("Metal5", 3.0, PLATES + 9.9, 10.2, PLATES + 23.9)
+box("Metal5", 2.3, PLATES + 12.0, 3.0, PLATES + 13.0)
+up("vss", 2.65, PLATES + 12.5, lower="Metal5")
+cs_top = cmim(3.6, PLATES + 10.5, 5.7)
+cg_top = cmim(3.6, PLATES + 17.3, 6)
+exit_left("rg", 0.6, PLATES + 13.5, cs_top[0])
+exit_left("g", 1.6, PLATES + 20.3, cg_top[0])
+
+# rf plate under X1 and C1, with Ca's top plate landing on its left edge
+box("Metal5", 12.9, PLATES, 65.6, PLATES + 29.4)
 label("Metal5", "rf", 25.0, PLATES + 0.3)
-x1_top = cmim(0.6, PLATES + 0.6, 28.2)
-c1_top = cmim(29.9, PLATES + 0.6, 20)
-exit_down("p1", 6.0, x1_top[1] + 1)
+box("TopMetal1", ca_top[2] - 1, PLATES + 2.5, 14.24, PLATES + 6.5)
+for y in (PLATES + 3.5, PLATES + 4.5, PLATES + 5.5):
+    top_via(13.61, y)
+x1_top = cmim(15.7, PLATES + 0.6, 28.2)
+c1_top = cmim(45.0, PLATES + 0.6, 20)
+exit_down("p1", 41.0, x1_top[1] + 1)
+exit_down("v1", 46.3, c1_top[1] + 1)
 
 # v1 plate under C2 and X2, with C1's top plate landing on it
-box("Metal5", 51.1, PLATES, 88.0, PLATES + 19.4)
-box("TopMetal1", c1_top[2] - 1, PLATES + 3, 53.3, PLATES + 6)
-for x in (51.7, 52.6):
+box("Metal5", 66.2, PLATES, 103.0, PLATES + 19.4)
+box("TopMetal1", c1_top[2] - 1, PLATES + 3, 68.4, PLATES + 6)
+for x in (66.8, 67.7):
     for y in (PLATES + 4.0, PLATES + 5.0):
         top_via(x, y)
-box("Metal5", 51.5, PLATES - 3.8, 53.0, PLATES)
-up("v1", 52.2, PLATES - 3.4, lower="Metal5")
-c2_top = cmim(55.0, PLATES + 0.6, 12.8)
-x2_top = cmim(69.2, PLATES + 0.6, 18.2)
-exit_down("sh", 57.0, c2_top[1] + 1)
-exit_down("p2", 71.0, x2_top[1] + 1)
-
-# Ca, top plate on the rf plate
-box("Metal5", 51.1, PLATES + 20.0, 61.9, PLATES + 29.3)
-ca_top = cmim(51.7, PLATES + 20.6, 8.1)
-box("TopMetal1", 45.5, PLATES + 23, ca_top[0] + 1, PLATES + 27)
-for x in (46.3, 47.3, 48.3):
-    for y in (PLATES + 24.0, PLATES + 25.0, PLATES + 26.0):
-        top_via(x, y)
-up("a", 61.1, PLATES + 21.0, lower="Metal5")
-
-# Cs and Cg on a vss plate
-box("Metal5", 62.5, PLATES + 20.0, 78.7, PLATES + 27.9)
-cs_top = cmim(63.1, PLATES + 20.6, 5.7)
-cg_top = cmim(69.9, PLATES + 20.6, 6)
-up("vss", 77.6, PLATES + 21.0, lower="Metal5")
-exit_up("rg", 66.0, cs_top[3] - 1, PLATES + 29.2)
-exit_up("g", 73.0, cg_top[3] - 1, PLATES + 29.2)
+c2_top = cmim(70.0, PLATES + 0.6, 12.8)
+x2_top = cmim(84.2, PLATES + 0.6, 18.2)
+exit_down("sh", 80.5, c2_top[1] + 1)
+exit_down("p2", 86.5, x2_top[1] + 1)
 
 # tracks, with the port labels
 for net, xs in reach.items():
     y = TRACKS[net]
-    box("Metal3", min(xs) - 0.3, y - 0.1, max(xs) + 0.3, y + 0.1)
+    box("Metal3", min(xs) - 0.3, y - 0.1, max(max(xs) + 0.3, min(xs) + 0.6), y + 0.1)
     if net in ("env", "rg", "range", "vbp", "vcp", "vdd", "vss"):
         label("Metal3", net, min(xs), y)
 
