@@ -344,7 +344,9 @@ exit_left("rg", 0.6, PLATES + 13.5, cs_top[0])
 exit_left("g", 1.6, PLATES + 20.3, cg_top[0])
 
 # rf plate under X1 and C1, with Ca's top plate landing on its left edge
-box("Metal5", 12.9, PLATES, 65.6, PLATES + 29.4)
+# The bottom plates follow the capacitors closely: their substrate capacitance is on the port.
+box("Metal5", 12.9, PLATES, 44.5, PLATES + 29.4)
+box("Metal5", 44.5, PLATES, 65.6, PLATES + 21.2)
 label("Metal5", "rf", 25.0, PLATES + 0.3)
 box("TopMetal1", ca_top[2] - 1, PLATES + 2.5, 14.24, PLATES + 6.5)
 for y in (PLATES + 3.5, PLATES + 4.5, PLATES + 5.5):
@@ -355,7 +357,8 @@ exit_down("p1", 41.0, x1_top[1] + 1)
 exit_down("v1", 46.3, c1_top[1] + 1)
 
 # v1 plate under C2 and X2, with C1's top plate landing on it
-box("Metal5", 66.2, PLATES, 103.0, PLATES + 19.4)
+box("Metal5", 66.2, PLATES, 83.6, PLATES + 14.0)
+box("Metal5", 83.6, PLATES, 103.0, PLATES + 19.4)
 box("TopMetal1", c1_top[2] - 1, PLATES + 3, 68.4, PLATES + 6)
 for x in (66.8, 67.7):
     for y in (PLATES + 4.0, PLATES + 5.0):
