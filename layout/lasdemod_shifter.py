@@ -109,17 +109,22 @@ class Mos:
 
 # channel between the rows: one Metal3 track a net
 # Vias onto a track get no pads of their own: pads wider than the track leave notches between neighbours.
-TRACK_ORDER = ["vdd", "vbp", "vcp", "fa", "env", "range", "rangeb", "gm", "sh", "p2", "v1", "p1", "a", "g", "rg", "vss"]
+TRACK_ORDER = ["vdd", "vbp", "vcp", "i1m", "i2m", "fa", "env", "range", "rangeb", "gm", "g", "rg", "vss"]
 TRACK_BOTTOM, TRACK_PITCH = 11.6, 0.6
 TRACKS = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(TRACK_ORDER)}
-reach = {net: [] for net in TRACK_ORDER}
+ROW = TRACKS["vss"] + 1.6
+
+# straps above the upper row for the nets behind the capacitors
+# Every fF on these nets reaches the port through the coupling capacitors, so they stay out of the channel.
+TRACKS.update({"a": ROW + 7.8, "p1": ROW + 7.8, "v1": ROW + 7.8, "sh": ROW + 7.8, "p2": ROW + 8.4})
+reach = {net: [] for net in TRACKS}
 
 
 def down(net, x, y):
-    """Metal2 from a pin of the upper row down to its track."""
+    """Metal2 from a pin of the upper row to its track or strap."""
     via("Metal1", x, y, pad=0.145)
     track = TRACKS[net]
-    box("Metal2", x - 0.1, track - 0.15, x + 0.1, y)
+    box("Metal2", x - 0.1, min(y, track - 0.15), x + 0.1, max(y, track + 0.15))
     square("Via2", x, track, 0.095)
     reach[net].append(x)
 
@@ -162,8 +167,6 @@ def ptap(net, x, y, route):
 
 
 # upper row, pins down to the channel
-ROW = 22.2
-
 
 def upper(kind, x, w, l, nets, gate, ng=1, side="right"):
     device = Mos(kind, x, ROW, w, l, ng)
@@ -201,10 +204,10 @@ upper("pmos", 43.9, 1, 0.5, ["p1", "v1"], "rg")
 upper("pmos", 46.4, 28, 0.5, ["vss", "v1", "vss", "v1", "vss"], "vss", ng=4)
 well(39.4, ROW - 0.5, 51.3, ROW + 7.4)
 
-# trough follower and its cascodes Fk, eight fingers between two dummies, well on vdd
-ntap("vdd", 53.5, ROW, 1, down)
-upper("pmos", 55.0, 0.8, 0.5, ["vss", "env"], "sh")
-follower_left = Mos("pmos", 57.5, ROW, 1, 1)
+# second cascodes of both clamp stages, trough follower and its cascodes Fk, well on vdd
+ntap("vdd", 53.6, ROW, 1, down)
+upper("pmos", 55.1, 1, 1, ["i1m", "v1"], "vss")
+follower_left = Mos("pmos", 58.1, ROW, 1, 1)
 follower_left.dummy_gate()
 strip_pins(follower_left, ["vdd", "vdd"], down)
 cascode = Mos("pmos", follower_left.right + 0.5, ROW, 8, 1, 8)
@@ -213,12 +216,14 @@ follower_right.dummy_gate()
 strip_pins(follower_right, ["vdd", "vdd"], down)
 strip_pins(cascode, ["fa", "env"] * 4 + ["fa"], down)
 down("vcp", follower_right.right + 0.45, cascode.gate_strap(follower_right.right + 0.45))
-ntap("vdd", follower_right.right + 1.2, ROW, 1, down)
 implant(follower_left, follower_right)
-well(53.0, ROW - 0.5, follower_right.right + 2.7, ROW + 2.4)
+upper("pmos", follower_right.right + 1.3, 0.8, 0.5, ["vss", "env"], "sh")
+upper("pmos", follower_right.right + 3.8, 1, 1, ["i2m", "sh"], "vss")
+ntap("vdd", follower_right.right + 6.7, ROW, 1, down)
+well(53.1, ROW - 0.5, follower_right.right + 8.2, ROW + 2.4)
 
 # second clamp stage under the corner of C2 and X2, well on vss
-SECOND = follower_right.right + 4.5
+SECOND = follower_right.right + 10.0
 ntap("vss", SECOND, ROW, 1, down)
 upper("pmos", SECOND + 1.5, 1, 0.5, ["p2", "sh"], "rg")
 upper("pmos", SECOND + 4.0, 12, 0.5, ["vss", "sh", "vss", "sh", "vss"], "vss", ng=4)
@@ -263,17 +268,13 @@ implant(pull_switch, drop)
 
 # second-stage cascodes beside I2
 i2_cascode = lower("pmos", 49.6, 6.8, 1, 1, [None, None], "vcp", side="left")
-i2_mirror = lower("pmos", 51.9, 6.8, 1, 1, [None, "sh"], "vss")
 box("Metal1", i2_source.strips[1] - 0.08, 7.15, i2_cascode.strips[0] + 0.08, 7.45)
-box("Metal1", i2_cascode.strips[1] - 0.08, 7.15, i2_mirror.strips[0] + 0.08, 7.45)
-implant(i2_cascode, i2_mirror)
+up("i2m", i2_cascode.strips[1], i2_cascode.strip_middle)
 
 # first-stage cascodes beside I1
 i1_cascode = lower("pmos", 54.8, 9.0, 1, 1, [None, None], "vcp")
-i1_mirror = lower("pmos", 57.6, 9.0, 1, 1, [None, "v1"], "vss")
 box("Metal1", i1_source.strips[1] - 0.08, 9.35, i1_cascode.strips[0] + 0.08, 9.65)
-box("Metal1", i1_cascode.strips[1] - 0.08, 9.35, i1_mirror.strips[0] + 0.08, 9.65)
-implant(i1_cascode, i1_mirror)
+up("i1m", i1_cascode.strips[1], i1_cascode.strip_middle)
 
 # follower sources Fa, eight fingers between two dummies, vdd strips down to the tap
 FOLLOWER = 2.4
@@ -295,7 +296,7 @@ box("Metal2", VBP_X - 0.1, follower.poly_top + 0.16, VBP_X + 0.1, i1_source.poly
 up("vbp", VBP_X, i1_source.poly_top + 0.16, lower="Metal2")
 
 # capacitors
-PLATES = 34.6
+PLATES = ROW + 12.4
 
 
 def cmim(x, y, size):
