@@ -346,7 +346,8 @@ exit_left("g", 1.6, PLATES + 20.3, cg_top[0])
 
 # rf plate under X1 and C1, with Ca's top plate landing on its left edge
 # The bottom plates follow the capacitors closely: their substrate capacitance is on the port.
-box("Metal5", 12.9, PLATES, 44.5, PLATES + 29.4)
+box("Metal5", 15.1, PLATES, 44.5, PLATES + 29.4)
+box("Metal5", 12.9, PLATES + 2.0, 15.1, PLATES + 7.0)
 box("Metal5", 44.5, PLATES, 65.6, PLATES + 21.2)
 label("Metal5", "rf", 25.0, PLATES + 0.3)
 box("TopMetal1", ca_top[2] - 1, PLATES + 2.5, 14.24, PLATES + 6.5)
