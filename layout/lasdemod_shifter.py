@@ -107,20 +107,20 @@ class Mos:
         box("Metal1", self.strips[0] - 0.08, contact_y, self.strips[0] + 0.08, self.y)
 
 
-# channel between the rows: one Metal3 track a net
+# lay out the channel between the rows, one Metal3 track a net
 # Vias onto a track get no pads of their own: pads wider than the track leave notches between neighbours.
 TRACK_ORDER = ["vdd", "vbp", "vcp", "i1m", "i2m", "fa", "env", "range", "rangeb", "gm", "g", "rg", "vss"]
 TRACK_BOTTOM, TRACK_PITCH = 11.6, 0.6
 TRACKS = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(TRACK_ORDER)}
 ROW = TRACKS["vss"] + 1.6
 
-# straps above the upper row for the nets behind the capacitors
+# lift the nets behind the capacitors onto straps above the upper row
 # Every fF on these nets reaches the port through the coupling capacitors, so they stay out of the channel.
 TRACKS.update({"a": ROW + 7.8, "p1": ROW + 7.8, "v1": ROW + 7.8, "sh": ROW + 7.8, "p2": ROW + 8.4})
 reach = {net: [] for net in TRACKS}
 
 
-def down(net, x, y):
+def pin_m2(net, x, y):
     """Metal2 from a pin of the upper row to its track or strap."""
     via("Metal1", x, y, pad=0.145)
     track = TRACKS[net]
@@ -129,7 +129,7 @@ def down(net, x, y):
     reach[net].append(x)
 
 
-def up(net, x, y, lower="Metal1"):
+def pin_m4(net, x, y, lower="Metal1"):
     """Metal4 from a pin of the lower row or a capacitor up or down to its track."""
     if lower == "Metal5":
         via("Metal4", x, y)
@@ -156,8 +156,8 @@ def implant(first, last):
     box("pSD", first.left - 0.18, first.y - 0.3, last.right + 0.18, max(first.strip_top, last.strip_top) + 0.3)
 
 
-def ntap(net, x, y, length, route):
-    pcell("ntap1", {"w": "1u", "l": f"{length}u"}, x, y)
+def ntap(net, x, y, route):
+    pcell("ntap1", {"w": "1u", "l": "1u"}, x, y)
     route(net, x + 0.5, y + 0.5)
 
 
@@ -166,74 +166,77 @@ def ptap(net, x, y, route):
     route(net, x + 0.5, y + 0.5)
 
 
-# upper row, pins down to the channel
-
-def upper(kind, x, w, l, nets, gate, ng=1, side="right"):
-    device = Mos(kind, x, ROW, w, l, ng)
+# place the upper row, each pin to its track or strap
+# Devices on the nets behind the capacitors are raised to the top of the row, next to their straps.
+RAISED = 7.0
+def upper(kind, x, w, l, nets, gate, ng=1, side="right", raised=False):
+    device = Mos(kind, x, ROW + (RAISED - w / ng if raised else 0), w, l, ng)
     centre = sum(device.gates[0]) / 2
     via_x = {"right": device.right + 0.45, "left": device.left - 0.45, "inside": centre + 0.6}[side]
     contact_y = device.gate_strap(via_x)
-    strip_pins(device, nets, down)
-    down(gate, via_x, contact_y)
+    strip_pins(device, nets, pin_m2)
+    pin_m2(gate, via_x, contact_y)
     return device
 
 
-# range rectifier diodes under Ca, well on range
-ntap("range", 3.0, ROW, 1, down)
-upper("pmos", 5.0, 4, 0.13, ["g", "a"], "g")
-upper("pmos", 7.1, 2, 0.13, ["a", "rg"], "a")
-well(2.5, ROW - 0.5, 8.9, ROW + 4.4)
+# place the range rectifier diodes under Ca, well on range
+print("upper row")
+ntap("range", 3.0, ROW, pin_m2)
+upper("pmos", 5.0, 4, 0.13, ["g", "a"], "g", raised=True)
+upper("pmos", 7.1, 2, 0.13, ["a", "rg"], "a", raised=True)
+well(2.5, ROW - 0.5, 8.9, ROW + 7.4)
 
-# switch drive and range inverter, substrate
-ptap("vss", 10.3, ROW, down)
+# place the switch drive and the range inverter, substrate
+ptap("vss", 10.3, ROW, pin_m2)
 upper("nmos", 12.3, 1, 0.5, ["g", "gm"], "vdd")
 upper("nmos", 14.8, 1, 0.5, ["gm", "vss"], "rangeb")
 upper("nmos", 17.3, 0.5, 0.5, ["rangeb", "vss"], "range")
 
-# range inverter, pump switch and rg diode, well on vdd
-ntap("vdd", 20.8, ROW, 1, down)
+# place the range inverter, pump switch and rg diode, well on vdd
+ntap("vdd", 20.8, ROW, pin_m2)
 upper("pmos", 22.8, 0.5, 0.5, ["rangeb", "vdd"], "range")
 upper("pmos", 25.3, 1, 1, ["g", "rg"], "vss")
 upper("pmos", 28.3, 0.15, 8, ["vss", "rg"], "vss", side="inside")
 well(20.3, ROW - 0.5, 37.6, ROW + 2.4)
 
-# first clamp stage under the corner of X1 and C1, well on vss
-ntap("vss", 39.9, ROW, 1, down)
-upper("pmos", 41.4, 0.5, 0.5, ["vss", "p1"], "vss")
-upper("pmos", 43.9, 1, 0.5, ["p1", "v1"], "rg")
+# place the first clamp stage under the corner of X1 and C1, well on vss
+ntap("vss", 39.9, ROW, pin_m2)
+upper("pmos", 41.4, 0.5, 0.5, ["vss", "p1"], "vss", raised=True)
+upper("pmos", 43.9, 1, 0.5, ["p1", "v1"], "rg", raised=True)
 upper("pmos", 46.4, 28, 0.5, ["vss", "v1", "vss", "v1", "vss"], "vss", ng=4)
 well(39.4, ROW - 0.5, 51.3, ROW + 7.4)
 
-# second cascodes of both clamp stages, trough follower and its cascodes Fk, well on vdd
-ntap("vdd", 53.6, ROW, 1, down)
-upper("pmos", 55.1, 1, 1, ["i1m", "v1"], "vss")
+# place the second cascodes of both clamps, the trough follower and Fk between dummies, well on vdd
+ntap("vdd", 53.6, ROW, pin_m2)
+upper("pmos", 55.1, 1, 1, ["i1m", "v1"], "vss", raised=True)
 follower_left = Mos("pmos", 58.1, ROW, 1, 1)
 follower_left.dummy_gate()
-strip_pins(follower_left, ["vdd", "vdd"], down)
+strip_pins(follower_left, ["vdd", "vdd"], pin_m2)
 cascode = Mos("pmos", follower_left.right + 0.5, ROW, 8, 1, 8)
 follower_right = Mos("pmos", cascode.right + 0.5, ROW, 1, 1)
 follower_right.dummy_gate()
-strip_pins(follower_right, ["vdd", "vdd"], down)
-strip_pins(cascode, ["fa", "env"] * 4 + ["fa"], down)
-down("vcp", follower_right.right + 0.45, cascode.gate_strap(follower_right.right + 0.45))
+strip_pins(follower_right, ["vdd", "vdd"], pin_m2)
+strip_pins(cascode, ["fa", "env"] * 4 + ["fa"], pin_m2)
+pin_m2("vcp", follower_right.right + 0.45, cascode.gate_strap(follower_right.right + 0.45))
 implant(follower_left, follower_right)
-upper("pmos", follower_right.right + 1.3, 0.8, 0.5, ["vss", "env"], "sh")
-upper("pmos", follower_right.right + 3.8, 1, 1, ["i2m", "sh"], "vss")
-ntap("vdd", follower_right.right + 6.7, ROW, 1, down)
-well(53.1, ROW - 0.5, follower_right.right + 8.2, ROW + 2.4)
+upper("pmos", follower_right.right + 1.3, 0.8, 0.5, ["vss", "env"], "sh", raised=True)
+upper("pmos", follower_right.right + 3.8, 1, 1, ["i2m", "sh"], "vss", raised=True)
+ntap("vdd", follower_right.right + 6.7, ROW, pin_m2)
+well(53.1, ROW - 0.5, follower_right.right + 8.2, ROW + 7.4)
 
-# second clamp stage under the corner of C2 and X2, well on vss
+# place the second clamp stage under the corner of C2 and X2, well on vss
 SECOND = follower_right.right + 10.0
-ntap("vss", SECOND, ROW, 1, down)
-upper("pmos", SECOND + 1.5, 1, 0.5, ["p2", "sh"], "rg")
-upper("pmos", SECOND + 4.0, 12, 0.5, ["vss", "sh", "vss", "sh", "vss"], "vss", ng=4)
-well(SECOND - 0.5, ROW - 0.5, SECOND + 9.3, ROW + 3.4)
+ntap("vss", SECOND, ROW, pin_m2)
+upper("pmos", SECOND + 1.5, 1, 0.5, ["p2", "sh"], "rg", raised=True)
+upper("pmos", SECOND + 4.0, 12, 0.5, ["vss", "sh", "vss", "sh", "vss"], "vss", ng=4, raised=True)
+well(SECOND - 0.5, ROW - 0.5, SECOND + 9.3, ROW + 7.4)
 
-# lower row, pins up to the channel
+# tie the lower row's well along its bottom edge
+print("lower row")
 well(0.4, 0.2, 61.0, 10.7)
 pcell("ntap1", {"w": "54u", "l": "1u"}, 1.0, 0.5)
 box("Metal1", 1.16, 0.66, 54.84, 1.34)
-up("vdd", 1.5, 1.0)
+pin_m4("vdd", 1.5, 1.0)
 
 
 def lower(kind, x, y, w, l, nets, gate=None, ng=1, side="right"):
@@ -241,12 +244,12 @@ def lower(kind, x, y, w, l, nets, gate=None, ng=1, side="right"):
     if gate:
         via_x = {"right": device.right + 0.45, "left": device.left - 0.45}[side]
         contact_y = device.gate_strap(via_x)
-        up(gate, via_x, contact_y)
-    strip_pins(device, nets, up)
+        pin_m4(gate, via_x, contact_y)
+    strip_pins(device, nets, pin_m4)
     return device
 
 
-# compensation sources I1, I2 and Pm, matched, side by side
+# place the matched compensation sources I1, I2 and Pm side by side, gates on one vbp line
 SOURCES = 5.0
 VBP_X = 25.9
 sources = []
@@ -257,26 +260,26 @@ for y in (9.0, 6.8, 4.6):
     sources.append(device)
 i1_source, i2_source, pm_source = sources
 box("Metal1", i2_source.strips[0] - 0.08, i2_source.y, i1_source.strips[0] + 0.08, i1_source.y + 1)
-up("vdd", i1_source.strips[0], i1_source.strip_middle)
+pin_m4("vdd", i1_source.strips[0], i1_source.strip_middle)
 
-# rg pull-up switch and its drop device beside Pm
+# place the rg pull-up switch and its drop device beside Pm
 pull_switch = lower("pmos", SOURCES - 2.3, 4.6, 1, 1, ["vdd", None], "rangeb", side="left")
 box("Metal1", pull_switch.strips[1] - 0.08, 4.95, pm_source.strips[0] + 0.08, 5.25)
 drop = lower("pmos", 46.3, 4.6, 1, 1, [None, "rg"], "vss")
 box("Metal1", pm_source.strips[1] - 0.08, 4.95, drop.strips[0] + 0.08, 5.25)
 implant(pull_switch, drop)
 
-# second-stage cascodes beside I2
+# place the second-stage cascode beside I2
 i2_cascode = lower("pmos", 49.6, 6.8, 1, 1, [None, None], "vcp", side="left")
 box("Metal1", i2_source.strips[1] - 0.08, 7.15, i2_cascode.strips[0] + 0.08, 7.45)
-up("i2m", i2_cascode.strips[1], i2_cascode.strip_middle)
+pin_m4("i2m", i2_cascode.strips[1], i2_cascode.strip_middle)
 
-# first-stage cascodes beside I1
+# place the first-stage cascode beside I1
 i1_cascode = lower("pmos", 54.8, 9.0, 1, 1, [None, None], "vcp")
 box("Metal1", i1_source.strips[1] - 0.08, 9.35, i1_cascode.strips[0] + 0.08, 9.65)
-up("i1m", i1_cascode.strips[1], i1_cascode.strip_middle)
+pin_m4("i1m", i1_cascode.strips[1], i1_cascode.strip_middle)
 
-# follower sources Fa, eight fingers between two dummies, vdd strips down to the tap
+# place the follower sources Fa, eight fingers between two dummies, vdd strips down to the tap
 FOLLOWER = 2.4
 source_left = Mos("pmos", 4.2, FOLLOWER, 1, 4)
 source_left.dummy_gate()
@@ -291,11 +294,11 @@ via("Metal1", VBP_X, follower.poly_top + 0.16)
 for strip in follower.strips[1::2]:
     via("Metal1", strip, follower.strip_middle)
 box("Metal2", follower.strips[1] - 0.1, follower.strip_middle - 0.1, follower.strips[-2] + 0.1, follower.strip_middle + 0.1)
-up("fa", 15.0, follower.strip_middle, lower="Metal2")
+pin_m4("fa", 15.0, follower.strip_middle, lower="Metal2")
 box("Metal2", VBP_X - 0.1, follower.poly_top + 0.16, VBP_X + 0.1, i1_source.poly_top + 0.16)
-up("vbp", VBP_X, i1_source.poly_top + 0.16, lower="Metal2")
+pin_m4("vbp", VBP_X, i1_source.poly_top + 0.16, lower="Metal2")
 
-# capacitors
+# draw the capacitors
 PLATES = ROW + 12.4
 
 
@@ -311,14 +314,7 @@ def exit_down(net, x, plate_top):
     box("TopMetal1", x - 1, PLATES - 3.8, x + 1, plate_top)
     box("Metal5", x - 1, PLATES - 3.8, x + 1, PLATES - 2.1)
     top_via(x, PLATES - 2.6)
-    up(net, x, PLATES - 3.4, lower="Metal5")
-
-
-def exit_up(net, x, plate_bottom, island):
-    box("TopMetal1", x - 1, plate_bottom, x + 1, island + 2.0)
-    box("Metal5", x - 1, island, x + 1, island + 1.7)
-    top_via(x, island + 1.3)
-    up(net, x, island + 0.4, lower="Metal5")
+    pin_m4(net, x, PLATES - 3.4, lower="Metal5")
 
 
 def exit_left(net, x, y, plate_left):
@@ -326,25 +322,26 @@ def exit_left(net, x, y, plate_left):
     box("TopMetal1", 0, y - 1, plate_left + 1, y + 1)
     box("Metal5", 0, y - 1, 2.0, y + 1)
     top_via(1.3, y + 0.3)
-    up(net, x, y - 0.6, lower="Metal5")
+    pin_m4(net, x, y - 0.6, lower="Metal5")
 
 
-# Ca, its bottom plate on a right above the range diodes
+# place Ca with its bottom plate on a right above the range diodes
+print("capacitors")
 box("Metal5", 3.0, PLATES, 12.3, PLATES + 9.3)
 box("Metal5", 5.0, PLATES - 1.5, 7.0, PLATES)
 ca_top = cmim(3.6, PLATES + 0.6, 8.1)
-up("a", 6.0, PLATES - 1.0, lower="Metal5")
+pin_m4("a", 6.0, PLATES - 1.0, lower="Metal5")
 
-# Cs and Cg on a vss plate above Ca, top plates out to the left
+# place Cs and Cg on a vss plate above Ca, top plates out to the left
 box("Metal5", 3.0, PLATES + 9.9, 10.2, PLATES + 23.9)
 box("Metal5", 2.3, PLATES + 12.0, 3.0, PLATES + 13.0)
-up("vss", 2.65, PLATES + 12.5, lower="Metal5")
+pin_m4("vss", 2.65, PLATES + 12.5, lower="Metal5")
 cs_top = cmim(3.6, PLATES + 10.5, 5.7)
 cg_top = cmim(3.6, PLATES + 17.3, 6)
 exit_left("rg", 0.6, PLATES + 13.5, cs_top[0])
 exit_left("g", 1.6, PLATES + 20.3, cg_top[0])
 
-# rf plate under X1 and C1, with Ca's top plate landing on its left edge
+# place X1 and C1 on the rf plate, with Ca's top plate landing on its left edge
 # The bottom plates follow the capacitors closely: their substrate capacitance is on the port.
 box("Metal5", 15.1, PLATES, 44.5, PLATES + 29.4)
 box("Metal5", 12.9, PLATES + 2.0, 15.1, PLATES + 7.0)
@@ -358,7 +355,7 @@ c1_top = cmim(45.0, PLATES + 0.6, 20)
 exit_down("p1", 41.0, x1_top[1] + 1)
 exit_down("v1", 46.3, c1_top[1] + 1)
 
-# v1 plate under C2 and X2, with C1's top plate landing on it
+# place C2 and X2 on the v1 plate, with C1's top plate landing on it
 box("Metal5", 66.2, PLATES, 83.6, PLATES + 14.0)
 box("Metal5", 83.6, PLATES, 103.0, PLATES + 19.4)
 box("TopMetal1", c1_top[2] - 1, PLATES + 3, 68.4, PLATES + 6)
@@ -370,7 +367,7 @@ x2_top = cmim(84.2, PLATES + 0.6, 18.2)
 exit_down("sh", 80.5, c2_top[1] + 1)
 exit_down("p2", 86.5, x2_top[1] + 1)
 
-# tracks, with the port labels
+# draw the tracks and straps, and label the ports
 for net, xs in reach.items():
     y = TRACKS[net]
     box("Metal3", min(xs) - 0.3, y - 0.1, max(max(xs) + 0.3, min(xs) + 0.6), y + 0.1)
