@@ -21,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -33,7 +33,7 @@ pending:
 	@echo "Still pending (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-check: test signoff
+check: test layout signoff
 
 # drawn blocks, GDS under build/gds
 LAYOUT_CELLS := lasdemod_shifter lasdemod_slicer

@@ -16,8 +16,8 @@ Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 
-* unmodulated carrier from 1 us; Vprobe carries the pin current
-Venvelope envelope 0 PWL(0 0 1u 0 1.005u 1)
+* unmodulated carrier from 100 ns; Vprobe carries the pin current
+Venvelope envelope 0 PWL(0 0 100n 0 105n 1)
 Xantenna envelope pin 0 antenna_fixture
 Vprobe pin rf 0 ac 1
 
@@ -48,11 +48,11 @@ echo "cin_ff = $&cin_small"
 
 * large-signal capacitance from the fundamentals with the carrier on
 save v(rf) v(vc) v(vs) v(ic) v(is)
-tran 20p 3.5u 0 20p
+tran 20p 2.6u 0 20p
 
 * average over the last 100 carrier periods once the clamps have settled
 let period = 1/2.4e9
-let stop = 3.5e-6
+let stop = 2.6e-6
 let begin = stop - 100*period
 meas tran vcos integ v(vc) from=$&begin to=$&stop
 meas tran vsin integ v(vs) from=$&begin to=$&stop
