@@ -232,7 +232,7 @@ continue the numbering.
      - The start-up row is shown both with the carrier at the end of the ramp and with the circuit
        settled.
      - Rows startup and startup_settled at the slow corner.
-     - Open. startup gives 1.475 us (clean-clone run of commit 8b9c7a7), but startup_settled gives 2.483 us at the slow corner: env and ref settle by bit 6, and single chips at bits 10 and 11 are decided too late by the slicer. Six tail units gave 1.263 us but left one trim sample chattering.
+     - Fixed on the schematic. With five tail units in the slicer, startup gives 1.470 us and startup_settled 1.269 us at the slow corner (`signoff run signoff/lasdemod.toml` on a clone of commit 4d475ec, schematic). Four units with trapezoidal integration gave 2.277 us, and six units broke one trim sample.
    * - 26
      - The port bench's operating point converged only through ngspice's transient fallback.
      - minor
@@ -314,7 +314,7 @@ Each was checked against the design as it now stands.
      - major
      - A second start-up run from a settled circuit.
      - Row startup_settled.
-     - Built and missed. The row startup_settled gives 2.483 us at the slow corner, as finding 25.
+     - Fixed on the schematic, as finding 25 (1.269 us at the slow corner).
    * - 35
      - In the fast range the open ground return lets the rectifier pump its return node to about
        1.7 V, beyond 1.5 V across the return NMOS.

@@ -273,3 +273,49 @@ margin_mv moved by 1.3 % and sh_shift_mv by 3.3 % (185.4 against 179.5 mV), so t
 longer damped. The remaining error is the frequency warping of the trapezoidal rule, which
 detunes the Q = 10 tank by about 0.75 % at 20 ps. Every bench now uses trap. The 2 % check still
 fails on sh_shift_mv, and a 15 ps step would cost a third more CPU time.
+
+## Layout
+
+**Implant gap between PCells.** The PMOS PCells of the level shifter placed 0.5 um apart left a
+0.14 um gap in pSD (rule pSD.b). One pSD region now covers each closely placed group.
+
+**Via pads on narrow pitches.** 0.38 um via pads on the 0.51 um strip pitch of the 0.13 um range
+diodes broke M2.b, and 0.3 by 0.3 um Metal2 pads between stacked Via1 and Via2 in the slicer broke
+the least area of M2.d. The shifter's stubs now take 0.29 um pads, and the slicer's stacks have
+0.3 by 0.5 um of Metal2.
+
+**TopVia1 and TopMetal1 on the MIMs.** TopVia1 at a 0.8 um pitch left 0.38 um between vias
+(TV1.b), and the cmim PCell insets its TopMetal1 from the via grid by 0.1 to 0.55 um, so a fixed
+inset failed TM1.b. The vias are now at a 0.9 um pitch, and the script reads the TopMetal1 box
+from the PCell.
+
+**Metal3 notches and short tracks.** Via pads wider than 0.2 um Metal3 tracks left notches (M3.b),
+and a track with one pin was under the least area (M3.d). Vias sit on the tracks without pads of
+their own, and every track has a least length.
+
+**Contacts at a strap's end.** The first and last contacts on the slicer's DAC and tail gate
+straps sat 0.02 um from the strap end (M1.c1). They now start 0.15 um inside it.
+
+**Port capacitance of the first shifter layout.** The first drawing gave 98.2 fF at the port,
+because the nets behind the coupling capacitors ran long (v1 43 fF, a 20 fF, p2 19 fF). Each clamp
+stage was moved under the corner of its capacitors, Ca over the range diodes, and those nets onto
+short straps above the row, which gave 84.3, 75.6 and then 73.3 fF at typical (port bench of
+signoff/lasdemod_shifter.toml). About 14 fF of what remains is the rf bottom plates of C1 and X1,
+7 fF the v1 bottom plate under C2 and X2, and 32 fF the devices.
+
+**Antenna fixture tuned for the schematic port.** With 73 fF at the drawn port against the 45 fF
+that benches/antenna.spice was tuned for, the carrier at the port fell from 369 to 156 mV. The
+fixture's cport is now the drawn port's 73 fF, which brought the carrier back to 403 mV (port
+bench at typical, chain configuration).
+
+**Coupling between the fold nodes.** a and b coupled by 19 fF while their trunks and tracks were
+neighbours. vss between the trunks and a spare track between a and b in each channel cut it to
+6.6 fF.
+
+**Slicer wiring too slow for the chain.** The first slicer layout joined every net through
+Metal2 tracks between the rows and Metal3 trunks at the block's left edge. Extracted, a and b
+carried 45 and 49 fF, cmp 48 fF, mirror 46 fF and hold 26 fF, against 1 to 3 fF of estimated
+wire load. The trim still held every sample, but in the chain at the slow corner cmp never
+switched in the settled start-up bench and chain_fast missed 8 bits (`signoff sim
+signoff/lasdemod.toml chain_fast --corner slow` with both blocks drawn).
+
