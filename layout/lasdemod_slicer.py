@@ -141,22 +141,7 @@ def nmos(source, gate, drain, w, l, ng=1):
 
 # list the rows, bottom up
 # Every matched pair is split into halves on a common centroid, with dummies at the row's ends.
-nmos_row = [
-    ptap(),
-    nmos("vss", "vss", "vss", "1u", "0.5u"),
-    nmos("vss", "a", "mirror", "1u", "0.5u"),
-    nmos("vss", "b", "cmp", "1u", "0.5u"),
-    nmos("vss", "b", "a", "0.7u", "0.5u"),
-    nmos("vss", "a", "b", "0.7u", "0.5u"),
-    nmos("vss", "a", "a", "1u", "0.5u"),
-    nmos("vss", "b", "b", "1u", "0.5u"),
-    nmos("vss", "b", "b", "1u", "0.5u"),
-    nmos("vss", "a", "a", "1u", "0.5u"),
-    nmos("vss", "a", "b", "0.7u", "0.5u"),
-    nmos("vss", "b", "a", "0.7u", "0.5u"),
-    nmos("vss", "b", "cmp", "1u", "0.5u"),
-    nmos("vss", "a", "mirror", "1u", "0.5u"),
-    nmos("vss", "vss", "vss", "1u", "0.5u"),
+misc_nmos = [
     ptap(),
     nmos("hn", "cmp", "hold", "0.15u", "1u"),
     nmos("vss", "vbn", "hn", "1u", "4u"),
@@ -164,13 +149,7 @@ nmos_row = [
     ptap(),
 ]
 
-pmos_row = [
-    ntap(),
-    pmos("hsrc", "hold", "a", "0.3u", "0.13u"),
-    pmos("hsrc", "cmp", "b", "0.3u", "0.13u"),
-    *[device for bit in range(4) for device in (
-        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
-        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
+misc_pmos = [
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
     ntap(),
@@ -178,6 +157,42 @@ pmos_row = [
     pmos("vdd", "mirror", "cmp", "0.6u", "0.3u"),
     pmos("hp", "cmp", "hold", "0.15u", "1u"),
     pmos("vdd", "vbp", "hp", "1u", "4u"),
+    ntap(),
+]
+
+fold_row = [
+    ptap(),
+    nmos("vss", "vss", "vss", "1u", "0.5u"),
+    nmos("vss", "a", "mirror", "1u", "0.5u"),
+    nmos("vss", "b", "cmp", "1u", "0.5u"),
+    nmos("vss", "b", "a", "0.7u", "0.5u"),
+    nmos("vss", "a", "b", "0.7u", "0.5u"),
+    nmos("vss", "a", "a", "1u", "0.5u"),
+    nmos("vss", "b", "b", "1u", "0.5u"),
+    nmos("vss", "b", "b", "1u", "0.5u"),
+    nmos("vss", "a", "a", "1u", "0.5u"),
+    nmos("vss", "a", "b", "0.7u", "0.5u"),
+    nmos("vss", "b", "a", "0.7u", "0.5u"),
+    nmos("vss", "b", "cmp", "1u", "0.5u"),
+    nmos("vss", "a", "mirror", "1u", "0.5u"),
+    nmos("vss", "vss", "vss", "1u", "0.5u"),
+    ptap(),
+]
+
+# Put the switches and the hysteresis pair right above the fold row, so that a and b stay local.
+# The long hysteresis source goes at the far end, its hsrc side facing HA and HB.
+switch_row = [
+    ntap(),
+    *[device for bit in (3, 2) for device in (
+        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
+        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
+    pmos("hsrc", "hold", "a", "0.3u", "0.13u"),
+    pmos("hsrc", "cmp", "b", "0.3u", "0.13u"),
+    *[device for bit in (1, 0) for device in (
+        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
+        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
+    ntap(),
+    pmos("hsrc", "vbp", "vdd", "1u", "20u"),
     ntap(),
 ]
 
@@ -191,18 +206,25 @@ def pair_dummy():
     return pmos("vdd", "vdd", "vdd", "8u", "0.15u", 2)
 
 
-# Put the long hysteresis source in the lower quad row, which is otherwise short.
-quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap(),
-              pmos("vdd", "vbp", "hsrc", "1u", "20u"), ntap()]
+quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap()]
 quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
-rows = [nmos_row, pmos_row, quad_lower, quad_upper]
+rows = [misc_nmos, misc_pmos, fold_row, switch_row, quad_lower, quad_upper]
 
-# space the devices along each row
+# space the devices along each row, the fold row tighter
 for row in rows:
     x = 0.0
+    gap = 0.5 if row is fold_row else 0.8
     for device in row:
         device.x = x
-        x += device.width + 0.8
+        x += device.width + gap
+
+# centre the fold and switch rows under the quad drains
+core_x = sum(pin[1] for device in quad_lower for pin in device.stripe_pins() if pin[0] in "ab") / 2
+for row in (fold_row, switch_row):
+    pins = [pin[1] for device in row for pin in device.stripe_pins() if pin[0] in ("a", "b")]
+    shift = round((core_x - sum(pins) / len(pins)) / 0.01) * 0.01
+    for device in row:
+        device.x += shift
 
 # collect the nets of each channel
 # Channel k lies under row k, whose gates go up to channel k + 1.
@@ -213,6 +235,18 @@ for index, row in enumerate(rows):
         if device.gate is not None:
             channels[index + 1]["gate"].append(device.gate)
 
+
+
+def arrange(nets):
+    """Nets of one channel group in order, with a shield between a and b where the group has one."""
+    nets = list(dict.fromkeys(nets))
+    if "a" not in nets or "b" not in nets:
+        return nets
+    shields = [net for net in ("vss", "vdd") if net in nets]
+    others = [net for net in nets if net not in ("a", "b") and net not in shields[:1]]
+    return others + ["a"] + shields[:1] + ["b"]
+
+
 # stack the channels and rows, gate tracks low in a channel and source and drain tracks high
 tracks = []
 y = 0.0
@@ -220,7 +254,7 @@ for index, channel in enumerate(channels):
     previous = None
     for key in ("gate", "sd"):
         channel[key + "_y"] = {}
-        for net in dict.fromkeys(channel[key]):
+        for net in arrange(channel[key]):
             if {previous, net} in APART:
                 y += PITCH
             channel[key + "_y"][net] = y
@@ -337,31 +371,42 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
     return places[-1] + height + 2.4
 
 
+# put the DAC drains right above the core, b first and the bit nets past a gap
 dac_y = channel_top + 2.2
-dac_drain_x = {net: 17.3 + PITCH * index for index, net in enumerate(["d0", "d1", "d2", "d3", "b"])}
-dac_top = column(0.0, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
-tail_x = 17.3 + PITCH * 5 + 0.9
+strap_x = {"a": core_x - 2.2, "b": core_x + 2.2}
+dac_x = strap_x["b"] - 17.3
+dac_drain_x = {"b": strap_x["b"], **{f"d{bit}": strap_x["b"] + 1.2 + PITCH * bit for bit in range(4)}}
+dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
+tail_x = dac_x + 22.1
 tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
 block_top = max(dac_top, tail_top)
 
-# give a trunk on the left to every port and every net on more than one track
-# a and b go nearest, each between two quiet nets, and a static trim pin keeps env and ref apart.
-# The DAC's trunk of b then stops at the highest track of b, which keeps b about as short as a.
+# join the columns' vdd and vbp to the left trunks by lines under the columns
+# These lines are the highest tracks of the two nets, so the column trunks stop there.
+tracks.append(("vdd", channel_top + 0.5, []))
+tracks.append(("vbp", channel_top + 1.2, []))
+
+# join each of a and b by one strap through its own tracks
+for net, x in strap_x.items():
+    add_trunk(net, x, None)
+
+# give a trunk on the left to every port and every other net on more than one track
+# vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-nearest = ["vdd", "a", "vss", "b", "vbn", "env", "trim3", "ref"]
+nearest = ["vdd", "vbp", "env", "vss", "ref", "vbn", "mirror", "cmp", "hold"]
 left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
-             if net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks)]
-left_edge = min(device.x for row in rows for device in row) - 1.0
-bottom_edge = min(y_track for _, y_track, _ in tracks) - 1.0
+             if net not in strap_x and (net in PORTS or net in nearest
+                                        or (track_count.get(net, 0) > 1 and net not in trunks))]
+left_edge = min(min(device.x for row in rows for device in row) - 1.0, dac_x - 0.45)
 for index, net in enumerate(left_nets):
     add_trunk(net, left_edge - PITCH * index, None)
 
 
 def reaches(net, x, y_top, y_track):
     """Whether the trunk at x meets the track at y_track."""
-    if y_top is None or net not in left_nets:
+    if y_top is None or (net not in left_nets and net not in strap_x):
         return True
     return y_track == max(y for name, y, _ in tracks if name == net)
 
@@ -370,25 +415,35 @@ def reaches(net, x, y_top, y_track):
 for net, y_track, xs in tracks:
     places = [x for x, y_top in trunks.get(net, []) if reaches(net, x, y_top, y_track)]
     ends = xs + places
-    box("metal2", min(ends) - 0.15, y_track - 0.15, max(ends) + 0.15, y_track + 0.15)
+    half = 0.1 if net in strap_x else 0.15
+    box("metal2", min(ends) - 0.15, y_track - half, max(ends) + 0.15, y_track + half)
+
+    # fill between close pads on a narrow track, which would leave a notch
+    ends = sorted(ends)
+    for left, right in zip(ends, ends[1:]):
+        if right - left < 0.7:
+            box("metal2", left, y_track - 0.15, right, y_track + 0.15)
     for x in places:
         via2(x, y_track)
 
-# run the trunks, and label the ports at the bottom edge
+# run the trunks, and label the ports at the lower end of their left trunks
 for net, places in trunks.items():
     for x, y_top in places:
         heights = [y_track for name, y_track, _ in tracks if name == net and reaches(net, x, y_top, y_track)]
-        low = bottom_edge if y_top is None else min(heights)
+        low = min(heights)
         high = max(heights) if y_top is None else y_top
-        box("metal3", x - 0.15, low, x + 0.15, high)
         if y_top is None and net in PORTS:
-            box("metal3_pin", x - 0.15, low, x + 0.15, low + 0.6)
-            top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.3))
+            low -= 0.6
+        half = 0.1 if net in strap_x else 0.15
+        box("metal3", x - half, low - 0.15, x + half, max(high, low + 0.6))
+        if y_top is None and net in PORTS:
+            box("metal3_pin", x - 0.15, low - 0.15, x + 0.15, low + 0.45)
+            top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.15))
 
-# cover every PMOS with one n-well
-pmos_bottom = pmos_row[0].y - 1.2
-pmos_right = max(device.x + device.width for row in rows[1:] for device in row)
-box("nwell", -1.0, pmos_bottom, max(pmos_right + 1.0, tail_x + 6.0), block_top)
+# cover the PMOS rows with n-wells, one for the small devices and one for the core and columns
+right_edge = max(device.x + device.width for row in rows for device in row)
+box("nwell", left_edge + 0.5, misc_pmos[0].y - 1.2, right_edge + 1.0, misc_pmos[0].y + 2.2)
+box("nwell", min(left_edge + 0.5, dac_x - 1.0), switch_row[0].y - 1.2, max(right_edge + 1.0, tail_x + 6.0), block_top)
 
 # write the cell
 layout.write(output)
