@@ -226,7 +226,9 @@ def direct(device, pin):
     return device in quad_upper and pin[0] in ("a", "b")
 
 
-strap_x = {pin[0]: pin[1] for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)}
+# Set each strap 1.1 um outside its drain, off the lower row's drain of the other net.
+strap_x = {pin[0]: pin[1] + (1.1 if pin[1] > core_x else -1.1)
+           for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)}
 for row in (fold_row, switch_row):
     pins = [pin[1] for device in row for pin in device.stripe_pins() if pin[0] in ("a", "b")]
     shift = round((core_x - sum(pins) / len(pins)) / 0.01) * 0.01
@@ -255,58 +257,25 @@ def arrange(nets):
 
 
 # stack the channels and rows, gate tracks low in a channel and source and drain tracks high
-# Where a and b come both from gates below and from drains above, each gets one track in the
-# middle of the channel, with the gates' shield between them.
 tracks = []
 y = 0.0
 for index, channel in enumerate(channels):
-    gate_nets = arrange(channel["gate"])
-    sd_nets = arrange(channel["sd"])
-    shared = [net for net in ("a", "b") if net in gate_nets and net in sd_nets]
-    if len(shared) == 2:
-        middle = gate_nets[gate_nets.index("a"):gate_nets.index("b") + 1]
-        order = ([("gate", net) for net in gate_nets if net not in middle] + [("gate", net) for net in middle]
-                 + [("sd", net) for net in sd_nets if net not in shared])
-    else:
-        order = [("gate", net) for net in gate_nets] + [("sd", net) for net in sd_nets]
-    channel["gate_y"], channel["sd_y"] = {}, {}
     previous = None
-    for key, net in order:
-        if {previous, net} in APART:
+    for key in ("gate", "sd"):
+        channel[key + "_y"] = {}
+        for net in arrange(channel[key]):
+            if {previous, net} in APART:
+                y += PITCH
+            channel[key + "_y"][net] = y
+            previous = net
             y += PITCH
-        channel[key + "_y"][net] = y
-        previous = net
-        y += PITCH
-    for net in shared:
-        channel["sd_y"][net] = channel["gate_y"][net]
     if index < len(rows):
         for device in rows[index]:
             device.y = y
         y += max(device.height for device in rows[index]) + 0.95
 channel_top = y
 
-
-def crossings(index):
-    """Pairs of stubs in channel index that would touch: a gate stub rising past a drain stub coming down."""
-    channel = channels[index]
-    rising = [(device.gate, device.gate_pin()[1]) for device in rows[index - 1] if device.gate is not None]
-    falling = [pin[:2] for device in rows[index] for pin in device.stripe_pins()]
-    return [(low, high) for low, x_low in rising for high, x_high in falling
-            if channel["gate_y"][low] > channel["sd_y"][high] - 0.3 and abs(x_low - x_high) < 0.5]
-
-
-# slide the switch row until no stubs of its channel touch
-switch_index = rows.index(switch_row)
-for step in sorted(range(-20, 21), key=abs):
-    for device in switch_row:
-        device.x += step * 0.05
-    if not crossings(switch_index):
-        break
-    for device in switch_row:
-        device.x -= step * 0.05
-assert not crossings(switch_index), "no free place for the switch row"
-
-# list the pins of every track, one entry for a track shared by gates and drains
+# list the pins of every track
 for index, channel in enumerate(channels):
     channel["sd"] = [pin for device in rows[index] for pin in device.stripe_pins() if not direct(device, pin)] \
         if index < len(rows) else []
@@ -416,8 +385,8 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
 
 # put the DAC drains right above the core, b first and the bit nets past a gap
 dac_y = channel_top + 2.2
-dac_x = strap_x["b"] - 17.3
-dac_drain_x = {"b": strap_x["b"], **{f"d{bit}": strap_x["a"] + 1.2 + PITCH * bit for bit in range(4)}}
+dac_x = max(strap_x.values()) + 1.2 - 17.3
+dac_drain_x = {"b": dac_x + 17.3, **{f"d{bit}": dac_x + 18.5 + PITCH * bit for bit in range(4)}}
 dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
 tail_x = dac_drain_x["d3"] + 1.5
 tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
@@ -431,10 +400,12 @@ tracks.append(("vbp", channel_top + 1.2, []))
 # join each of a and b by one strap through its own tracks, up to the upper quad's drain
 for net, x in strap_x.items():
     add_trunk(net, x, None)
+# The two drain vias sit at different heights, so that the line of one passes the other's drain.
 for net, x, y_pin in [pin for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)]:
-    via1(x, y_pin + 0.5)
-    box("metal2", x - 0.15, y_pin + 0.25, x + 0.15, y_pin + 0.75)
-    tracks.append((net, y_pin + 0.5, [x]))
+    y_via = y_pin + (0.5 if net == "a" else 1.3)
+    via1(x, y_via)
+    box("metal2", x - 0.15, y_via - 0.25, x + 0.15, y_via + 0.25)
+    tracks.append((net, y_via, [x]))
 
 # give a trunk on the left to every port and every other net on more than one track
 # vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
