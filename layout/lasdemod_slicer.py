@@ -213,13 +213,19 @@ rows = [misc_nmos, misc_pmos, fold_row, switch_row, quad_lower, quad_upper]
 # space the devices along each row, the fold row tighter
 for row in rows:
     x = 0.0
-    gap = 0.5 if row is fold_row else 0.8
+    gap = 0.4 if row is fold_row else 0.8
     for device in row:
         device.x = x
         x += device.width + gap
 
-# centre the fold and switch rows under the quad drains, where a and b have their straps
+# centre the fold and switch rows under the quad drains
 core_x = sum(pin[1] for device in quad_lower for pin in device.stripe_pins() if pin[0] in "ab") / 2
+for row in (fold_row, switch_row):
+    pins = [pin[1] for device in row for pin in device.stripe_pins() if pin[0] in ("a", "b")]
+    shift = round((core_x - sum(pins) / len(pins)) / 0.01) * 0.01
+    for device in row:
+        device.x += shift
+
 
 # join the upper quad's drains straight to the straps of a and b, which leaves its channel free of them
 def direct(device, pin):
@@ -229,11 +235,6 @@ def direct(device, pin):
 # Set each strap 1.1 um outside its drain, off the lower row's drain of the other net.
 strap_x = {pin[0]: pin[1] + (1.1 if pin[1] > core_x else -1.1)
            for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)}
-for row in (fold_row, switch_row):
-    pins = [pin[1] for device in row for pin in device.stripe_pins() if pin[0] in ("a", "b")]
-    shift = round((core_x - sum(pins) / len(pins)) / 0.01) * 0.01
-    for device in row:
-        device.x += shift
 
 # collect the nets of each channel
 # Channel k lies under row k, whose gates go up to channel k + 1.
@@ -243,7 +244,6 @@ for index, row in enumerate(rows):
         channels[index]["sd"] += [pin[0] for pin in device.stripe_pins() if not direct(device, pin)]
         if device.gate is not None:
             channels[index + 1]["gate"].append(device.gate)
-
 
 
 def arrange(nets):
@@ -280,11 +280,9 @@ for index, channel in enumerate(channels):
     channel["sd"] = [pin for device in rows[index] for pin in device.stripe_pins() if not direct(device, pin)] \
         if index < len(rows) else []
     channel["gate"] = [device.gate_pin() for device in rows[index - 1] if device.gate is not None] if index else []
-    pins = {}
     for key in ("gate", "sd"):
         for net, y_track in channel[key + "_y"].items():
-            pins.setdefault((net, y_track), []).extend(pin[1] for pin in channel[key] if pin[0] == net)
-    tracks += [(net, y_track, xs) for (net, y_track), xs in pins.items()]
+            tracks.append((net, y_track, [pin[1] for pin in channel[key] if pin[0] == net]))
 
 # draw the rows
 for row in rows:
