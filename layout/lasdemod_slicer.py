@@ -213,7 +213,7 @@ rows = [misc_nmos, misc_pmos, fold_row, switch_row, quad_lower, quad_upper]
 # space the devices along each row, the fold row tighter
 for row in rows:
     x = 0.0
-    gap = 0.4 if row is fold_row else 0.8
+    gap = 0.3 if row is fold_row else 0.8
     for device in row:
         device.x = x
         x += device.width + gap
