@@ -256,6 +256,12 @@ def arrange(nets):
     return others + ["a"] + shields[:1] + ["b"]
 
 
+def quiet_gap(previous, net):
+    """Whether a or b would lie next to a signal track."""
+    pair = {previous, net}
+    return previous is not None and bool(pair & {"a", "b"}) and not pair & {"vss", "vdd"} and pair != {"a", "b"}
+
+
 # stack the channels and rows, gate tracks low in a channel and source and drain tracks high
 tracks = []
 y = 0.0
@@ -264,7 +270,7 @@ for index, channel in enumerate(channels):
     for key in ("gate", "sd"):
         channel[key + "_y"] = {}
         for net in arrange(channel[key]):
-            if {previous, net} in APART:
+            if {previous, net} in APART or quiet_gap(previous, net):
                 y += PITCH
             channel[key + "_y"][net] = y
             previous = net
