@@ -210,10 +210,10 @@ quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b")
 quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
 rows = [misc_nmos, misc_pmos, fold_row, switch_row, quad_lower, quad_upper]
 
-# space the devices along each row, the fold row tighter
+# space the devices along each row, the fold and switch rows tighter
 for row in rows:
     x = 0.0
-    gap = 0.3 if row is fold_row else 0.8
+    gap = 0.3 if row is fold_row else 0.7 if row is switch_row else 0.8
     for device in row:
         device.x = x
         x += device.width + gap
