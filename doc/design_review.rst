@@ -361,3 +361,14 @@ Found in the second revision
      - None yet. Larger steering devices, checked on the trim's hysteresis figure.
      - trim bench (hysteresis_mv, the smallest over the three conditions).
      - Open, listed as slicer_hysteresis.
+   * - 39
+     - With both blocks drawn, chain_fast misses 6 to 7 bits at every corner and the start-up rows
+       find no error-free tail. The extracted slicer carries 39 fF on cmp, 27 fF on mirror, 25 fF on
+       hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load, so it is too slow for
+       single 100 ns chips. The slow range still decodes without errors.
+     - blocker
+     - None yet. A tighter slicer core with a, b, cmp and mirror as local straps, or more output
+       stage current (a trial with twice the current passed DRC and LVS), then the chain again.
+     - chain_fast, chain_constant, startup and startup_settled on the extracted netlists.
+     - Open, listed as pending rows of the chain configuration.
+

@@ -10,7 +10,7 @@ from lasdemod import stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lasdemod.toml"
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+SUMMARY = re.compile(r"^(\w+) (\w+(?: \w+=[\w.]+)*): (.*)$")
 PRBS_FAST = stimulus.prbs7(stimulus.PRBS_SEED, 12)
 PRBS_SLOW = stimulus.prbs7(stimulus.PRBS_SEED, 8)
 HALF_STEP = "build/step/chain_fast_10ps"
@@ -44,23 +44,39 @@ RUNS = {
 TITLES = {"range": "Dynamic range and patterns", "step": "Time-step check"}
 
 
-def run(label, arguments, folder, cores):
-    command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(folder)]
-    print(f"{label}: {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / folder).mkdir(parents=True, exist_ok=True)
-    (ROOT / folder / "sim.log").write_text(result.stdout + result.stderr)
-    found = []
-    for line in result.stdout.splitlines():
+def summaries(output):
+    """Figures of each bench and corner that signoff printed, and the runs that gave none."""
+    found, broken = [], []
+    for line in output.splitlines():
         match = SUMMARY.match(line.strip())
         if match:
             bench, corner, figures = match.groups()
+            if figures.startswith("the post of bench") or "=" not in figures:
+                broken.append(f"{bench} at {corner}: {figures}")
+                continue
             values = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
             found.append((bench, corner, values))
-    if result.returncode != 0 or not found:
+    return found, broken
+
+
+def run(label, arguments, folder, cores, reuse=False):
+    command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(folder)]
+    log = ROOT / folder / "sim.log"
+    if reuse:
+        # render the record again from the log of an earlier run
+        print(f"{label}: reading {log}", flush=True)
+        output, code = log.read_text(), 0
+    else:
+        print(f"{label}: {' '.join(command)}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (ROOT / folder).mkdir(parents=True, exist_ok=True)
+        log.write_text(result.stdout + result.stderr)
+        output, code = result.stdout, result.returncode
+    found, broken = summaries(output)
+    if code != 0 or broken or not found:
         print(f"{label}: signoff sim failed or printed no figures, see {folder}/sim.log",
               file=sys.stderr)
-    return command, found, result.returncode != 0 or not found
+    return command, found, broken, code != 0 or bool(broken) or not found
 
 
 def step_changes(tables):
@@ -80,6 +96,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("set", choices=sorted(RUNS))
     parser.add_argument("-j", "--cores", type=int, default=6)
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the record from the logs under build/ without running")
     args = parser.parse_args(argv)
     if args.set == "step":
         half_step_deck()
@@ -90,21 +108,24 @@ def main(argv=None):
     failed = False
     tables = []
     for index, (label, arguments) in enumerate(RUNS[args.set]):
-        command, found, broken = run(label, arguments, f"build/{args.set}/{index}", args.cores)
-        failed |= broken
+        command, found, broken, bad = run(label, arguments, f"build/{args.set}/{index}", args.cores,
+                                          args.reuse)
+        failed |= bad
         tables.append(found)
         names = []
         for _, _, values in found:
             names += [name for name in values if name not in names]
         lines += [f"## {label}", "", f"`{' '.join(command)}`", ""]
-        if broken:
-            lines += ["The run failed or printed no figures; its log is not kept in the project.", ""]
+        if bad and not found:
+            lines += ["The run failed and printed no figures; its log is not kept in the project.", ""]
         if found:
             lines += ["| Bench | Corner | " + " | ".join(names) + " |",
                       "|---|---" + "|---" * len(names) + "|"]
             lines += [f"| {bench} | {corner} | " + " | ".join(values.get(name, "-") for name in names)
                       + " |" for bench, corner, values in found]
             lines.append("")
+        if broken:
+            lines += ["Runs that gave no figures:", ""] + [f"- {text}" for text in broken] + [""]
     if args.set == "step":
         lines += step_changes(tables)
     out = ROOT / "doc" / f"{args.set}.md"
