@@ -19,64 +19,41 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 
 ## Results
 
-Every figure below is from the schematic: transistor netlists with junction areas and estimated
-wire loads. Nothing is drawn or extracted yet, and the model is not built. The row figures come
-from `bash .ci/run` on a clean clone of commit 8b9c7a7 (`make check`, then
-`signoff run signoff/lasdemod.toml`), whose verdict was SIGNOFF OPEN, with model_shift and startup_settled as the failing rows, both
-pending. The chain benches take the
-carrier through the antenna fixture, and their own step check shows that the 20 ps step damps the
-tank, so the carrier at the port is 323 to 349 mV in these runs instead of 400 mV (see Still
-pending).
+The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
+configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
+The schematic column comes from `signoff run signoff/lasdemod.toml` on a clone of commit 4d475ec
+(before the layouts entered the configuration, 221 CPU minutes on 4 cores). The extracted column
+comes from `bash .ci/run` on a clean clone of commit f7c01c1 (CI=true, empty HOME), which took 447
+CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps.
 
-| Row (limit) | typical | slow | fast | Status |
-|---|---|---|---|---|
-| demod_typical: errors, 5 Mb/s, 400 mV (0) | 0 | | | met |
-| fast_errors: errors, 5 Mb/s (0) | 0 | 0 | 0 | met |
-| slow_errors: errors, 1 Mb/s (0) | 0 | 0 | 0 | met |
-| startup: first_bit_us, carrier at the end of the supply ramp (1.5 us at slow) | | 1.475 | | met |
-| trimmed_offset: mV after trim, worst of 27 C 1.2 V, 0 C 1.1 V and 70 C 1.3 V, 30 samples (+-4) | -3.5 to +3.5 | | | met |
-| supply_current: uA (2.0 at typical) | 1.539 | | | met |
-| port_capacitance: cin_ff, AC and carrier (80) | 44.3, 42.7 | 45.8, 44.3 | 42.5, 41.0 | met |
-| bias_startup: start_us, ramps of 0.1, 1 and 100 us (1.0) | 0.46, 0.56, 0 | 0.67, 0.65, 0 | 0.40, 0.62, 0 | met |
-| bias_loop: loop_gain_db (-3) | -8.1 | -8.0 | -7.9 | met |
-| model_shift: % (10) | | | | pending, no model yet |
-| sensitivity_200mv (stretch): errors at 200 mV, 1 Mb/s | 0 | 0 | 0 | met, gates nothing |
-
-The project's own rows, from the same run:
-
-| Row (limit) | typical | slow | fast | Status |
-|---|---|---|---|---|
-| margin_fast: chain_fast margin_mv (12 or more) | 26.3 | 22.0 | 23.2 | met |
-| margin_slow: chain_slow margin_mv (12 or more) | 24.8 | 28.1 | 16.1 | met |
-| constant_errors: errors on twelve ones (0) | 0 | | | met |
-| supply_constant: uA on twelve ones (2.0) | 1.702 | | | met |
-| startup_settled: first_bit_us, circuit settled before onset (1.5 us at slow) | | 2.483 | | missed, pending |
-| device_stress: max_stress_v, 600 mV, both ranges, on, off and on again (1.5 V at fast) | | | 1.317 | met |
-
-Other figures of the same run:
-
-| Figure | typical | slow | fast |
+| Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
-| chain_fast min_chip_ns (100 ns chips) | 58.8 | 55.6 | 59.6 |
-| chain_fast release_ns | 42.2 | 46.8 | 45.8 |
-| chain_fast latency_ns | 64.5 | 73.3 | 56.5 |
-| chain_fast rf_peak_mv | 336.6 | 322.9 | 348.8 |
-| chain_fast sh_shift_mv, end of the lead-in | 122.7 | 59.3 | 212.2 |
-| chain_slow min_chip_ns (500 ns chips) | 476 | 511 | 481 |
-| startup bias_ready_us | | 0.558 | |
-| bias iref_na (one unit) | 48.9 | 37.3 | 63.6 |
-| stress max_bulk_v, wells and substrate (no limit) | | | 2.15 |
+| demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 6 / 7 / 7 | missed extracted, pending |
+| slow_errors: errors, 1 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 (the slow post fails on min_chip_ns) | pending |
+| startup: first_bit_us at slow (1.5) | 1.470 | no error-free tail | missed extracted, pending |
+| trimmed_offset: mV, 30 samples (+-4) | -3.5 to +2.75 | met (chain and slicer configurations) | met |
+| supply_current: uA at typical (2.0) | 1.521 | 1.829 | met |
+| port_capacitance: fF (80) | 44.3 / 46.1 / 42.5 | 73.3 / 74.3 / 72.1 | met |
+| bias_startup: us (1.0) | 0.56 / 0.67 / 0.62 | same (bias not drawn) | met |
+| bias_loop: dB (-3) | -8.1 / -8.0 / -7.9 | same | met |
+| model_shift (10 %) | | | pending, no model |
+| margin_fast: mV (12) | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | met |
+| margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | slow post fails, pending |
+| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.656 | 9, 1.736 | errors pending |
+| startup_settled: us at slow (1.5) | 1.269 | 3.202 | missed extracted, pending |
+| device_stress: V at fast (1.5) | 1.317 | 1.328 | met |
 
-The trim bench's 30 samples give an untrimmed offset (offset_raw_mv) of -4.5 mV mean and 6.4 mV sigma (-15.5 to +7.3 mV), codes 0011 to 1010, hysteresis 1.5 to 7.5 mV. Every sample trims
-within the trim range. The code is chosen at 27 C and 1.2 V and held for the other two conditions,
-and the printed offset is the worst of the three.
+The drawn slicer is the cause of every extracted miss. Its extracted wiring puts 39 fF on cmp,
+27 fF on mirror, 25 fF on hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load,
+so it is too slow for single 100 ns chips, while the slow range still decodes. The drawn shifter
+alone in the chain (slicer schematic) gave no errors in chain_fast at the slow corner. The
+antenna fixture is tuned for the drawn port of 73 fF.
 
-The stress row counts gate, drain and source pairs of every transistor and both plates of every
-capacitor, from 1 us on, once the bias is up. The reverse bias of wells and substrate is printed
-apart as max_bulk_v, because the node-voltage rule puts the wells of the PMOS on sub-ground
-nodes at vdd, which sets their junctions at vdd plus the trough. During the supply ramp and the
-bias kick the model's charge split pumps floating drains of long devices to several volts
-(startup_stress_v, 4.33 V), which is printed and not judged.
+The analog configurations both end in SIGNOFF PASS in the same run: the shifter is DRC clean and
+LVS matched (6386 um2) with 70 to 74 fF at the port, and the slicer is DRC clean and LVS matched
+(4721 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault caught.
+On the schematic the untrimmed offset is -4.2 mV mean and 6.2 mV sigma (-14.75 to +7.0 mV), codes
+0010 to 1011, hysteresis 0.5 to 6 mV.
 
 ## How it works
 
@@ -172,7 +149,8 @@ that every failing item is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the fast-range chain at the typical corner, prints its figures and writes doc/chain_typical.png |
-| `make check` | runs the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | writes the GDS of the level shifter and slicer under build/gds from their scripts |
+| `make check` | runs the tests, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make blocks` | runs the block benches at the three corners |
 | `make settle` | compares the idle operating point with a 40 us transient at the slow corner, in both ranges |
 | `make range` | runs the chain at 600 mV at every corner in both ranges and with pseudo-random data at the slow corner, and writes doc/range.md |
@@ -183,12 +161,8 @@ The error counter finds one common latency, then requires both chips of every co
 hold below 0.3 or above 0.7 of vdd through the middle half of the chip, as a decoder that samples
 every chip needs. min_chip_ns is the shortest time between two edges of out over the counted bits.
 
-The clean-clone run of commit 8b9c7a7 took 296 CPU minutes (user plus system) and 53 minutes on
-8 cores, with other simulations sharing the machine; an earlier one of commit 0c89f8a took 255 CPU
-minutes and 47 minutes. That is over the 200 CPU minutes that a 2-core CI
-machine allows, and it is listed as open. The longest runs are chain_slow (about 35 CPU minutes a
-corner, six runs with the stretch row), the stress bench (two runs of about 20 minutes) and the
-trim (30 samples).
+The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) and 71 minutes on
+8 cores, over the 200 CPU minutes that a 2-core CI machine allows, and this is listed as open.
 
 ## Layout of the project
 
@@ -203,13 +177,9 @@ trim (30 samples).
 
 ## Still pending
 
-signoff/pending lists what is not met or not built, and `make check` prints it. The model and its
-row, the layouts of the level shifter and slicer with their extracted runs and analog
-configurations, two of the three planted faults and the datasheet are not built. `make step`
-has been run (doc/step.md) and fails its 2 % check, because Gear integration at 20 ps damps the
-antenna tank: halving the step raises the carrier at the port from 337 to 395 mV at typical, so
-every chain figure here is taken at a carrier about 15 % low. `make range` has not been run on
-this revision, and `make crossings` ran once while the slicer was being changed, so its record
-is not kept. The settled start-up row misses at the slow corner (2.483 us), because the slicer
-decides single chips too late there. The design review table in doc/design_review.rst gives the
-state of every finding, and doc/failures.md the failures met while designing.
+signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
+that the drawn slicer misses, the model and its row, the second circuit fault and the datasheet
+are open. make range (doc/range.md), make step (doc/step.md) and make crossings
+(doc/crossings.md) have been run on the schematic, and their misses are listed. The design review
+table in doc/design_review.rst gives the state of every finding, and doc/failures.md the failures
+met while designing.
