@@ -25,6 +25,8 @@ RAMP = 1e-6
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
 BUFFER = SPICE / "lasdemod_buf.spice"
 BIAS = SPICE / "lasdemod_bias.spice"
+# cells around the slicer, taken from spice/ where the netlist has none
+FIXTURES = {"lasdemod_bias": BIAS, "lasdemod_buf": BUFFER}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no convergence",
          "too many args")
@@ -258,15 +260,14 @@ def spiceinit(folder):
     path.write_text("\n".join(lines) + "\n")
 
 
-def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None, bias=None):
+def deck(header, netlist, vdd, staircase, env=ENV, fixtures=()):
     times, levels = staircase.points()
     stairs = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in zip(times, levels))
     lines = [
         "* lasdemod slicer trim search",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {buffer}"] if buffer else []),
-        *([f".include {bias}"] if bias else []),
+        *[f".include {path}" for path in fixtures],
         ".options reltol=1e-4 method=gear",
         "",
         "* supply ramp, so the bias starts as it does in the chip",
@@ -288,12 +289,10 @@ def deck(header, netlist, vdd, staircase, load_buffer, env=ENV, buffer=None, bia
         "",
         "Xbias vbp vbn vcp vdd vss lasdemod_bias",
         "Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer",
+        "Xbuf cmp out vdd vss lasdemod_buf",
+        ".end",
+        "",
     ]
-    if load_buffer:
-        lines.append("Xbuf cmp out vdd vss lasdemod_buf")
-    else:
-        lines.append("Cload cmp 0 5f")
-    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -365,20 +364,14 @@ class Bench:
         if ".subckt lasdemod_slicer" not in text:
             raise TrimError(f"{netlist} holds no lasdemod_slicer")
 
-        # bias the slicer from the project's bias cell where the netlist has none
-        bias = None
-        if ".subckt lasdemod_bias" not in text:
-            if not BIAS.exists():
-                raise TrimError(f"{netlist} holds no lasdemod_bias, and {BIAS} is missing")
-            bias = BIAS
-
-        # load cmp with the output buffer
-        buffer = None
-        if ".subckt lasdemod_buf" not in text and BUFFER.exists():
-            buffer = BUFFER
-        load = ".subckt lasdemod_buf" in text or buffer is not None
-        (folder / "trim.sp").write_text(deck(header, netlist, vdd, staircase, load, env, buffer,
-                                                   bias))
+        # take the bias and the output buffer from spice/ where the netlist has none
+        fixtures = []
+        for cell, path in FIXTURES.items():
+            if f".subckt {cell}" not in text:
+                if not path.exists():
+                    raise TrimError(f"{netlist} holds no {cell}, and {path} is missing")
+                fixtures.append(path)
+        (folder / "trim.sp").write_text(deck(header, netlist, vdd, staircase, env, fixtures))
         spiceinit(folder)
         self.session = Session(folder, "trim.sp")
         self.runs = 0

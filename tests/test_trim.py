@@ -311,7 +311,7 @@ def test_command_fails_on_a_simulation_error(cases):
 
 def test_deck_loads_cmp_with_the_project_buffer(cases):
     stairs = staircase()
-    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, True, buffer=trim.BUFFER)
+    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, fixtures=[trim.BUFFER])
     assert f".include {trim.BUFFER}" in text
     assert "Xbuf cmp out vdd vss lasdemod_buf" in text
     assert f"Venv envsource 0 {trim.ENV}" in text and "Vstairs refsource refbase pwl(" in text and "Renv envsource env 10k" in text
@@ -327,10 +327,10 @@ def test_command_fails_without_the_cells(cases):
 
 def test_deck_takes_the_project_bias_when_the_netlist_has_none(cases):
     stairs = staircase()
-    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, True, bias=trim.BIAS)
+    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, fixtures=[trim.BIAS])
     assert f".include {trim.BIAS}" in text
     assert "Xbias vbp vbn vcp vdd vss lasdemod_bias" in text
-    assert f".include {trim.BIAS}" not in trim.deck("header.spice", "cells.spice", 1.2, stairs, True)
+    assert f".include {trim.BIAS}" not in trim.deck("header.spice", "cells.spice", 1.2, stairs)
 
 
 def test_command_fails_without_environment():
