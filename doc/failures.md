@@ -319,3 +319,17 @@ wire load. The trim still held every sample, but in the chain at the slow corner
 switched in the settled start-up bench and chain_fast missed 8 bits (`signoff sim
 signoff/lasdemod.toml chain_fast --corner slow` with both blocks drawn).
 
+**Slow chain cut short by the drawn slicer's latency.** chain_slow stops at 7.3 us. With the drawn
+slicer the latency at the slow corner grew from 72 to 221 ns, so min_chip_ns needed data 21 ns past
+the end of the run and the post failed, although all five bits decoded (clean-clone run of commit
+f7c01c1). The stop time has to grow with the latency; until then slow_errors and margin_slow are
+listed.
+
+## Records
+
+**Range record lost its 600 mV table.** lasdemod/records.py matched only summary lines of the form
+"bench corner:", so lines such as "chain_fast typical amp=0.6:" were dropped, and a run in which one
+post failed was written as printing no figures. The pattern now takes the swept parameters, the
+record lists the runs that gave no figures under the table, and `--reuse` wrote doc/range.md again
+from the saved logs.
+
