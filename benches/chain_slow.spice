@@ -24,7 +24,7 @@ Xdut rf range trim3 trim2 trim1 trim0 out vdd 0 lasdemod
 Xload load out vload 0 sg13g2_inv_1
 
 .save v(rf) v(xdut.env) v(xdut.ref) v(out) i(vdd)
-.tran 20p 7.3u 0 20p
+.tran 20p 7.6u 0 20p
 .control
 set filetype=binary
 

@@ -173,13 +173,13 @@ The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) an
 | lasdemod/ | raw-file reader, Manchester error counter, clamp-shift extractor, chain figures, trim procedure, device-stress measurement, stimulus writer, block and recorded-run runners, plots |
 | tests/ | pytest cases for the measurement code |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | datasheet, design review table, design failures, recorded runs, plots |
 
 ## Still pending
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
-that the drawn slicer misses, the model and its row, the second circuit fault and the datasheet
-are open. make range (doc/range.md), make step (doc/step.md) and make crossings
-(doc/crossings.md) have been run on the schematic, and their misses are listed. The design review
-table in doc/design_review.rst gives the state of every finding, and doc/failures.md the failures
-met while designing.
+that the drawn slicer misses, the model and its row, and the second circuit fault are open. make
+range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
+on the schematic, and their misses are listed. The design review table in doc/design_review.rst
+gives the state of every finding, and doc/failures.md the failures met while designing.
+doc/datasheet.md gives the block's pins, operating conditions and characteristics.

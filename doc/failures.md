@@ -325,6 +325,32 @@ the end of the run and the post failed, although all five bits decoded (clean-cl
 f7c01c1). The stop time has to grow with the latency; until then slow_errors and margin_slow are
 listed.
 
+**Slicer output node too heavily loaded.** The slicer's delay at 20 mV overdrive at the slow
+corner is 68.8 ns rising and 65.8 ns falling on the schematic and 247 and 224 ns on the extracted
+layout. Loads added one at a time to the schematic show where the time goes: 39 fF on cmp alone
+gives 179 and 168 ns, 19 fF on a and b gives 93 and 87 ns, 27 fF on mirror gives 80 and 69 ns and
+25 fF on hold changes nothing. Even 10 fF on cmp with 8 fF on a, b, mirror and hold gives 112 and
+105 ns. cmp is driven by one branch current of the output stage, about 2.8 ns for each femtofarad,
+so the drawn cmp must come within a few femtofarads of the schematic's 1 to 2 fF. Of cmp's 38.7 fF, 12.8 fF couple to mirror and 9.1 fF to hold on neighbouring trunks
+and tracks (`signoff extract signoff/lasdemod_slicer.toml`), and both swing against cmp, so
+they count nearly twice. The output stage
+and the hold inverter must be drawn as one cluster with the cmp port beside it, instead of
+reaching the left-edge trunks. These runs used scratch copies of benches/blocks/slicer.spice with
+only the delay step, which the project does not keep. The drawn slicer is unchanged.
+
+A third layout trial kept mirror, cmp and hold off neighbouring tracks and put static trim lines
+between their trunks. cmp fell to 32.7 fF, with 3.9 fF left to mirror, mirror to 19.9 fF and hold
+to 24.1 fF, but the delay at the slow corner only fell from 249 and 227 ns to 202 and 186 ns (same
+scratch bench on the extracted netlists). That is far from the 100 ns chips, so the trial was not
+kept, and the channel and trunk scheme is not the way to the speed that the chain needs.
+
+**Schematic chain detuned by the drawn-port fixture.** Since the antenna fixture was tuned for the
+drawn port's 73 fF, the schematic shifter's 44 fF port leaves the tank off resonance. `signoff sim
+signoff/lasdemod.toml chain_fast --corner typical --schematic` gave rf_peak_mv 153, 3 bit errors
+and margin_mv 8.3, where the same bench had 0 errors and 29.0 mV before the retune. The schematic
+figures in the README therefore come from commit 4d475ec, and a schematic comparison now needs the
+fixture's cport set back to the schematic port.
+
 ## Records
 
 **Range record lost its 600 mV table.** lasdemod/records.py matched only summary lines of the form
