@@ -29,7 +29,7 @@ CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps
 | Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
 | demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 6 / 7 / 7 | missed extracted, pending |
-| slow_errors: errors, 1 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 (the slow post fails on min_chip_ns) | pending |
+| slow_errors: errors, 1 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | startup: first_bit_us at slow (1.5) | 1.470 | no error-free tail | missed extracted, pending |
 | trimmed_offset: mV, 30 samples (+-4) | -3.5 to +2.75 | met (chain and slicer configurations) | met |
 | supply_current: uA at typical (2.0) | 1.521 | 1.829 | met |
@@ -38,10 +38,16 @@ CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps
 | bias_loop: dB (-3) | -8.1 / -8.0 / -7.9 | same | met |
 | model_shift (10 %) | | | pending, no model |
 | margin_fast: mV (12) | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | met |
-| margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | slow post fails, pending |
+| margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | met |
+| sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
 | constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.656 | 9, 1.736 | errors pending |
 | startup_settled: us at slow (1.5) | 1.269 | 3.202 | missed extracted, pending |
 | device_stress: V at fast (1.5) | 1.317 | 1.328 | met |
+
+The chain_slow figures in the extracted column, and the stretch row at 200 mV (18.1 / 18.5 / 18.0 mV
+of margin), come from `signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` on
+commit 4eaa195, whose slow deck runs to 7.6 us so that min_chip_ns covers the drawn slicer's 221 ns
+latency. The shortest chips there are 424 / 426 / 465 ns.
 
 The drawn slicer is the cause of every extracted miss. Its extracted wiring puts 39 fF on cmp,
 27 fF on mirror, 25 fF on hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load,

@@ -39,7 +39,8 @@ Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives
 1.3 V, 70 C, best-case passives). The schematic figures come from `signoff run
 signoff/lasdemod.toml` on a clone of commit 4d475ec. The extracted figures, with the level shifter
 and the slicer on their drawn layouts, come from `bash .ci/run` on a clean clone of commit f7c01c1.
-Bit errors are counted from the third bit, and a chip that does not hold below 0.3 or above 0.7 of
+The 1 Mb/s extracted rows come from `signoff sim signoff/lasdemod.toml chain_slow` at the three
+corners on commit 4eaa195. Bit errors are counted from the third bit, and a chip that does not hold below 0.3 or above 0.7 of
 vdd through its middle half counts as an error.
 
 | Parameter | Condition | Schematic, typ / slow / fast | Extracted, typ / slow / fast | Limit | Unit |
@@ -58,7 +59,7 @@ vdd through its middle half counts as an error.
 
 With the slicer on its drawn layout, the fast range misses bits at every corner. Its extracted
 wiring loads cmp with 39 fF, and at the slow corner that alone stretches the slicer's delay from
-about 68 to 179 ns, too slow for single 100 ns chips. The slow range decodes at every corner. Use
+about 68 to 179 ns, too slow for single 100 ns chips. The slow range decodes at every corner, also at 200 mV peak with 18 mV of margin. Use
 the 5 Mb/s range only once the slicer's drawn output node is brought within a few femtofarads of
 its schematic load. signoff/pending lists this and every other open row.
 

@@ -322,8 +322,9 @@ signoff/lasdemod.toml chain_fast --corner slow` with both blocks drawn).
 **Slow chain cut short by the drawn slicer's latency.** chain_slow stops at 7.3 us. With the drawn
 slicer the latency at the slow corner grew from 72 to 221 ns, so min_chip_ns needed data 21 ns past
 the end of the run and the post failed, although all five bits decoded (clean-clone run of commit
-f7c01c1). The stop time has to grow with the latency; until then slow_errors and margin_slow are
-listed.
+f7c01c1). The deck now stops at 7.6 us, and `signoff sim signoff/lasdemod.toml chain_slow --corner
+typical,slow,fast` gave zero errors, margin_mv 33.8 / 40.9 / 21.4 and min_chip_ns 424 / 426 / 465
+at typical / slow / fast with both blocks drawn.
 
 **Slicer output node too heavily loaded.** The slicer's delay at 20 mV overdrive at the slow
 corner is 68.8 ns rising and 65.8 ns falling on the schematic and 247 and 224 ns on the extracted
