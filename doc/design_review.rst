@@ -367,8 +367,10 @@ Found in the second revision
        hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load, so it is too slow for
        single 100 ns chips. The slow range still decodes without errors.
      - blocker
-     - None yet. A tighter slicer core with a, b, cmp and mirror as local straps, or more output
-       stage current (a trial with twice the current passed DRC and LVS), then the chain again.
+     - None yet. cmp sets the delay (39 fF alone takes it from 68 to 179 ns at the slow corner),
+       and keeping mirror and hold off its tracks gave only 202 ns, so the output stage and hold
+       inverter are to be drawn as one cluster with cmp within a few fF of its schematic load. More
+       output current would break the supply row.
      - chain_fast, chain_constant, startup and startup_settled on the extracted netlists.
      - Open, listed as pending rows of the chain configuration.
 
