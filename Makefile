@@ -10,10 +10,10 @@ BLOCK_CORNERS := typical slow fast
 all: check
 
 deps:
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # fast chain at the typical corner, with its waveform plot
-sim:
+sim: deps layout
 	signoff sim $(CONFIG) chain_fast --corner typical
 	$(PYTHON) -m lasdemod.plot --raw $(SIM)/chain.raw --out doc/chain_typical.png
 
@@ -33,7 +33,7 @@ pending:
 	@echo "Still pending (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-check: test layout signoff
+check: deps test layout signoff
 
 # drawn blocks, GDS under build/gds
 LAYOUT_CELLS := lasdemod_shifter lasdemod_slicer
