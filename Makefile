@@ -5,12 +5,12 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test layout pictures signoff pending blocks crossings range step settle clean
+.PHONY: all deps sim check test layout pictures curves signoff pending blocks crossings range step settle clean
 
 all: check
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy matplotlib pytest
 
 # fast chain at the typical corner, with its waveform plot
 sim: deps layout
@@ -51,6 +51,19 @@ pictures: layout
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py \
 	    -rd input=build/gds/$$cell.gds -rd output=doc/layout_$$cell.png || exit 1; \
 	done
+
+# datasheet curves: the slicer's transfer from its block bench at typical, and the trim offsets
+# of the drawn slicer's 30 samples from the last make check
+TRIM_RUNS := build/signoff/lasdemod_slicer/spec/trim
+
+curves:
+	$(PYTHON) -m lasdemod.blocks slicer --corner typical
+	$(PYTHON) -m lasdemod.curves transfer --input build/blocks/slicer/typical/slicer_sweep.raw \
+	  --label "Slicer transfer, schematic, typical corner, code 1000 (slicer block bench)" \
+	  --out doc/slicer_transfer.png
+	$(PYTHON) -m lasdemod.curves offsets --input $(TRIM_RUNS) \
+	  --label "Drawn slicer, extracted, 30 mismatch samples (trim bench of make check)" \
+	  --out doc/trim_offsets.png
 
 blocks:
 	@for corner in $(BLOCK_CORNERS); do \

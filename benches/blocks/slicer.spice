@@ -66,6 +66,7 @@ foreach k 1 2 3
   let hyst = 500*(up - down)
   let room = vecmin(v(vdds) - v(xslicer.tail))
   if $k = 1
+    write slicer_sweep.raw v(env) v(ref) v(cmp) v(out)
     echo "offset_mv = $&offset"
     echo "half_hysteresis_mv = $&hyst"
     meas tran sweep_current avg i(vdds) from=2u to=82u
