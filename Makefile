@@ -13,9 +13,11 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy matplotlib pytest
 
 # fast chain at the typical corner, with its waveform plot
+# The plot is written even when a row is missed, and make then ends with signoff's status.
 sim: deps layout
-	signoff sim $(CONFIG) chain_fast --corner typical
-	$(PYTHON) -m lasdemod.plot --raw $(SIM)/chain.raw --out doc/chain_typical.png
+	@status=0; signoff sim $(CONFIG) chain_fast --corner typical || status=$$?; \
+	$(PYTHON) -m lasdemod.plot --raw $(SIM)/chain.raw --out doc/chain_typical.png || exit 1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
