@@ -369,6 +369,12 @@ def procedure(measure, report=print, conditions=CONDITIONS):
         for code, result in zip(codes, results):
             origin = (codes, staircases, results)
             if isinstance(result, Miss):
+                report(f"{condition.name}, code {code:04b}: {result}, so the windows are widened")
+                retry = (around(*(on_grid(level, condition.env) for level in expected[code]),
+                                4e-3),)
+                result = measure((code,), retry, condition)[0]
+                origin = ((code,), retry, (result,))
+            if isinstance(result, Miss):
                 report(f"{condition.name}, code {code:04b}: {result}, so it is searched widely")
                 up, down = expected[code]
                 result, origin = search(code, condition, (up + down) / 2)
@@ -413,7 +419,7 @@ def procedure(measure, report=print, conditions=CONDITIONS):
     results = [found[code]]
     for condition in conditions[1:]:
         expected = {code: (found[code].moved(condition.env).up, found[code].moved(condition.env).down)}
-        results.append(windows(expected, condition, 1e-3)[code])
+        results.append(windows(expected, condition, 1.5e-3)[code])
 
     # repeat the run that measured the chosen code, which must give the same trips if the draw held
     codes, staircases, before = source[code]

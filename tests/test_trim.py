@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import subprocess
 import sys
@@ -13,17 +12,19 @@ ROOT = synthetic.__file__.rsplit("/tests/", 1)[0]
 ENV = trim.ENV
 
 
-def comparator(staircase, offset, hysteresis, delay=30e-9, inverted=False, step=5e-9):
-    """cmp of an ideal comparator with hysteresis on the staircase, sampled every step."""
-    times, levels = staircase.points()
-    time = np.arange(0, staircase.stop + step, step)
-    ref = np.interp(time, times, levels + staircase.base)
+def comparator(run, trips, delay=30e-9, inverted=False, step=5e-9):
+    """cmp of an ideal comparator with hysteresis whose trips (up, down) follow the code of each part."""
+    times, levels = run.points()
+    time = np.arange(0, run.stop + step, step)
+    ref = np.interp(time, times, levels)
+    part = np.searchsorted([starts[0] for starts in run.starts], time, side="right") - 1
     high = False
     state = np.zeros_like(time, dtype=bool)
     for index, level in enumerate(ref):
-        if not high and level - ENV > offset + hysteresis / 2:
+        up, down = trips[run.codes[part[index]]]
+        if not high and level > up:
             high = True
-        elif high and level - ENV < offset - hysteresis / 2:
+        elif high and level < down:
             high = False
         state[index] = high
     shift = int(round(delay / step))
@@ -33,185 +34,244 @@ def comparator(staircase, offset, hysteresis, delay=30e-9, inverted=False, step=
     return time, np.where(state, 1.2, 0.0)
 
 
-def staircase(window=40e-3, dwell=100e-9):
-    return trim.Staircase(base=ENV - window, window=window, dwell=dwell)
+def trips_of(offset, hysteresis, env=ENV):
+    return env + offset + hysteresis / 2, env + offset - hysteresis / 2
+
+
+def measure_once(staircase, offset, hysteresis, **options):
+    run = trim.Run((trim.NO_CORRECTION,), (staircase,), dwell=100e-9)
+    time, cmp = comparator(run, {trim.NO_CORRECTION: trips_of(offset, hysteresis)}, **options)
+    return trim.trip_points(time, cmp, run, 0.6)[0]
 
 
 @pytest.mark.parametrize("inverted", [False, True])
 @pytest.mark.parametrize("offset, hysteresis", [(6.23e-3, 18.31e-3), (-11.13e-3, 9.24e-3),
                                                 (0.11e-3, 30.37e-3)])
-def test_trip_points_of_a_known_comparator(offset, hysteresis, inverted):
-    stairs = staircase()
-    time, cmp = comparator(stairs, offset, hysteresis, inverted=inverted)
-    found = trim.trip_points(time, cmp, stairs, 0.6)
-    print(f"offset {found.offset * 1e3:.2f} mV, hysteresis {found.hysteresis * 1e3:.2f} mV")
+def test_coarse_then_fine_finds_a_known_comparator(offset, hysteresis, inverted):
+    coarse = measure_once(trim.wide(ENV), offset, hysteresis, inverted=inverted)
+    found = measure_once(trim.refine(coarse), offset, hysteresis, inverted=inverted)
+    print(f"coarse {coarse.down * 1e3:.1f} to {coarse.up * 1e3:.1f} mV, fine offset "
+          f"{found.offset * 1e3:.2f} mV, hysteresis {found.hysteresis * 1e3:.2f} mV")
 
     # each trip is the first 0.5 mV step past the threshold
+    up, down = trips_of(offset, hysteresis)
+    assert 0 <= found.up - up < 0.5e-3
+    assert 0 <= down - found.down < 0.5e-3
     assert found.offset == pytest.approx(offset, abs=0.25e-3)
-    assert 0 <= found.hysteresis - hysteresis < 1e-3
-    assert 0 <= found.up - (ENV + offset + hysteresis / 2) < 0.5e-3
-    assert 0 <= (ENV + offset - hysteresis / 2) - found.down < 0.5e-3
     assert 29e-9 < found.delay < 37e-9
 
 
-def test_trip_points_step_in_half_millivolts():
-    stairs = staircase()
-    time, cmp = comparator(stairs, 3.1e-3, 10.2e-3)
-    found = trim.trip_points(time, cmp, stairs, 0.6)
+def test_fine_window_steps_in_half_millivolts():
+    found = measure_once(trim.around(ENV + 8e-3, ENV - 2e-3, 1e-3), 3.1e-3, 10.4e-3)
     assert found.up == pytest.approx(ENV + 8.5e-3, abs=1e-9)
-    assert found.down == pytest.approx(ENV - 2.0e-3, abs=1e-9)
+    assert found.down == pytest.approx(ENV - 2.5e-3, abs=1e-9)
+    assert found.offset == pytest.approx(3.0e-3, abs=1e-9)
+    assert found.hysteresis == pytest.approx(11.0e-3, abs=1e-9)
 
 
-def test_trip_outside_the_window_fails():
-    stairs = staircase(window=10e-3)
-    time, cmp = comparator(stairs, 15e-3, 10e-3)
-    with pytest.raises(trim.TrimError, match="never flips"):
-        trim.trip_points(time, cmp, stairs, 0.6)
+def test_fine_window_approaches_each_trip():
+    stairs = trim.around(ENV + 8e-3, ENV - 2e-3, 1e-3)
+    assert stairs.lead == 4
+    assert stairs.rise[0] == pytest.approx(ENV + 5e-3) and stairs.rise[-1] == pytest.approx(ENV + 9e-3)
+    assert stairs.fall[0] == pytest.approx(ENV + 1e-3) and stairs.fall[-1] == pytest.approx(ENV - 3e-3)
+    assert stairs.top == pytest.approx(ENV + 13e-3) and stairs.reset == pytest.approx(ENV - 7e-3)
+    assert np.allclose(np.diff(stairs.rise), 0.5e-3) and np.allclose(np.diff(stairs.fall), -0.5e-3)
 
 
-def test_no_flip_back_fails():
-    stairs = staircase(window=10e-3)
-    time, cmp = comparator(stairs, -3.1e-3, 24.1e-3)
-    with pytest.raises(trim.TrimError, match="never flips back"):
-        trim.trip_points(time, cmp, stairs, 0.6)
+@pytest.mark.parametrize("offset, hysteresis, words", [
+    (9.0e-3, 10e-3, "never flips between"),          # above the rising window
+    (1.2e-3, 10e-3, "within the approach"),          # rising trip in the approach
+    (2.0e-3, 12e-3, "never flips back"),             # falling trip below the window
+    (4.5e-3, 7e-3, "flips back at .* within the approach"),
+])
+def test_trip_outside_its_window_is_a_miss(offset, hysteresis, words):
+    stairs = trim.around(ENV + 8e-3, ENV - 2e-3, 1e-3)
+    found = measure_once(stairs, offset, hysteresis)
+    print(found)
+    assert isinstance(found, trim.Miss)
+    assert __import__("re").search(words, str(found))
 
 
 def test_glitch_while_rising_fails():
-    stairs = staircase()
-    time, cmp = comparator(stairs, 0.0, 10e-3)
+    stairs = trim.around(ENV + 5e-3, ENV - 5e-3, 2e-3)
+    run = trim.Run((8,), (stairs,), dwell=100e-9)
+    time, cmp = comparator(run, {8: trips_of(0.0, 10e-3)})
     up = np.flatnonzero(cmp > 0.6)[0]
     cmp[up + 3: up + 6] = 0.0
-    with pytest.raises(trim.TrimError, match="while ref still rises"):
-        trim.trip_points(time, cmp, stairs, 0.6)
+    with pytest.raises(trim.TrimError, match="while ref still rises") as error:
+        trim.trip_points(time, cmp, run, 0.6)
+    assert not isinstance(error.value, trim.Miss)
 
 
 def test_short_run_fails():
-    stairs = staircase()
-    time, cmp = comparator(stairs, 0.0, 10e-3)
-    keep = time < stairs.turn
+    stairs = trim.around(ENV + 5e-3, ENV - 5e-3, 2e-3)
+    run = trim.Run((8,), (stairs,), dwell=100e-9)
+    time, cmp = comparator(run, {8: trips_of(0.0, 10e-3)})
+    keep = time < run.stop / 2
     with pytest.raises(trim.TrimError, match="before the staircase"):
-        trim.trip_points(time[keep], cmp[keep], stairs, 0.6)
+        trim.trip_points(time[keep], cmp[keep], run, 0.6)
 
 
-@pytest.mark.parametrize("offset, hysteresis", [(6.23e-3, 4.31e-3), (-11.13e-3, 2.74e-3),
-                                                (0.11e-3, 18.37e-3)])
-def test_fine_search_around_the_coarse_trips_gives_the_full_search(offset, hysteresis):
-    full = staircase()
-    time, cmp = comparator(full, offset, hysteresis)
-    expected = trim.trip_points(time, cmp, full, 0.6)
+@pytest.mark.parametrize("first, second", [((4.1e-3, 7.2e-3), (-9.3e-3, 5.1e-3)),
+                                           ((-9.3e-3, 5.1e-3), (4.1e-3, 7.2e-3))])
+def test_each_code_of_a_run_has_its_own_trips(first, second):
+    codes = (0b0101, 0b1010)
+    trips = {codes[0]: trips_of(*first), codes[1]: trips_of(*second)}
+    staircases = tuple(trim.around(*trips[code], 1e-3) for code in codes)
+    run = trim.Run(codes, staircases, dwell=100e-9)
+    time, cmp = comparator(run, trips)
+    found = trim.trip_points(time, cmp, run, 0.6)
+    print([f"{result.offset * 1e3:.2f}" for result in found])
+    for result, (offset, hysteresis) in zip(found, (first, second)):
+        assert result.offset == pytest.approx(offset, abs=0.25e-3)
+        assert 0 <= result.hysteresis - hysteresis < 1e-3
 
-    coarse = dataclasses.replace(full, step=4e-3)
-    time, cmp = comparator(coarse, offset, hysteresis)
-    rough = trim.trip_points(time, cmp, coarse, 0.6)
-    fine = trim.refine(rough, full, 4e-3)
-    print(f"coarse {rough.down * 1e3:.1f} to {rough.up * 1e3:.1f} mV, fine from "
-          f"{fine.base * 1e3:.1f} mV over {fine.count} steps")
-
-    # the fine staircase is shorter, starts below the falling trip and ends above the rising one
-    assert fine.count < full.count / 2
-    assert fine.base < expected.down and fine.base + 2 * fine.window > expected.up
-    time, cmp = comparator(fine, offset, hysteresis)
-    found = trim.trip_points(time, cmp, fine, 0.6)
-    assert found.up == pytest.approx(expected.up, abs=1e-9)
-    assert found.down == pytest.approx(expected.down, abs=1e-9)
+    # the trim pins follow the supply ramp, then change at the second part
+    times, values = run.pins(0, 1.2)
+    assert list(values) == [0.0, 1.2, 1.2, 0.0]
+    assert times[2] == pytest.approx(run.starts[1][0])
 
 
-def test_refine_fails_on_crossed_trips():
-    crossed = trim.Threshold(up=ENV - 4e-3, down=ENV + 4e-3)
+def test_around_fails_on_crossed_trips():
     with pytest.raises(trim.TrimError, match="below the falling trip"):
-        trim.refine(crossed, staircase())
+        trim.around(ENV - 4e-3, ENV + 4e-3, 1e-3)
 
 
-def dac(raw_offset, lsb, direction):
-    return lambda code: raw_offset + direction * lsb * (code - trim.NO_CORRECTION)
+def test_on_grid_counts_steps_from_env():
+    assert trim.on_grid(ENV + 1.3e-3, ENV) == pytest.approx(ENV + 1.5e-3)
+    assert trim.on_grid(ENV - 1.2e-3, ENV) == pytest.approx(ENV - 1.0e-3)
+
+
+def test_predict_between_and_beyond_measured_codes():
+    found = {4: trim.Threshold(0.210, 0.200), 8: trim.Threshold(0.200, 0.192),
+             12: trim.Threshold(0.188, 0.180)}
+    assert trim.predict(found, 6) == pytest.approx((0.205, 0.196))
+    assert trim.predict(found, 10) == pytest.approx((0.194, 0.186))
+    assert trim.predict(found, 0) == pytest.approx((0.220, 0.208))
+    assert trim.predict(found, 15) == pytest.approx((0.179, 0.171))
+    with pytest.raises(trim.TrimError):
+        trim.predict({8: found[8]}, 6)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
-@pytest.mark.parametrize("raw_offset, lsb", [(13.2e-3, 2.9e-3), (-17.4e-3, 2.6e-3),
-                                             (0.4e-3, 3.0e-3), (4.6e-3, 2.9e-3)])
-def test_successive_approximation_finds_the_best_code(raw_offset, lsb, direction):
-    offset = dac(raw_offset, lsb, direction)
-    code, measured = trim.successive_approximation(offset, direction)
-    best = min(range(16), key=lambda candidate: abs(offset(candidate)))
-    print(f"code {code:04b}, {len(measured)} codes measured")
-    assert code == best
-    assert len(measured) <= 5
+def test_best_code_needs_both_codes_around_the_zero(direction):
+    offsets = {4: -3.0e-3 * direction, 8: 1.9e-3 * direction}
+    assert trim.best_code(offsets, direction) is None
+    assert trim.next_codes(offsets, direction) == [5, 7]
+    offsets[5] = -0.7e-3 * direction
+    offsets[6] = 0.6e-3 * direction
+    assert trim.best_code(offsets, direction) == 6
+    offsets[6] = 0.7e-3 * direction
+    # a tie goes to the code below the zero
+    assert trim.best_code(offsets, direction) == 5
 
 
-@pytest.mark.parametrize("direction, expected", [(1, 0), (-1, 15)])
-def test_successive_approximation_at_the_end_of_the_range(direction, expected):
-    assert trim.successive_approximation(dac(40e-3, 2.5e-3, direction), direction)[0] == expected
-    assert trim.successive_approximation(dac(-40e-3, 2.5e-3, direction), direction)[0] == 15 - expected
+def test_best_code_at_the_ends_of_the_range():
+    assert trim.best_code({0: 2.0e-3, 4: 9.0e-3}, 1) == 0
+    assert trim.best_code({15: -2.0e-3, 12: -9.0e-3}, 1) == 15
+    assert trim.best_code({14: -2.0e-3, 12: -9.0e-3}, 1) is None
 
 
-def test_wrong_direction_misses():
-    offset = dac(13.2e-3, 2.9e-3, 1)
-    code, _ = trim.successive_approximation(offset, -1)
-    assert abs(offset(code)) > 5e-3
-
-
-def drifting(offset, drift_mv, calls=None):
-    """measure(code, condition) of a slicer whose offset moves by drift_mv at each condition."""
+def slicer(raw_offset, lsb, direction, hysteresis=9e-3, drift_mv=(0, 0, 0)):
+    """Trips of a slicer with a linear trim at each condition."""
     shifts = {condition.name: shift * 1e-3 for condition, shift in zip(trim.CONDITIONS, drift_mv)}
 
-    def measure(trial, condition):
+    def trips(code, condition):
+        offset = raw_offset + direction * lsb * (code - trim.NO_CORRECTION) + shifts[condition.name]
+        return trips_of(offset, hysteresis, condition.env)
+
+    return trips
+
+
+def bench_of(trips, calls=None, draws=None):
+    """measure(codes, staircases, condition) on the ideal comparator."""
+
+    def measure(codes, staircases, condition):
         if calls is not None:
-            calls.append((trial, condition.name))
-        level = offset(trial) + shifts[condition.name]
-        return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
+            calls.append((tuple(codes), condition.name))
+        run = trim.Run(tuple(codes), tuple(staircases), dwell=100e-9)
+        levels = {code: trips(code, condition) for code in codes}
+        if draws is not None:
+            shift = draws(condition)
+            levels = {code: (up + shift, down + shift) for code, (up, down) in levels.items()}
+        time, cmp = comparator(run, levels)
+        return trim.trip_points(time, cmp, run, condition.vdd / 2, condition.env)
 
     return measure
 
 
-@pytest.mark.parametrize("direction, code", [(1, 0b0011), (-1, 0b1101)])
-def test_procedure_measures_the_direction(direction, code):
-    offset = dac(13.2e-3, 2.9e-3, direction)
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("raw_offset, lsb", [(13.2e-3, 2.9e-3), (-17.4e-3, 2.6e-3),
+                                             (0.4e-3, 3.0e-3), (4.6e-3, 2.2e-3)])
+def test_procedure_finds_the_best_code(raw_offset, lsb, direction):
+    trips = slicer(raw_offset, lsb, direction)
     calls = []
-    figures = trim.procedure(drifting(offset, (0, 0, 0), calls))
-    first = trim.CONDITIONS[0].name
-    assert figures["code"] == code
-    assert figures["offset_raw_mv"] == pytest.approx(13.2)
-    assert figures["offset_trimmed_mv"] == pytest.approx(offset(code) * 1e3)
-    assert abs(figures["offset_trimmed_mv"]) < 1.5
-    assert figures["hysteresis_mv"] == pytest.approx(18.0)
-    assert calls[:3] == [(0b1000, first), (0b0100, first), (0b1100, first)]
-
-    # the chosen code at the other conditions, then the first again
-    others = [(code, condition.name) for condition in trim.CONDITIONS[1:]]
-    assert calls[-3:] == others + [(code, first)]
-    assert calls.count((code, first)) == 2
+    figures = trim.procedure(bench_of(trips, calls))
+    first = trim.CONDITIONS[0]
+    measured = {code: sum(trips(code, first)) / 2 - first.env for code in range(16)}
+    best = min(range(16), key=lambda code: (abs(measured[code]), code))
+    print(f"code {figures['code']:04b} after {len(calls)} runs")
+    assert figures["code"] == best or abs(measured[figures["code"]]) <= abs(measured[best]) + 0.5e-3
+    assert figures["offset_raw_mv"] == pytest.approx(raw_offset * 1e3, abs=0.25)
+    assert figures["offset_trimmed_mv"] == pytest.approx(measured[figures["code"]] * 1e3, abs=0.25)
+    assert 9.0 <= figures["hysteresis_mv"] < 10.0
+    assert calls[0] == ((0b1000,), first.name)
 
 
-@pytest.mark.parametrize("drift_mv, worst", [((0, -2.6, 1.9), -2.6), ((0, 1.9, -2.6), -2.6),
-                                             ((0, 0.7, 3.1), 3.1), ((0, 3.1, 0.7), 3.1)])
+def test_procedure_order_of_runs():
+    calls = []
+    figures = trim.procedure(bench_of(slicer(-3.1e-3, 2.5e-3, -1), calls))
+    names = [condition.name for condition in trim.CONDITIONS]
+    assert figures["code"] == 0b0111
+    assert calls == [((0b1000,), names[0]), ((0b1000,), names[0]), ((0b0100, 0b1100), names[0]),
+                     ((0b0110, 0b0111), names[0]), ((0b0111,), names[1]), ((0b0111,), names[2]),
+                     ((0b0110, 0b0111), names[0])]
+
+
+def test_procedure_searches_widely_when_the_direction_is_not_the_nominal_one():
+    calls = []
+    figures = trim.procedure(bench_of(slicer(13.2e-3, 2.9e-3, 1), calls))
+    assert figures["code"] == 0b0011
+    assert figures["offset_trimmed_mv"] == pytest.approx(-1.5, abs=0.25)
+    # both polarity codes miss their windows and the widened ones, then are searched widely
+    assert calls.count(((0b0100,), trim.CONDITIONS[0].name)) == 3
+    assert calls.count(((0b1100,), trim.CONDITIONS[0].name)) == 3
+
+
+@pytest.mark.parametrize("drift_mv, worst", [((0, -2.5, 2.0), -2.5), ((0, 2.0, -2.5), -2.5),
+                                             ((0, 0.5, 3.0), 3.0), ((0, 3.0, 0.5), 3.0)])
 def test_procedure_prints_the_worst_condition(drift_mv, worst):
-    offset = dac(-0.2e-3, 2.9e-3, 1)
-    figures = trim.procedure(drifting(offset, drift_mv))
+    figures = trim.procedure(bench_of(slicer(-0.25e-3, 2.9e-3, 1, drift_mv=drift_mv)))
     assert figures["code"] == 0b1000
-    assert figures["offset_trimmed_mv"] == pytest.approx(-0.2 + worst)
+    assert figures["offset_trimmed_mv"] == pytest.approx(-0.25 + worst, abs=0.3)
+
+
+def test_a_drift_beyond_the_window_is_found_in_a_wider_one():
+    calls = []
+    figures = trim.procedure(bench_of(slicer(-0.25e-3, 2.9e-3, 1, drift_mv=(0, 0, -3.2)), calls))
+    hot = trim.CONDITIONS[2].name
+    assert calls.count(((0b1000,), hot)) == 2
+    assert figures["offset_trimmed_mv"] == pytest.approx(-0.25 - 3.2, abs=0.3)
 
 
 def test_code_is_chosen_at_the_first_condition_alone():
-    offset = dac(5.9e-3, 2.9e-3, -1)
     # a large drift at the other conditions must not move the code
-    figures = trim.procedure(drifting(offset, (0, 9.0, -9.0)))
+    figures = trim.procedure(bench_of(slicer(5.9e-3, 2.9e-3, -1, drift_mv=(0, 9.0, -9.0))))
     assert figures["code"] == 0b1010
-    assert figures["offset_trimmed_mv"] == pytest.approx(5.9 - 2 * 2.9 + 9.0)
+    assert figures["offset_trimmed_mv"] == pytest.approx(5.9 - 2 * 2.9 + 9.0, abs=0.3)
 
 
 def test_procedure_fails_when_the_draw_changes():
-    offset = dac(13.2e-3, 2.9e-3, 1)
     others = []
 
-    def measure(trial, condition):
+    def draws(condition):
         # a new draw after the other conditions shifts the first one
         if condition != trim.CONDITIONS[0]:
             others.append(condition)
-        level = offset(trial) + (1.5e-3 if others else 0.0)
-        return trim.Threshold(ENV + level + 9e-3, ENV + level - 9e-3)
+        return 1.5e-3 if others else 0.0
 
     with pytest.raises(trim.TrimError, match="did not keep its mismatch"):
-        trim.procedure(measure)
+        trim.procedure(bench_of(slicer(13.2e-3, 2.9e-3, -1), draws=draws))
 
 
 def test_worst_keeps_the_sign():
@@ -233,7 +293,7 @@ def test_env_levels_are_the_chip_means():
 
 def test_procedure_without_trim_effect_fails():
     with pytest.raises(trim.TrimError, match="no effect"):
-        trim.procedure(lambda code, condition: trim.Threshold(ENV + 0.01, ENV - 0.01))
+        trim.procedure(bench_of(slicer(3.0e-3, 0.0, 1)))
 
 
 def test_spiceinit_lines(cases, monkeypatch):
@@ -310,12 +370,13 @@ def test_command_fails_on_a_simulation_error(cases):
 
 
 def test_deck_loads_cmp_with_the_project_buffer(cases):
-    stairs = staircase()
-    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, fixtures=[trim.BUFFER])
+    text = trim.deck("header.spice", "cells.spice", 1.2, fixtures=[trim.BUFFER])
     assert f".include {trim.BUFFER}" in text
     assert "Xbuf cmp out vdd vss lasdemod_buf" in text
-    assert f"Venv envsource 0 {trim.ENV}" in text and "Vstairs refsource refbase pwl(" in text and "Renv envsource env 10k" in text
+    assert f"Venv envsource 0 {trim.ENV}" in text and "Vstairs refsource 0 pwl(" in text
+    assert "Renv envsource env 10k" in text and "Rref refsource ref 10k" in text
     assert "Vtrim3 trim3 0 pwl(0 0 1e-06 1.2)" in text and "Vtrim0 trim0 0 pwl(0 0 1e-06 0)" in text
+    assert ".options reltol=1e-3 method=gear" in text
 
 
 def test_command_fails_without_the_cells(cases):
@@ -326,11 +387,10 @@ def test_command_fails_without_the_cells(cases):
 
 
 def test_deck_takes_the_project_bias_when_the_netlist_has_none(cases):
-    stairs = staircase()
-    text = trim.deck("header.spice", "cells.spice", 1.2, stairs, fixtures=[trim.BIAS])
+    text = trim.deck("header.spice", "cells.spice", 1.2, fixtures=[trim.BIAS])
     assert f".include {trim.BIAS}" in text
     assert "Xbias vbp vbn vcp vdd vss lasdemod_bias" in text
-    assert f".include {trim.BIAS}" not in trim.deck("header.spice", "cells.spice", 1.2, stairs)
+    assert f".include {trim.BIAS}" not in trim.deck("header.spice", "cells.spice", 1.2)
 
 
 def test_command_fails_without_environment():

@@ -66,8 +66,12 @@ its schematic load. signoff/pending lists this and every other open row.
 ## Trimming the slicer
 
 The untrimmed offset is -4.2 mV mean and 6.2 mV sigma over 30 schematic mismatch samples. You
-choose the trim code once, at 27 C and 1.2 V, by measuring the slicer's two trip points and
-stepping the code toward zero offset. The code then holds the offset within +-4 mV at 0 C and
+choose the trim code once, at 27 C and 1.2 V, from the slicer's two trip points. Hold env, step ref
+in 0.5 mV steps of 200 ns and watch cmp. Measure code 1000 first, then codes 0100 and 1100 for the
+direction and size of a code step, predict the code of zero offset and measure it and its
+neighbour across zero. Take the one with the smaller offset. Approach every trip over at least
+2 mV of fine steps from a level at least 4 mV beyond the other trip, because cmp creeps near
+its threshold and a shorter approach reads the trip a step late. The code then holds the offset within +-4 mV at 0 C and
 1.1 V and at 70 C and 1.3 V as well. Codes 0010 to 1011 served every schematic sample, so both end
 codes stay spare. Avoid code 1111, where cmp creeps before it switches. The hysteresis
 spreads from 0.5 to 6 mV between parts.
