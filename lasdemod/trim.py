@@ -30,8 +30,8 @@ WIDE = 32e-3
 APPROACH = 2e-3
 # Before each search ref is held this far beyond the other trip, so cmp starts fully switched.
 OVERDRIVE = 4e-3
-# Gear as in the first trim deck, at the reltol of the configurations. Trapezoidal integration moved
-# trips by up to 1.5 mV against Gear at 1e-4, and Gear at 1e-3 gave the same trips.
+# Gear at the reltol of the configurations. Trapezoidal integration moved one trip by 1.5 mV
+# against Gear at 1e-4, while Gear at 1e-3 gave the same trips.
 SOLVER = "reltol=1e-3 method=gear"
 RAMP = 1e-6
 SETTLE = 2e-6
