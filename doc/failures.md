@@ -261,6 +261,10 @@ of 4 mV steps of one dwell, cmp lagged by up to one and a half steps, so coarse 
 dwells. After a change of the upper trim bits, the next code's trips moved by up to 1.5 mV for
 0.6 us, so a run holds 2 us after every code change. Trapezoidal integration at reltol 1e-3 moved
 one trip by 1.5 mV against Gear at 1e-4, while Gear at 1e-3 gave the same trips (trim sample 1).
+With these rules `signoff sim ... trim --samples 30 -j 2` took 12.5 CPU seconds a sample in the
+slicer configuration and 13.8 in the chain configuration, against 68 for the previous procedure on
+samples 1 to 5, on a machine shared with other runs. It picked the same codes on those five samples,
+and single trips moved by one 0.5 mV step.
 
 **Port bench operating point with a supply ramp.** Forcing the fallback operating point to a 40 us
 transient with a 1 us supply ramp (`optran 0 0 0 100n 40u 1u`) stalled with 'timestep too small'
