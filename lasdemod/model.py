@@ -62,8 +62,10 @@ class Diode:
         through i0e so that large amplitudes do not overflow.
         """
         ratio = np.abs(amplitude) / self.slope
-        forward = np.exp(np.log(self.saturation) + mean / self.slope + ratio + np.log(i0e(ratio)))
-        return forward - self.leakage(mean)
+        exponent = np.log(self.saturation) + mean / self.slope + ratio + np.log(i0e(ratio))
+
+        # cap the exponent, because the solver's trial steps can reach far above the clamp
+        return np.exp(np.minimum(exponent, 300.0)) - self.leakage(mean)
 
     def equilibrium(self, current, amplitude=0.0):
         """Mean voltage at which the cycle mean of the forward part equals current."""
@@ -492,14 +494,29 @@ def label(amplitude, instant):
     return f"{round(amplitude * 1e3)}mv_{instant * 1e6:g}us".replace(".", "p")
 
 
+def read_transient(path, stop):
+    plot = raw.read(path, "tran")
+    time = plot.scale.real
+    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
+        raise ModelError(f"{path} ends at {time[-1]:.6g} s, before {stop:.6g} s")
+    return plot
+
+
+def summary(model, transistors):
+    """Worst model error in percent and the smallest transistor shift, in mV."""
+    transistors = np.asarray(transistors, dtype=float)
+    if not transistors.size:
+        raise ModelError("no shift was compared")
+    return {"min_shift_mv": float(np.min(np.abs(transistors))) * 1e3,
+            "shift_error_pct": shift.shift_error_pct(model, transistors)}
+
+
 def compare(corner, shifter):
     """Transistor and model shifts of both stages at each amplitude and instant."""
     text, tags, stop = transient_deck(corner)
     simulate(corner.folder, "shifters", text)
-    plot = raw.read(corner.folder / "shifters.raw", "tran")
+    plot = read_transient(corner.folder / "shifters.raw", stop)
     time = plot.scale.real
-    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
-        raise ModelError(f"the transient ends at {time[-1]:.4g} s, before {stop:.4g} s")
 
     half = WINDOW_PERIODS / 2 / CARRIER
     print("model: the model's input is the carrier amplitude at rf from this transient, "
@@ -548,8 +565,16 @@ def bench():
     shifter = blocks(corner)
     report_blocks(shifter)
     pairs = compare(corner, shifter)
+
+    # A shift under 100 mV leaves shift_error_pct unprinted, so its row fails for want of a
+    # value while model_min_shift still shows the small shift.
     print(f"min_shift_mv = {np.min(np.abs(pairs[:, 1])) * 1e3:.2f}", flush=True)
-    print(f"shift_error_pct = {shift.shift_error_pct(pairs[:, 0], pairs[:, 1]):.3f}")
+    try:
+        figures = summary(pairs[:, 0], pairs[:, 1])
+    except shift.ShiftError as error:
+        print(f"model: no shift_error_pct, {error}", file=sys.stderr)
+        return
+    print(f"shift_error_pct = {figures['shift_error_pct']:.3f}")
 
 
 def main(argv=None):
