@@ -36,7 +36,8 @@ CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps
 | port_capacitance: fF (80) | 44.3 / 46.1 / 42.5 | 73.3 / 74.3 / 72.1 | met |
 | bias_startup: us (1.0) | 0.56 / 0.67 / 0.62 | same (bias not drawn) | met |
 | bias_loop: dB (-3) | -8.1 / -8.0 / -7.9 | same | met |
-| model_shift (10 %) | | | pending, no model |
+| model_shift: model against transistors, % (10) | | 2.50 / 3.08 / 2.05 | met |
+| model_min_shift: smallest compared shift, mV (100) | | 170.4 / 105.0 / 247.0 | met |
 | margin_fast: mV (12) | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | met |
 | margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | met |
 | sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
@@ -48,6 +49,9 @@ The chain_slow figures in the extracted column, and the stretch row at 200 mV (1
 of margin), come from `signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` on
 commit 4eaa195, whose slow deck runs to 7.6 us so that min_chip_ns covers the drawn slicer's 221 ns
 latency. The shortest chips there are 424 / 426 / 465 ns.
+
+The model rows come from `signoff sim signoff/lasdemod.toml model` at each corner on the drawn
+shifter, with the bias and reference as schematics. The section Clamp model gives their figures.
 
 The drawn slicer is the cause of every extracted miss. Its extracted wiring puts 39 fF on cmp,
 27 fF on mirror, 25 fF on hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load,
@@ -96,6 +100,31 @@ Only cap_cmim plates and PMOS devices touch the nodes that swing below ground (v
 switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd (for the
 rectifier's diodes, whichever range selects). env and ref carry only PMOS gates and diffusions,
 cap_cmim and rppd.
+
+## Clamp model
+
+lasdemod/model.py describes each clamp by its diode law, I = I0 exp(V / (n Ut)) less the
+reverse leakage, and by the compensation current that the bias delivers. The mean of v1 and of sh
+is integrated in time from carrier onset. The charge balance of both nodes gives two equations
+in their slopes, with C1 from rf, C2 between the nodes and a shunt capacitance on each. The
+diode's mean current over a carrier cycle is I0 exp(V / (n Ut)) B0(a / (n Ut)), where B0 is the
+modified Bessel function of order zero and a is the node's carrier amplitude.
+
+The model bench (`signoff sim signoff/lasdemod.toml model --corner typical`) takes every parameter
+from block simulations at the corner. DC sweeps of v1 and sh in the drawn shifter with its bias
+give I0, n, the leakage and Ic1 and Ic2, and AC analyses at 2.4 GHz give the capacitances and the
+carrier's division into each stage. One transient of two drawn shifters (400 and 600 mV, one bias
+for both, env loaded by the reference and a 10 fF slicer gate) then gives the transistor shifts
+1.5 and 2.5 us after onset. The model runs under the carrier amplitude measured at rf in that
+transient, which is the stimulus at the port. The bench takes about 7 CPU minutes a corner, most
+of it in the transient.
+
+| Figure, v1 / sh, mV | typical | slow | fast |
+|---|---|---|---|
+| 400 mV, 1.5 us, model / transistors | 172.5 / 170.4, 190.0 / 193.5 | 107.4 / 105.0, 128.9 / 132.4 | 248.8 / 247.0, 257.5 / 260.9 |
+| 400 mV, 2.5 us, model / transistors | 181.9 / 179.9, 187.3 / 190.3 | 116.9 / 114.9, 129.4 / 132.7 | 257.1 / 255.0, 249.3 / 251.3 |
+| 600 mV, 1.5 us, model / transistors | 348.8 / 344.8, 365.9 / 375.3 | 289.8 / 284.6, 311.5 / 321.4 | 421.7 / 418.3, 427.8 / 436.8 |
+| 600 mV, 2.5 us, model / transistors | 358.3 / 354.9, 361.6 / 370.2 | 299.6 / 294.1, 311.0 / 319.6 | 429.8 / 426.2, 416.3 / 423.0 |
 
 ## Ports
 
@@ -184,7 +213,7 @@ The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) an
 ## Still pending
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
-that the drawn slicer misses, the model and its row, and the second circuit fault are open. make
+that the drawn slicer misses and the chain part of the model are open. make
 range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.
