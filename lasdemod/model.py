@@ -577,13 +577,42 @@ def bench():
     print(f"shift_error_pct = {figures['shift_error_pct']:.3f}")
 
 
+def predict(shifter, amplitudes=AMPLITUDES, instants=INSTANTS, edge=EDGE):
+    """Model shifts of v1 and sh under a carrier step of each amplitude at the port."""
+    onset = 0.0
+    shifts = {}
+    for amplitude in amplitudes:
+        moments = [onset, onset + edge, onset + max(instants)]
+        levels = [0.0, amplitude, amplitude]
+        means = shifter.integrate(moments, levels, onset, [onset + instant for instant in instants])
+        for instant, model_means in zip(instants, means):
+            for index, node in enumerate(STAGES):
+                shifts[f"{node}_{label(amplitude, instant)}"] = -model_means[index]
+    return shifts
+
+
+def clamps():
+    """The model alone, from the block simulations, under the carrier that the fixture sets."""
+    corner = environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    print(f"model: corner {corner.name}, {corner.vdd} V, {corner.temp} C, model alone under "
+          "a carrier step at the port", file=sys.stderr)
+    shifter = blocks(corner)
+    report_blocks(shifter)
+    shifts = predict(shifter)
+    for name, value in shifts.items():
+        print(f"{name}_model_mv = {value * 1e3:.2f}")
+    print(f"least_model_shift_mv = {min(shifts.values()) * 1e3:.2f}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lasdemod.model", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="block simulations and the comparison, under signoff")
-    parser.parse_args(argv)
+    commands.add_parser("clamps", help="block simulations and the model alone, under signoff")
+    args = parser.parse_args(argv)
     try:
-        bench()
+        clamps() if args.command == "clamps" else bench()
     except (ModelError, shift.ShiftError, stress.StressError, raw.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
