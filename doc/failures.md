@@ -374,3 +374,27 @@ post failed was written as printing no figures. The pattern now takes the swept 
 record lists the runs that gave no figures under the table, and `--reuse` wrote doc/range.md again
 from the saved logs.
 
+
+## Model and CI time
+
+**Model fault rerun the whole model bench.** The sources fault first failed model_min_shift,
+the smallest transistor shift of the model bench. A fault reruns its row's bench at every corner,
+and that bench carries a 2.5 us transient of two drawn shifters, about 7 CPU minutes a corner, so
+the fault alone cost about 21 CPU minutes. It also missed the row by only 1.3 mV at typical
+(98.69 against 100 mV). The model's own prediction from the block simulations is now a bench of
+its own (model_clamps, about 0.2 CPU minutes a corner), and the fault fails its row
+model_clamp_shift at 99.15 mV at typical and 49.54 mV at slow (scratch copy with the patch,
+`signoff sim signoff/lasdemod.toml model_clamps --corner typical,slow,fast`).
+
+**Chain runs slower than budgeted.** The plan allots the chain runs about 130 CPU minutes from a
+cost of 1.7 to 2.1 CPU minutes per microsecond of carrier. On the extracted core, chain_fast at
+typical took 947 CPU seconds for 4.75 us here (make sim), about 3.3 CPU minutes per microsecond.
+A 0.6 us copy of the deck with `rusage all` made 30014 time points with 2.83 Newton iterations each,
+and 89 % of its time went into loading the devices (161 MOS, 18 of them layout dummies with all
+terminals on one net, and the rppd segments). The step, the pattern and the lead-in stay, so
+the chain runs cost about 238 CPU minutes on this machine, and make check cannot reach 180.
+
+**make sim stopped before its plot.** make sim ran signoff sim and then the plot, so a missed row
+ended make before doc/chain_typical.png was written, and the committed plot still showed an
+older bench with the carrier at 1 us. The plot is now written first, and make then ends with
+signoff's status.
