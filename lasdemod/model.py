@@ -592,3 +592,722 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# chain error and noise model
+
+import concurrent.futures
+import csv
+import re
+import resource
+from scipy.stats import norm
+
+from lasdemod import blocks, manchester, stimulus
+
+RISE = np.log(9)
+BENCH_DEPTH = 0.5
+BENCH_AMPLITUDES = (0.4, 0.6)
+MODEL_CORNERS = ("typical", "slow", "fast")
+FIRST_BIT = 3
+PRBS_BITS = 127
+MARGIN_ROW = 12e-3
+AGREEMENT = 0.2
+SAMPLES = 33
+SWEEP_AMPLITUDES = np.round(np.arange(0.1, 0.6001, 0.01), 3)
+SWEEP_DEPTHS = (0.2, 0.3, 0.5, 0.75, 1.0)
+MODEL_FOLDER = ROOT / "build" / "model"
+VALUES = ROOT / "build" / "signoff" / "lasdemod" / "spec" / "values.csv"
+
+
+@dataclass
+class Range:
+    name: str
+    bit: float
+    pattern: str
+    row: str
+    bench: str
+
+
+RANGES = (Range("fast", 200e-9, stimulus.FAST_PATTERN, "margin_fast", "chain_fast"),
+          Range("slow", 1000e-9, stimulus.SLOW_PATTERN, "margin_slow", "chain_slow"))
+
+# chain margin_mv from recorded extracted runs, used when no signoff values are at hand
+RECORDED_MARGINS = {
+    "fast": ({"typical": 28.1, "slow": 26.1, "fast": 22.8},
+             "`bash .ci/run` on a clean clone of commit f7c01c1, extracted"),
+    "slow": ({"typical": 33.8, "slow": 40.9, "fast": 21.4},
+             "`signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` "
+             "on commit 4eaa195, extracted"),
+}
+
+
+def bench_figures(text, names, source):
+    """The named `name = number` lines of a block bench's output, each present and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)\s*$", line)
+        if not match or match[1] not in names:
+            continue
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise ModelError(f"{source}: {match[1]} = {match[2]!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{source} printed no {', '.join(missing)}")
+    broken = [name for name in names if not np.isfinite(found[name])]
+    if broken:
+        raise ModelError(f"{source} printed {', '.join(broken)} as {found[broken[0]]}")
+    return {name: found[name] for name in names}
+
+
+# shifter and follower
+
+SHIFTER_FIGURES = ("rf_amp", "sh_mean", "sh_amp", "env_high", "env_low", "attack_ns",
+                   "release_ns")
+
+
+@dataclass
+class ShifterRun:
+    """One shifter block run: carrier at rf and on sh, sh's held mean and env's chip levels."""
+
+    amplitude: float
+    carrier: float
+    mean: float
+    swing: float
+    high: float
+    low: float
+    attack: float
+    release: float
+
+    @classmethod
+    def parse(cls, amplitude, text, source):
+        values = bench_figures(text, SHIFTER_FIGURES, source)
+        if values["rf_amp"] <= 0 or values["sh_amp"] <= 0:
+            raise ModelError(f"{source}: no carrier at rf or sh")
+        if values["attack_ns"] <= 0 or values["release_ns"] <= 0:
+            raise ModelError(f"{source}: env's attack or release is not positive")
+        return cls(amplitude, values["rf_amp"], values["sh_mean"], values["sh_amp"],
+                   values["env_high"], values["env_low"], values["attack_ns"] * 1e-9,
+                   values["release_ns"] * 1e-9)
+
+    def troughs(self):
+        """Troughs of sh on the run's high and low chips (the bench's low chip is half)."""
+        return self.mean - self.swing, self.mean - self.swing * (1 - BENCH_DEPTH)
+
+
+@dataclass
+class Follower:
+    """env = intercept + gain x the trough of sh, a line through each run's two chip levels.
+
+    The gain is about 1/n at 400 mV and falls where env nears its floor. Between the runs'
+    carriers the gain and intercept are interpolated linearly, and beyond them they are held.
+    """
+
+    carriers: np.ndarray
+    gains: np.ndarray
+    intercepts: np.ndarray
+    attack: float
+    release: float
+
+    @classmethod
+    def from_runs(cls, runs):
+        runs = sorted(runs, key=lambda run: run.carrier)
+        gains, intercepts = [], []
+        for run in runs:
+            high, low = run.troughs()
+            gain = (run.low - run.high) / (low - high)
+            if not 0 < gain < 1.5:
+                raise ModelError(f"env moves by {gain:.3g} times the trough of sh at "
+                                 f"{run.carrier * 1e3:.0f} mV, not as a source follower")
+            gains.append(gain)
+            intercepts.append(run.high - gain * high)
+
+        # the lowest carrier's run sets both time constants, because env floors at the highest
+        return cls(np.array([run.carrier for run in runs]), np.array(gains),
+                   np.array(intercepts), runs[0].attack / RISE, runs[0].release / RISE)
+
+    def gain(self, carrier):
+        return float(np.interp(carrier, self.carriers, self.gains))
+
+    def level(self, trough, carrier):
+        intercept = np.interp(carrier, self.carriers, self.intercepts)
+        return intercept + self.gain(carrier) * np.asarray(trough, dtype=float)
+
+
+@dataclass
+class Clamps:
+    """sh's held mean and carrier division against the high chips' amplitude at rf.
+
+    The clamp top moves with the logarithm of the amplitude, as the diode law under a carrier
+    gives, and the division is interpolated linearly and held beyond the runs.
+    """
+
+    amplitudes: np.ndarray
+    tops: np.ndarray
+    divisions: np.ndarray
+
+    @classmethod
+    def from_runs(cls, runs):
+        carriers = np.array([run.carrier for run in runs])
+        order = np.argsort(carriers)
+        if np.any(np.diff(carriers[order]) <= 1e-3):
+            raise ModelError("two shifter runs have the same carrier at rf")
+        runs = [runs[index] for index in order]
+        return cls(carriers[order], np.array([run.mean + run.swing for run in runs]),
+                   np.array([run.swing / run.carrier for run in runs]))
+
+    def top(self, amplitude):
+        if len(self.amplitudes) == 1:
+            return float(self.tops[0])
+        logs = np.log(self.amplitudes)
+        point = np.log(amplitude)
+        if logs[0] <= point <= logs[-1]:
+            return float(np.interp(point, logs, self.tops))
+        end = 0 if point < logs[0] else -1
+        other = 1 if end == 0 else -2
+        slope = (self.tops[end] - self.tops[other]) / (logs[end] - logs[other])
+        return float(self.tops[end] + slope * (point - logs[end]))
+
+    def division(self, amplitude):
+        return float(np.interp(amplitude, self.amplitudes, self.divisions))
+
+    def held_mean(self, amplitude):
+        return self.top(amplitude) - self.division(amplitude) * amplitude
+
+
+# slicer
+
+SLICER_FIGURES = ("offset_mv", "half_hysteresis_mv")
+NOISE_FIGURES = ("noise_above_uv", "noise_below_uv", "ref_noise_uv", "gain_above", "gain_below")
+
+
+@dataclass
+class Slicer:
+    """Trip centre (env - ref), half hysteresis and input-referred noise sigma (an estimate)."""
+
+    offset: float
+    half_hysteresis: float
+    sigma: float
+    reference_noise: float
+
+    @classmethod
+    def parse(cls, slicer_text, noise_text, source):
+        trips = bench_figures(slicer_text, SLICER_FIGURES, f"slicer bench {source}")
+        noise = bench_figures(noise_text, NOISE_FIGURES, f"slicer_noise bench {source}")
+        if trips["half_hysteresis_mv"] < 0:
+            raise ModelError(f"slicer bench {source}: negative hysteresis")
+
+        # The rppd must show its thermal noise on Cr, or the estimate lacks the reference.
+        if noise["ref_noise_uv"] < 10:
+            raise ModelError(f"slicer_noise bench {source}: ref shows "
+                             f"{noise['ref_noise_uv']:.3g} uV of noise, so Rr made none")
+        if min(noise["gain_above"], noise["gain_below"]) < 1:
+            raise ModelError(f"slicer_noise bench {source}: the pair's gain is below 1")
+        sigma = max(noise["noise_above_uv"], noise["noise_below_uv"]) * 1e-6
+        return cls(trips["offset_mv"] * 1e-3, trips["half_hysteresis_mv"] * 1e-3, sigma,
+                   noise["ref_noise_uv"] * 1e-6)
+
+    def margins(self, distances, carrier):
+        """Distance past the trip point toward the correct chip.
+
+        The slicer trips high at env - ref = offset - h and low at offset + h, so a positive
+        offset helps the high-carrier chips and costs the low ones. Every chip is taken to need
+        a switch, which is the worse of the two trip points.
+        """
+        carrier = np.asarray(carrier)
+        return (np.asarray(distances) + np.where(carrier == 1, self.offset, -self.offset)
+                - self.half_hysteresis)
+
+    def chip_errors(self, margins):
+        """Q(margin / sigma) against Gaussian noise."""
+        return norm.sf(np.asarray(margins) / self.sigma)
+
+
+def bit_errors(chip_errors):
+    """A bit is wrong when either of its two chips is."""
+    pairs = np.asarray(chip_errors, dtype=float).reshape(-1, 2)
+    return pairs[:, 0] + pairs[:, 1] - pairs[:, 0] * pairs[:, 1]
+
+
+# follower and reference in time
+
+def settle(env_offset, ref_offset, lag, tau, time):
+    """Offsets of env and ref from a chip's level, time after the chip starts.
+
+    env decays with lag and ref follows env through Rr Cr (tau). A lag of zero makes env
+    jump to the level, and equal time constants take the limit t exp(-t / tau).
+    """
+    time = np.asarray(time, dtype=float)
+    fall = np.exp(-time / tau)
+    if lag <= 0:
+        return np.zeros_like(time), ref_offset * fall
+    decay = np.exp(-time / lag)
+    if abs(lag - tau) < 1e-9 * tau:
+        return env_offset * decay, (ref_offset + env_offset * time / tau) * fall
+    weight = env_offset * lag / (lag - tau)
+    return env_offset * decay, weight * decay + (ref_offset - weight) * fall
+
+
+def trace(levels, chip, attack, release, tau, env, ref, samples=SAMPLES):
+    """env and ref over the middle half of every chip, from their values at the first chip.
+
+    env moves toward each chip's level, falling with the attack time constant and rising
+    with the release, and ref is env through Rr Cr.
+    """
+    if tau <= 0 or chip <= 0:
+        raise ModelError("Rr Cr and the chip time must be positive")
+    inside = chip * np.linspace(0.25, 0.75, samples)
+    envs, refs = [], []
+    for level in levels:
+        lag = attack if level < env else release
+        env_inside, ref_inside = settle(env - level, ref - level, lag, tau, inside)
+        envs.append(level + env_inside)
+        refs.append(level + ref_inside)
+        env_end, ref_end = settle(env - level, ref - level, lag, tau, chip)
+        env, ref = level + float(env_end), level + float(ref_end)
+    return np.array(envs), np.array(refs)
+
+
+def distances(carrier, envs, refs):
+    """Smallest distance of env from ref toward the correct decision in every chip.
+
+    A high-carrier chip pulls env below ref.
+    """
+    carrier = np.asarray(carrier)[:, None]
+    return np.min(np.where(carrier == 1, refs - envs, envs - refs), axis=1)
+
+
+# chain at one corner
+
+@dataclass
+class PatternResult:
+    carrier: np.ndarray
+    distances: np.ndarray
+    margins: np.ndarray
+    chip_errors: np.ndarray
+    error_rate: float
+
+    @property
+    def worst_distance(self):
+        return float(np.min(self.distances))
+
+    @property
+    def worst_margin(self):
+        return float(np.min(self.margins))
+
+
+@dataclass
+class ChainModel:
+    corner: str
+    runs: list
+    clamps: Clamps
+    follower: Follower
+    taus: dict
+    slicer: Slicer
+
+    @classmethod
+    def build(cls, corner, runs, taus, slicer):
+        if not runs:
+            raise ModelError(f"no shifter run at {corner}")
+        return cls(corner, runs, Clamps.from_runs(runs), Follower.from_runs(runs), taus, slicer)
+
+    def chip_levels(self, amplitude, depth):
+        """env on high and low chips: sh's mean is held by the high chips, and its troughs
+        move with the present chip's amplitude."""
+        if not 0 < depth <= 1 or amplitude <= 0:
+            raise ModelError(f"no chip levels at {amplitude} V and depth {depth}")
+        mean = self.clamps.held_mean(amplitude)
+        division = self.clamps.division(amplitude)
+        high = self.follower.level(mean - division * amplitude, amplitude)
+        low = self.follower.level(mean - division * amplitude * (1 - depth), amplitude)
+        return float(high), float(low)
+
+    def pattern(self, range_, amplitude, depth, bits, first_bit=FIRST_BIT):
+        """Margins and error rate over a pattern after an unmodulated lead-in.
+
+        The lead-in leaves env and ref settled at the high-chip level, and the clamps hold
+        their lead-in shift through the data.
+        """
+        carrier = np.array(manchester.chips(manchester.parse_pattern(bits)))
+        high, low = self.chip_levels(amplitude, depth)
+        levels = np.where(carrier == 1, high, low)
+        envs, refs = trace(levels, range_.bit / 2, self.follower.attack, self.follower.release,
+                           self.taus[range_.name], high, high)
+        counted = slice(2 * (first_bit - 1), None)
+        found = distances(carrier, envs, refs)[counted]
+        margins = self.slicer.margins(found, carrier[counted])
+        chip_errors = self.slicer.chip_errors(margins)
+        return PatternResult(carrier[counted], found, margins, chip_errors,
+                             float(np.mean(bit_errors(chip_errors))))
+
+
+# block simulations for the chain model
+
+# The fixture's shunt is tuned for the drawn port. The block benches simulate the schematic
+# shifter, whose port is near 45 fF, so they retune the fixture to keep the carrier at amp.
+SCHEMATIC_PORT = "45f"
+
+
+def block_run(bench, corner, params):
+    tag = corner + "".join(f"_{name}{value}" for name, value in params.items())
+    folder = MODEL_FOLDER / bench / tag
+    output, failed = blocks.run(bench, corner, params, folder)
+    if failed:
+        raise ModelError(f"{bench} at {tag} failed in ngspice (see {folder / 'run.log'})")
+    print(f"{bench} at {tag}: done", flush=True)
+    return output, f"{bench} at {tag}"
+
+
+def parallel(jobs, workers):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(block_run, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def corner_parameters(corners, workers=2):
+    """Shifter, reference and slicer block runs at each corner, then one model per corner."""
+    jobs = [("shifter", corner, {"amp": amplitude, "cport": SCHEMATIC_PORT})
+            for corner in corners for amplitude in BENCH_AMPLITUDES]
+    jobs += [("reference", corner, {}) for corner in corners]
+    results = iter(parallel(jobs, workers))
+
+    runs = {corner: [ShifterRun.parse(amplitude, *next(results))
+                     for amplitude in BENCH_AMPLITUDES] for corner in corners}
+    taus = {}
+    for corner in corners:
+        text, source = next(results)
+        values = bench_figures(text, ("fast_tau_ns", "slow_tau_ns"), source)
+        if min(values.values()) <= 0:
+            raise ModelError(f"{source}: Rr Cr is not positive")
+        taus[corner] = {"fast": values["fast_tau_ns"] * 1e-9, "slow": values["slow_tau_ns"] * 1e-9}
+
+    # slicer at the chain's env level, the middle of the 400 mV chip levels
+    levels = {corner: round((runs[corner][0].high + runs[corner][0].low) / 2, 4)
+              for corner in corners}
+    jobs = [(bench, corner, {"cm": levels[corner]})
+            for corner in corners for bench in ("slicer", "slicer_noise")]
+    results = iter(parallel(jobs, workers))
+    models = {}
+    for corner in corners:
+        (slicer_text, source), (noise_text, _) = next(results), next(results)
+        slicer = Slicer.parse(slicer_text, noise_text, source.replace("slicer at ", ""))
+        models[corner] = ChainModel.build(corner, runs[corner], taus[corner], slicer)
+    return models, levels
+
+
+# chain figures to compare with
+
+def chain_margins(path=VALUES):
+    """margin_mv of chain_fast and chain_slow per corner, and where they come from.
+
+    A signoff run's values are used when present, the worst figure of each corner.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        return ({name: dict(values) for name, (values, _) in RECORDED_MARGINS.items()},
+                {name: source for name, (_, source) in RECORDED_MARGINS.items()})
+    rows = {"margin_fast": "fast", "margin_slow": "slow"}
+    found = {"fast": {}, "slow": {}}
+    netlists = {"fast": set(), "slow": set()}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ModelError(f"{path} has no row, where and value columns")
+        for record in reader:
+            if record["row"] not in rows:
+                continue
+            range_name = rows[record["row"]]
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ModelError(f"{path}: {record['row']} at {record['where']} is "
+                                 f"{record['value']!r}, not a number") from None
+            corner = record["where"]
+            found[range_name][corner] = min(value, found[range_name].get(corner, np.inf))
+            netlists[range_name].add(record.get("netlist") or "unknown netlist")
+    for range_name, values in found.items():
+        missing = [corner for corner in MODEL_CORNERS if corner not in values]
+        if missing:
+            raise ModelError(f"{path} holds no {range_name} margin at {', '.join(missing)}")
+    sources = {name: f"build/signoff/lasdemod/spec/values.csv "
+                     f"({', '.join(sorted(netlists[name]))})" for name in found}
+    return found, sources
+
+
+def agrees(model, chain):
+    return abs(model - chain) <= AGREEMENT * abs(chain)
+
+
+# sweep and records
+
+def prbs():
+    return stimulus.prbs7(stimulus.PRBS_SEED, PRBS_BITS)
+
+
+def error_rates(model, range_, depths=SWEEP_DEPTHS, amplitudes=SWEEP_AMPLITUDES):
+    bits = prbs()
+    return np.array([[model.pattern(range_, amplitude, depth, bits).error_rate
+                      for amplitude in amplitudes] for depth in depths])
+
+
+def smallest_amplitude(rates, amplitudes=SWEEP_AMPLITUDES, target=1e-9):
+    """The lowest swept amplitude from which the error rate stays at or below target."""
+    good = rates <= target
+    if not good[-1]:
+        return None
+    bad = np.flatnonzero(~good)
+    return float(amplitudes[bad[-1] + 1] if bad.size else amplitudes[0])
+
+
+def run_label():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown commit"
+    changed = git("status", "--porcelain", "--", ".", ":!doc", ":!build")
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
+def plot_rates(path, range_, rates, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(rates), figsize=(10, 3.4), sharey=True)
+    for axis, (corner, table) in zip(np.atleast_1d(axes), rates.items()):
+        for depth, row in zip(SWEEP_DEPTHS, table):
+            axis.semilogy(SWEEP_AMPLITUDES * 1e3, np.maximum(row, 1e-16),
+                          label=f"{depth * 100:.0f} %")
+        axis.set_title(corner)
+        axis.set_xlabel("carrier amplitude at rf, mV")
+        axis.set_ylim(1e-15, 1)
+        axis.grid(True, which="major", alpha=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("bit error rate")
+    np.atleast_1d(axes)[-1].legend(title="depth", fontsize=8)
+    rate = "5 Mb/s" if range_.name == "fast" else "1 Mb/s"
+    figure.suptitle(f"model: error rate, {range_.name} range ({rate}), 127-bit PRBS7, "
+                    f"noise estimated from .noise\nmake model, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def rate_text(rate):
+    return "below 1e-15" if rate < 1e-15 else f"{rate:.2g}"
+
+
+def write_page(path, models, levels, comparison, sources, random, rates, label, minutes):
+    corners = list(models)
+    slash = " / ".join
+    lines = [
+        "# Error and noise model",
+        "",
+        "The chain model follows the carrier from the port to the slicer's decision, chip by "
+        "chip. The clamps hold the shift that the high chips set, so the troughs of sh move "
+        "with each chip's carrier. env tracks those troughs through the follower's measured "
+        "transfer, with first-order attack and release, and ref is env filtered by Rr Cr. The "
+        "decision margin of a chip is env's distance from ref toward the correct decision, "
+        "less the slicer's offset and half hysteresis. Its error probability is Q(margin / "
+        "sigma), where sigma is the slicer's input-referred noise estimated from .noise. A bit "
+        "is wrong when either of its chips is.",
+        "",
+        "Every parameter comes from a block bench at the corner, simulated on the schematic. "
+        "The shifter bench runs at two carriers in the fast range, the reference bench gives "
+        "Rr Cr in both ranges, the slicer bench gives the trip points at the chain's env level "
+        "with trim code 1000, and the slicer_noise bench runs .noise on the slicer with its "
+        "bias at that level. The model's own code is the last part of lasdemod/model.py.",
+        "",
+        "## Running it",
+        "",
+        "You run `make model`, which takes about 35 CPU minutes with two simulations at a "
+        "time, writes this page and the curves, and leaves every block run under build/model. "
+        f"The figures on this page come from `make model` on {label}, whose block simulations "
+        f"took {minutes:.1f} CPU minutes. Every figure here is from the model unless a column "
+        "says otherwise.",
+        "",
+        "## Parameters",
+        "",
+    ]
+    rows = []
+    pick = lambda function: slash(function(models[corner]) for corner in corners)
+    rows.append(["carrier at rf in the shifter runs, mV",
+                 pick(lambda m: "{:.0f} and {:.0f}".format(*(run.carrier * 1e3 for run in m.runs)))])
+    rows.append(["carrier division onto sh", pick(lambda m: f"{m.clamps.divisions[0]:.3f}")])
+    rows.append(["sh held mean at 400 mV, mV", pick(lambda m: f"{m.clamps.held_mean(0.4) * 1e3:.0f}")])
+    rows.append(["env, high / low chip at 400 mV and 50 %, V",
+                 pick(lambda m: "{:.3f}, {:.3f}".format(*m.chip_levels(0.4, 0.5)))])
+    rows.append(["follower gain, env over the trough of sh, at the two carriers",
+                 pick(lambda m: "{:.2f} and {:.2f}".format(*m.follower.gains))])
+    rows.append(["env attack / release time constant, ns",
+                 pick(lambda m: f"{m.follower.attack * 1e9:.1f}, {m.follower.release * 1e9:.1f}")])
+    rows.append(["Rr Cr, fast / slow range, ns",
+                 pick(lambda m: f"{m.taus['fast'] * 1e9:.0f}, {m.taus['slow'] * 1e9:.0f}")])
+    rows.append(["slicer level (cm), V", slash(f"{levels[corner]:.3f}" for corner in corners)])
+    rows.append(["slicer offset, code 1000, mV", pick(lambda m: f"{m.slicer.offset * 1e3:.2f}")])
+    rows.append(["slicer half hysteresis, mV", pick(lambda m: f"{m.slicer.half_hysteresis * 1e3:.2f}")])
+    rows.append(["input-referred noise sigma (estimate from .noise), uV rms",
+                 pick(lambda m: f"{m.slicer.sigma * 1e6:.0f}")])
+    rows.append(["of which ref's own noise through Rr (estimate), uV rms",
+                 pick(lambda m: f"{m.slicer.reference_noise * 1e6:.0f}")])
+    lines += [table(["Parameter", slash(corners)], rows), ""]
+
+    lines += [
+        "## Margin against the chain",
+        "",
+        "The model runs each chain bench's own pattern after its unmodulated lead-in, at "
+        "400 mV and 50 %, counted from bit 3. Its margin is env's distance from ref, as the "
+        "chain's margin_mv is, so neither offset nor hysteresis enters this comparison. The "
+        f"two agree when they differ by at most {AGREEMENT * 100:.0f} % of the chain's "
+        "figure.",
+        "",
+    ]
+    rows = []
+    for (range_name, corner), (model_mv, chain_mv) in comparison.items():
+        rows.append([range_name, corner, f"{model_mv:.1f}", f"{chain_mv:.1f}",
+                     "met" if agrees(model_mv, chain_mv) else "not met"])
+    lines += [table(["Range", "Corner", "Model margin, mV", "Chain margin_mv, mV", "Agreement"],
+                    rows), ""]
+    lines += [f"The chain figures of the {name} range come from {source}." for name, source
+              in sources.items()]
+    lines += [""]
+
+    missed = [(name, corner) for (name, corner), pair in comparison.items() if not agrees(*pair)]
+    lines += ["## Where the model and the transistors disagree", ""]
+    if missed:
+        listed = ", ".join(f"{name} range at {corner}" for name, corner in missed)
+        lines += [
+            f"The model misses the chain's margin by more than {AGREEMENT * 100:.0f} % in the "
+            f"{listed}. The model's chip levels come from the schematic shifter in the fast "
+            "range, while the chain figures come from the extracted shifter and, in the slow "
+            "range, from clamps with the slow-range capacitors switched in. The model also "
+            "holds the clamps at their lead-in shift, whereas the chain's clamps drift once "
+            "the data halves their duty, and it leaves out the carrier ripple on env.",
+            "",
+        ]
+    else:
+        lines += ["The model agrees with the chain's margin in both ranges at every corner.", ""]
+
+    lines += [
+        "## Pseudo-random data",
+        "",
+        f"The worst margin over {PRBS_BITS} bits of PRBS7 (seed 1001011), counted from bit 3, "
+        "at 400 mV and 50 %, shows how far ref wanders with long runs. The distance is env "
+        "from ref, and the decision margin is that less offset and half hysteresis. The "
+        f"reference is revised only where the distance falls below {MARGIN_ROW * 1e3:.0f} mV.",
+        "",
+    ]
+    rows = []
+    for (range_name, corner), result in random.items():
+        rows.append([range_name, corner, f"{result.worst_distance * 1e3:.1f}",
+                     f"{result.worst_margin * 1e3:.1f}", rate_text(result.error_rate),
+                     "below" if result.worst_distance < MARGIN_ROW else "met"])
+    lines += [table(["Range", "Corner", "Worst distance, mV", "Worst decision margin, mV",
+                     "Error rate (noise estimate)", f"{MARGIN_ROW * 1e3:.0f} mV"], rows), ""]
+    below = [f"{name} range at {corner}" for (name, corner), result in random.items()
+             if result.worst_distance < MARGIN_ROW]
+    if below:
+        lines += [f"The 127-bit margin falls below {MARGIN_ROW * 1e3:.0f} mV in the "
+                  f"{', '.join(below)}, so the reference needs revising there.", ""]
+    else:
+        lines += [f"The 127-bit margin stays at {MARGIN_ROW * 1e3:.0f} mV or more in both "
+                  "ranges at every corner, so the reference stays as built.", ""]
+
+    lines += [
+        "## Error rate",
+        "",
+        "The error rate is the mean bit error probability over the 127-bit pattern, against "
+        "Gaussian noise whose sigma is the estimate from .noise. The curves plot it against "
+        "the carrier amplitude at rf for several depths (model).",
+        "",
+        "![model error rate, fast range](error_rate_fast.png)",
+        "",
+        "![model error rate, slow range](error_rate_slow.png)",
+        "",
+        "The table gives the lowest swept amplitude from which the error rate stays at 1e-9 "
+        "or less (model, noise estimate).",
+        "",
+    ]
+    rows = []
+    for range_name, by_corner in rates.items():
+        for corner, grid in by_corner.items():
+            cells = []
+            for row in grid:
+                amplitude = smallest_amplitude(row)
+                cells.append("none" if amplitude is None else f"{amplitude * 1e3:.0f}")
+            rows.append([range_name, corner] + cells)
+    lines += [table(["Range", "Corner"] + [f"{depth * 100:.0f} %, mV" for depth in SWEEP_DEPTHS],
+                    rows), ""]
+
+    lines += [
+        "## Assumptions",
+        "",
+        "- The clamps hold the shift of the lead-in through the data, with no droop or drift.",
+        "- The follower's gain and intercept are interpolated between the two shifter runs and "
+        "held beyond them, so the curves away from those carriers rest on extrapolation.",
+        "- The slow range uses the fast range's chip levels and its own Rr Cr.",
+        "- The slicer's offset, hysteresis and noise are taken at the 400 mV env level, with "
+        "every chip needing a switch, and its delay is left out.",
+        "- The noise is the slicer's and the reference's, estimated from .noise, and leaves out "
+        "the follower.",
+        "",
+    ]
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md"):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    models, levels = corner_parameters(corners, workers)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
+    print(f"model: block simulations took {minutes:.1f} CPU minutes", flush=True)
+
+    # comparison with the chain benches' own patterns
+    chain, sources = chain_margins()
+    comparison = {}
+    for range_ in RANGES:
+        for corner in corners:
+            result = models[corner].pattern(range_, 0.4, 0.5, range_.pattern)
+            comparison[(range_.name, corner)] = (result.worst_distance * 1e3,
+                                                 chain[range_.name][corner])
+            print(f"{range_.bench} {corner}: model margin {result.worst_distance * 1e3:.1f} mV, "
+                  f"chain {chain[range_.name][corner]:.1f} mV", flush=True)
+
+    # pseudo-random margins and error-rate sweeps
+    random, rates = {}, {}
+    for range_ in RANGES:
+        rates[range_.name] = {}
+        for corner in corners:
+            result = models[corner].pattern(range_, 0.4, 0.5, prbs())
+            random[(range_.name, corner)] = result
+            print(f"PRBS7 {range_.name} {corner}: distance {result.worst_distance * 1e3:.1f} mV, "
+                  f"decision margin {result.worst_margin * 1e3:.1f} mV, "
+                  f"error rate {rate_text(result.error_rate)}", flush=True)
+            rates[range_.name][corner] = error_rates(models[corner], range_)
+        print(f"model: {range_.name} range swept", flush=True)
+
+    label = run_label()
+    for range_ in RANGES:
+        plot_rates(ROOT / "doc" / f"error_rate_{range_.name}.png", range_, rates[range_.name],
+                   label)
+    write_page(page, models, levels, comparison, sources, random, rates, label, minutes)
+    print(f"model: wrote {page} and the error-rate curves", flush=True)
+
+
+def sweep_command(argv=None):
+    parser = argparse.ArgumentParser(prog="make model", description="Chain error and noise model")
+    parser.add_argument("--corner", action="append", choices=MODEL_CORNERS,
+                        help="a corner to run, every corner when not given")
+    args = parser.parse_args(argv)
+    try:
+        sweep(tuple(args.corner or MODEL_CORNERS))
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
