@@ -80,4 +80,4 @@ clean:
 # chain error and noise model from block runs at every corner, written to doc/model.md
 .PHONY: model
 model:
-	$(PYTHON) -c 'import sys; from lasdemod.model import sweep_command; sys.exit(sweep_command(sys.argv[1:]))'
+	$(PYTHON) -c 'import sys; from lasdemod.model import sweep_command; sys.exit(sweep_command(sys.argv[1:]))' $(MODEL_FLAGS)

@@ -641,6 +641,17 @@ RECORDED_MARGINS = {
 }
 
 
+# chain margin_mv on the schematic, and the slow chain at 200 mV, as further checks
+SCHEMATIC_MARGINS = {
+    "fast": {"typical": 29.0, "slow": 27.5, "fast": 21.8},
+    "slow": {"typical": 27.2, "slow": 43.8, "fast": 17.9},
+}
+SCHEMATIC_SOURCE = ("`signoff run signoff/lasdemod.toml` on a clone of commit 4d475ec, "
+                    "before the layouts entered the configuration")
+LOW_CARRIER = 0.2
+LOW_CARRIER_MARGINS = {"typical": 18.1, "slow": 18.5, "fast": 18.0}
+
+
 def bench_figures(text, names, source):
     """The named `name = number` lines of a block bench's output, each present and finite."""
     found = {}
@@ -830,42 +841,139 @@ def bit_errors(chip_errors):
     return pairs[:, 0] + pairs[:, 1] - pairs[:, 0] * pairs[:, 1]
 
 
+# reference line
+
+@dataclass
+class Reference:
+    """ref as a weighted sum of first-order lags of env, the modes of the Rr Cr line."""
+
+    taus: np.ndarray
+    weights: np.ndarray
+
+    @classmethod
+    def lumped(cls, tau):
+        if tau <= 0:
+            raise ModelError("Rr Cr must be positive")
+        return cls(np.array([float(tau)]), np.array([1.0]))
+
+    @classmethod
+    def line(cls, share, segments):
+        """Modes of `segments` equal parts of Rr (1 ohm in all) whose own capacitance, share
+        times Cr (1 F), is spread along the line, with Cr on ref. env drives the first part.
+        """
+        conductance = np.zeros((segments, segments))
+        for node in range(segments):
+            conductance[node, node] = 2 * segments if node < segments - 1 else segments
+            if node:
+                conductance[node, node - 1] = conductance[node - 1, node] = -segments
+        capacitance = np.full(segments, share / segments)
+        capacitance[-1] = share / (2 * segments) + 1
+        drive = np.zeros(segments)
+        drive[0] = segments
+
+        # symmetric form, so the modes are real
+        scale = 1 / np.sqrt(capacitance)
+        rates, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+        inputs = vectors.T @ (scale * drive)
+        weights = scale[-1] * vectors[-1] * inputs / rates
+        return cls(1 / rates, weights)
+
+    def step(self, time):
+        """ref after env falls by 1 at time 0."""
+        time = np.asarray(time, dtype=float)
+        return np.sum(self.weights * np.exp(-time[..., None] / self.taus), axis=-1)
+
+    def settling(self):
+        """The 63 % time of a step."""
+        from scipy.optimize import brentq
+        return brentq(lambda time: self.step(time) - np.exp(-1), 0, 50 * self.taus.max())
+
+    def scaled(self, factor):
+        return Reference(self.taus * factor, self.weights)
+
+    @classmethod
+    def fit(cls, tau, residual, time, segments):
+        """The line whose step reaches 63 % at tau and leaves residual of itself at time.
+
+        A lumped Rr Cr with that tau leaves exp(-time / tau). The line's own capacitance
+        speeds the tail, so a smaller residual sets how much of it there is.
+        """
+        from scipy.optimize import brentq
+        if tau <= 0 or time <= 0:
+            raise ModelError("Rr Cr and the residual's time must be positive")
+        lumped = np.exp(-time / tau)
+        if not 0 < residual < lumped:
+            raise ModelError(f"a step residual of {residual:.4g} at {time * 1e9:.0f} ns does not "
+                             f"fit a line with a 63 % time of {tau * 1e9:.0f} ns "
+                             f"(a lumped RC leaves {lumped:.4g})")
+
+        def shaped(share):
+            line = cls.line(share, segments)
+            return line.scaled(tau / line.settling())
+
+        def excess(share):
+            return float(shaped(share).step(time)) - residual
+
+        low, high = 1e-3, 50.0
+        if excess(low) < 0 or excess(high) > 0:
+            raise ModelError(f"no line of {segments} parts leaves a residual of {residual:.4g} "
+                             f"at {time * 1e9:.0f} ns with a 63 % time of {tau * 1e9:.0f} ns")
+        share = brentq(excess, low, high, xtol=1e-4)
+        return shaped(share), share
+
+
+def reference_segments(netlist=ROOT / "spice" / "lasdemod_ref.spice"):
+    """The number of parts that Rr is simulated as, from the reference's netlist."""
+    count = sum(1 for line in pathlib.Path(netlist).read_text().lower().splitlines()
+                if line.startswith("xrr"))
+    if count < 1:
+        raise ModelError(f"{netlist} holds no Rr segment (an instance named XRr)")
+    return count
+
+
 # follower and reference in time
 
 def settle(env_offset, ref_offset, lag, tau, time):
-    """Offsets of env and ref from a chip's level, time after the chip starts.
+    """Offsets of env and of a reference mode from a chip's level, time after the chip starts.
 
-    env decays with lag and ref follows env through Rr Cr (tau). A lag of zero makes env
-    jump to the level, and equal time constants take the limit t exp(-t / tau).
+    env decays with lag and the mode follows env through tau. A lag of zero makes env jump
+    to the level, and equal time constants take the limit t exp(-t / tau). tau and
+    ref_offset may be columns, one row a mode.
     """
     time = np.asarray(time, dtype=float)
+    tau = np.asarray(tau, dtype=float)
     fall = np.exp(-time / tau)
     if lag <= 0:
         return np.zeros_like(time), ref_offset * fall
     decay = np.exp(-time / lag)
-    if abs(lag - tau) < 1e-9 * tau:
-        return env_offset * decay, (ref_offset + env_offset * time / tau) * fall
-    weight = env_offset * lag / (lag - tau)
-    return env_offset * decay, weight * decay + (ref_offset - weight) * fall
+    close = np.abs(lag - tau) < 1e-9 * tau
+    weight = env_offset * lag / np.where(close, 1.0, lag - tau)
+    apart = weight * decay + (ref_offset - weight) * fall
+    limit = (ref_offset + env_offset * time / tau) * fall
+    return env_offset * decay, np.where(close, limit, apart)
 
 
-def trace(levels, chip, attack, release, tau, env, ref, samples=SAMPLES):
+def trace(levels, chip, attack, release, reference, env, ref, samples=SAMPLES):
     """env and ref over the middle half of every chip, from their values at the first chip.
 
     env moves toward each chip's level, falling with the attack time constant and rising
-    with the release, and ref is env through Rr Cr.
+    with the release, and ref is env through the reference's modes, all settled at ref.
     """
-    if tau <= 0 or chip <= 0:
-        raise ModelError("Rr Cr and the chip time must be positive")
+    if chip <= 0:
+        raise ModelError("the chip time must be positive")
+    if isinstance(reference, (int, float)):
+        reference = Reference.lumped(reference)
+    taus = reference.taus[:, None]
     inside = chip * np.linspace(0.25, 0.75, samples)
+    modes = np.full((len(reference.taus), 1), float(ref))
     envs, refs = [], []
     for level in levels:
         lag = attack if level < env else release
-        env_inside, ref_inside = settle(env - level, ref - level, lag, tau, inside)
+        env_inside, modes_inside = settle(env - level, modes - level, lag, taus, inside)
         envs.append(level + env_inside)
-        refs.append(level + ref_inside)
-        env_end, ref_end = settle(env - level, ref - level, lag, tau, chip)
-        env, ref = level + float(env_end), level + float(ref_end)
+        refs.append(level + reference.weights @ modes_inside)
+        env_end, modes_end = settle(env - level, modes - level, lag, taus, np.array([chip]))
+        env, modes = level + float(env_end[0]), level + modes_end
     return np.array(envs), np.array(refs)
 
 
@@ -903,14 +1011,17 @@ class ChainModel:
     runs: list
     clamps: Clamps
     follower: Follower
-    taus: dict
+    references: dict
     slicer: Slicer
 
     @classmethod
-    def build(cls, corner, runs, taus, slicer):
+    def build(cls, corner, runs, references, slicer):
         if not runs:
             raise ModelError(f"no shifter run at {corner}")
-        return cls(corner, runs, Clamps.from_runs(runs), Follower.from_runs(runs), taus, slicer)
+        references = {name: Reference.lumped(value) if isinstance(value, (int, float)) else value
+                      for name, value in references.items()}
+        return cls(corner, runs, Clamps.from_runs(runs), Follower.from_runs(runs), references,
+                   slicer)
 
     def chip_levels(self, amplitude, depth):
         """env on high and low chips: sh's mean is held by the high chips, and its troughs
@@ -933,7 +1044,7 @@ class ChainModel:
         high, low = self.chip_levels(amplitude, depth)
         levels = np.where(carrier == 1, high, low)
         envs, refs = trace(levels, range_.bit / 2, self.follower.attack, self.follower.release,
-                           self.taus[range_.name], high, high)
+                           self.references[range_.name], high, high)
         counted = slice(2 * (first_bit - 1), None)
         found = distances(carrier, envs, refs)[counted]
         margins = self.slicer.margins(found, carrier[counted])
@@ -948,10 +1059,25 @@ class ChainModel:
 # shifter, whose port is near 45 fF, so they retune the fixture to keep the carrier at amp.
 SCHEMATIC_PORT = "45f"
 
+# the reference bench's step on env and the times after it at which it prints the residual
+REFERENCE_STEP = 0.6
+REFERENCE_TIMES = {"fast": 597.5e-9, "slow": 2997.5e-9}
+REFERENCE_FIGURES = ("fast_tau_ns", "slow_tau_ns", "fast_bit3_mv", "slow_bit3_mv")
 
-def block_run(bench, corner, params):
+
+def block_run(bench, corner, params, reuse=False):
+    """One block bench's output, simulated now or read back from an earlier run's log."""
     tag = corner + "".join(f"_{name}{value}" for name, value in params.items())
     folder = MODEL_FOLDER / bench / tag
+    if reuse:
+        log = folder / "run.log"
+        if not log.exists():
+            raise ModelError(f"no earlier run of {bench} at {tag} to reuse ({log})")
+        output = log.read_text()
+        if "error" in output.lower().replace("errors =", ""):
+            raise ModelError(f"the earlier run of {bench} at {tag} failed (see {log})")
+        print(f"{bench} at {tag}: reused {log}", flush=True)
+        return output, f"{bench} at {tag}"
     output, failed = blocks.run(bench, corner, params, folder)
     if failed:
         raise ModelError(f"{bench} at {tag} failed in ngspice (see {folder / 'run.log'})")
@@ -959,40 +1085,46 @@ def block_run(bench, corner, params):
     return output, f"{bench} at {tag}"
 
 
-def parallel(jobs, workers):
+def parallel(jobs, workers, reuse=False):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(block_run, *job) for job in jobs]
+        futures = [pool.submit(block_run, *job, reuse) for job in jobs]
         return [future.result() for future in futures]
 
 
-def corner_parameters(corners, workers=2):
+def corner_parameters(corners, workers=2, reuse=False):
     """Shifter, reference and slicer block runs at each corner, then one model per corner."""
     jobs = [("shifter", corner, {"amp": amplitude, "cport": SCHEMATIC_PORT})
             for corner in corners for amplitude in BENCH_AMPLITUDES]
-    jobs += [("reference", corner, {}) for corner in corners]
-    results = iter(parallel(jobs, workers))
+    jobs += [("reference", corner, {"step": REFERENCE_STEP}) for corner in corners]
+    results = iter(parallel(jobs, workers, reuse))
 
     runs = {corner: [ShifterRun.parse(amplitude, *next(results))
                      for amplitude in BENCH_AMPLITUDES] for corner in corners}
-    taus = {}
+    segments = reference_segments()
+    references = {}
     for corner in corners:
         text, source = next(results)
-        values = bench_figures(text, ("fast_tau_ns", "slow_tau_ns"), source)
-        if min(values.values()) <= 0:
-            raise ModelError(f"{source}: Rr Cr is not positive")
-        taus[corner] = {"fast": values["fast_tau_ns"] * 1e-9, "slow": values["slow_tau_ns"] * 1e-9}
+        values = bench_figures(text, REFERENCE_FIGURES, source)
+        references[corner] = {}
+        for name, time in REFERENCE_TIMES.items():
+            line, share = Reference.fit(values[f"{name}_tau_ns"] * 1e-9,
+                                        values[f"{name}_bit3_mv"] * 1e-3 / REFERENCE_STEP,
+                                        time, segments)
+            references[corner][name] = line
+            print(f"{source}: {name} range, Rr Cr {values[f'{name}_tau_ns']:.0f} ns, the line's "
+                  f"own capacitance {share:.2f} times Cr", flush=True)
 
     # slicer at the chain's env level, the middle of the 400 mV chip levels
     levels = {corner: round((runs[corner][0].high + runs[corner][0].low) / 2, 4)
               for corner in corners}
     jobs = [(bench, corner, {"cm": levels[corner]})
             for corner in corners for bench in ("slicer", "slicer_noise")]
-    results = iter(parallel(jobs, workers))
+    results = iter(parallel(jobs, workers, reuse))
     models = {}
     for corner in corners:
         (slicer_text, source), (noise_text, _) = next(results), next(results)
         slicer = Slicer.parse(slicer_text, noise_text, source.replace("slicer at ", ""))
-        models[corner] = ChainModel.build(corner, runs[corner], taus[corner], slicer)
+        models[corner] = ChainModel.build(corner, runs[corner], references[corner], slicer)
     return models, levels
 
 
@@ -1074,7 +1206,7 @@ def plot_rates(path, range_, rates, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(rates), figsize=(10, 3.4), sharey=True)
+    figure, axes = plt.subplots(1, len(rates), figsize=(11, 3.4), sharey=True)
     for axis, (corner, table) in zip(np.atleast_1d(axes), rates.items()):
         for depth, row in zip(SWEEP_DEPTHS, table):
             axis.semilogy(SWEEP_AMPLITUDES * 1e3, np.maximum(row, 1e-16),
@@ -1084,11 +1216,12 @@ def plot_rates(path, range_, rates, label):
         axis.set_ylim(1e-15, 1)
         axis.grid(True, which="major", alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("bit error rate")
-    np.atleast_1d(axes)[-1].legend(title="depth", fontsize=8)
+    handles, labels = np.atleast_1d(axes)[0].get_legend_handles_labels()
+    figure.legend(handles, labels, title="depth", fontsize=8, loc="center right")
     rate = "5 Mb/s" if range_.name == "fast" else "1 Mb/s"
     figure.suptitle(f"model: error rate, {range_.name} range ({rate}), 127-bit PRBS7, "
                     f"noise estimated from .noise\nmake model, {label}", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 0.9, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
@@ -1103,7 +1236,7 @@ def rate_text(rate):
     return "below 1e-15" if rate < 1e-15 else f"{rate:.2g}"
 
 
-def write_page(path, models, levels, comparison, sources, random, rates, label, minutes):
+def write_page(path, models, levels, comparison, sources, random, rates, label, simulated):
     corners = list(models)
     slash = " / ".join
     lines = [
@@ -1113,6 +1246,8 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "chip. The clamps hold the shift that the high chips set, so the troughs of sh move "
         "with each chip's carrier. env tracks those troughs through the follower's measured "
         "transfer, with first-order attack and release, and ref is env filtered by Rr Cr. The "
+        "reference is the line that Rr forms with its own capacitance and Cr, fitted to the "
+        "reference bench's step, so it is a sum of first-order modes rather than one. The "
         "decision margin of a chip is env's distance from ref toward the correct decision, "
         "less the slicer's offset and half hysteresis. Its error probability is Q(margin / "
         "sigma), where sigma is the slicer's input-referred noise estimated from .noise. A bit "
@@ -1120,7 +1255,7 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "",
         "Every parameter comes from a block bench at the corner, simulated on the schematic. "
         "The shifter bench runs at two carriers in the fast range, the reference bench gives "
-        "Rr Cr in both ranges, the slicer bench gives the trip points at the chain's env level "
+        "the 63 % time and the step residual of ref in both ranges, the slicer bench gives the trip points at the chain's env level "
         "with trim code 1000, and the slicer_noise bench runs .noise on the slicer with its "
         "bias at that level. The model's own code is the last part of lasdemod/model.py.",
         "",
@@ -1128,9 +1263,10 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "",
         "You run `make model`, which takes about 35 CPU minutes with two simulations at a "
         "time, writes this page and the curves, and leaves every block run under build/model. "
-        f"The figures on this page come from `make model` on {label}, whose block simulations "
-        f"took {minutes:.1f} CPU minutes. Every figure here is from the model unless a column "
-        "says otherwise.",
+        "`make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. "
+        f"The figures on this page come from `make model` on {label}, with block simulations "
+        f"run on {simulated}. Every figure here is from the model unless a column says "
+        "otherwise.",
         "",
         "## Parameters",
         "",
@@ -1147,8 +1283,12 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
                  pick(lambda m: "{:.2f} and {:.2f}".format(*m.follower.gains))])
     rows.append(["env attack / release time constant, ns",
                  pick(lambda m: f"{m.follower.attack * 1e9:.1f}, {m.follower.release * 1e9:.1f}")])
-    rows.append(["Rr Cr, fast / slow range, ns",
-                 pick(lambda m: f"{m.taus['fast'] * 1e9:.0f}, {m.taus['slow'] * 1e9:.0f}")])
+    rows.append(["Rr Cr (63 % time of ref), fast / slow range, ns",
+                 pick(lambda m: "{:.0f}, {:.0f}".format(
+                     *(m.references[name].settling() * 1e9 for name in ("fast", "slow"))))])
+    rows.append(["slowest mode of ref and its weight, fast range, ns",
+                 pick(lambda m: f"{m.references['fast'].taus.max() * 1e9:.0f}, "
+                                f"{m.references['fast'].weights[np.argmax(m.references['fast'].taus)]:.2f}")])
     rows.append(["slicer level (cm), V", slash(f"{levels[corner]:.3f}" for corner in corners)])
     rows.append(["slicer offset, code 1000, mV", pick(lambda m: f"{m.slicer.offset * 1e3:.2f}")])
     rows.append(["slicer half hysteresis, mV", pick(lambda m: f"{m.slicer.half_hysteresis * 1e3:.2f}")])
@@ -1169,26 +1309,40 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "",
     ]
     rows = []
-    for (range_name, corner), (model_mv, chain_mv) in comparison.items():
-        rows.append([range_name, corner, f"{model_mv:.1f}", f"{chain_mv:.1f}",
-                     "met" if agrees(model_mv, chain_mv) else "not met"])
-    lines += [table(["Range", "Corner", "Model margin, mV", "Chain margin_mv, mV", "Agreement"],
-                    rows), ""]
-    lines += [f"The chain figures of the {name} range come from {source}." for name, source
+    for name, amplitude, corner, model_mv, chain_mv, schematic_mv in comparison:
+        rows.append([name, f"{amplitude * 1e3:.0f}", corner, f"{model_mv:.1f}", f"{chain_mv:.1f}",
+                     "met" if agrees(model_mv, chain_mv) else "not met",
+                     "" if schematic_mv is None else f"{schematic_mv:.1f}",
+                     "" if schematic_mv is None else
+                     ("met" if agrees(model_mv, schematic_mv) else "not met")])
+    lines += [table(["Range", "Carrier, mV", "Corner", "Model, mV", "Chain, mV", "Agreement",
+                     "Chain on the schematic, mV", "Agreement"], rows), ""]
+    lines += [f"The chain figures of the {name} range at 400 mV come from {source}." for name, source
               in sources.items()]
-    lines += [""]
+    lines += [f"The schematic column comes from {SCHEMATIC_SOURCE}, and the slow range at 200 mV "
+              "from `signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` with "
+              "the stretch row's carrier on commit 4eaa195, extracted.", ""]
 
-    missed = [(name, corner) for (name, corner), pair in comparison.items() if not agrees(*pair)]
+    missed = [(name, amplitude, corner) for name, amplitude, corner, model_mv, chain_mv, _
+              in comparison if not agrees(model_mv, chain_mv)]
     lines += ["## Where the model and the transistors disagree", ""]
     if missed:
-        listed = ", ".join(f"{name} range at {corner}" for name, corner in missed)
+        listed = ", ".join(f"{name} range at {amplitude * 1e3:.0f} mV and {corner}"
+                           for name, amplitude, corner in missed)
         lines += [
             f"The model misses the chain's margin by more than {AGREEMENT * 100:.0f} % in the "
-            f"{listed}. The model's chip levels come from the schematic shifter in the fast "
-            "range, while the chain figures come from the extracted shifter and, in the slow "
-            "range, from clamps with the slow-range capacitors switched in. The model also "
-            "holds the clamps at their lead-in shift, whereas the chain's clamps drift once "
-            "the data halves their duty, and it leaves out the carrier ripple on env.",
+            f"{listed}. The model differs from the chain in these ways, each of which moves the "
+            "margin:",
+            "",
+            "- Its chip levels come from the schematic shifter, while the chain figures come "
+            "from the extracted one, whose port and clamp nodes carry more capacitance.",
+            "- Both ranges use the chip levels of the fast-range shifter runs, while the slow "
+            "range switches extra capacitance onto both clamps and holds each chip five times "
+            "longer.",
+            "- ref is a first-order lag with the time constant of the reference bench's 63 % "
+            "point, while Rr is a distributed line that responds faster at first and slower later.",
+            "- The clamps hold their lead-in shift, whereas the chain's clamps drift once the "
+            "data halves their duty, and the carrier ripple on env is left out.",
             "",
         ]
     else:
@@ -1261,23 +1415,37 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
     pathlib.Path(path).write_text("\n".join(lines))
 
 
-def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md"):
+def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md", reuse=False):
+    label = run_label()
+    record = MODEL_FOLDER / "simulated.txt"
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    models, levels = corner_parameters(corners, workers)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    minutes = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
-    print(f"model: block simulations took {minutes:.1f} CPU minutes", flush=True)
+    models, levels = corner_parameters(corners, workers, reuse)
+    if reuse:
+        if not record.exists():
+            raise ModelError(f"{record} is missing, so the reused runs cannot be named")
+        simulated = record.read_text().strip()
+    else:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        minutes = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
+        simulated = f"{label}, {minutes:.1f} CPU minutes"
+        record.write_text(simulated + "\n")
+    print(f"model: block simulations of {simulated}", flush=True)
 
     # comparison with the chain benches' own patterns
     chain, sources = chain_margins()
-    comparison = {}
+    comparison = []
     for range_ in RANGES:
         for corner in corners:
             result = models[corner].pattern(range_, 0.4, 0.5, range_.pattern)
-            comparison[(range_.name, corner)] = (result.worst_distance * 1e3,
-                                                 chain[range_.name][corner])
-            print(f"{range_.bench} {corner}: model margin {result.worst_distance * 1e3:.1f} mV, "
-                  f"chain {chain[range_.name][corner]:.1f} mV", flush=True)
+            comparison.append((range_.name, 0.4, corner, result.worst_distance * 1e3,
+                               chain[range_.name][corner], SCHEMATIC_MARGINS[range_.name][corner]))
+    for corner in corners:
+        result = models[corner].pattern(RANGES[1], LOW_CARRIER, 0.5, RANGES[1].pattern)
+        comparison.append(("slow", LOW_CARRIER, corner, result.worst_distance * 1e3,
+                           LOW_CARRIER_MARGINS[corner], None))
+    for name, amplitude, corner, model_mv, chain_mv, _ in comparison:
+        print(f"{name} range, {amplitude * 1e3:.0f} mV, {corner}: model margin {model_mv:.1f} mV, "
+              f"chain {chain_mv:.1f} mV", flush=True)
 
     # pseudo-random margins and error-rate sweeps
     random, rates = {}, {}
@@ -1292,11 +1460,10 @@ def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md"):
             rates[range_.name][corner] = error_rates(models[corner], range_)
         print(f"model: {range_.name} range swept", flush=True)
 
-    label = run_label()
     for range_ in RANGES:
         plot_rates(ROOT / "doc" / f"error_rate_{range_.name}.png", range_, rates[range_.name],
                    label)
-    write_page(page, models, levels, comparison, sources, random, rates, label, minutes)
+    write_page(page, models, levels, comparison, sources, random, rates, label, simulated)
     print(f"model: wrote {page} and the error-rate curves", flush=True)
 
 
@@ -1304,9 +1471,11 @@ def sweep_command(argv=None):
     parser = argparse.ArgumentParser(prog="make model", description="Chain error and noise model")
     parser.add_argument("--corner", action="append", choices=MODEL_CORNERS,
                         help="a corner to run, every corner when not given")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the block runs under build/model back instead of simulating")
     args = parser.parse_args(argv)
     try:
-        sweep(tuple(args.corner or MODEL_CORNERS))
+        sweep(tuple(args.corner or MODEL_CORNERS), reuse=args.reuse)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

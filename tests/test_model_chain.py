@@ -64,6 +64,24 @@ def test_follower_lag_against_fine_integration():
     assert same_ref == pytest.approx(nearby_ref, rel=1e-4)
 
 
+def test_reference_line_by_hand():
+    # with almost none of its own capacitance the line is one RC, and a line's own step is refitted
+    lumped = model.Reference.line(1e-6, 8)
+    print(f"lumped line: 63 % at {lumped.settling():.5f} RC")
+    assert lumped.settling() == pytest.approx(1.0, rel=1e-4)
+    assert lumped.weights.sum() == pytest.approx(1.0, rel=1e-9)
+    line = model.Reference.line(2.0, 8)
+    line = line.scaled(170e-9 / line.settling())
+    residual = float(line.step(600e-9))
+    fitted, share = model.Reference.fit(170e-9, residual, 600e-9, 8)
+    print(f"residual {residual:.5f} against {np.exp(-600 / 170):.5f} lumped, share {share:.3f}")
+    assert residual < np.exp(-600 / 170)
+    assert share == pytest.approx(2.0, rel=1e-3)
+    assert fitted.settling() == pytest.approx(170e-9, rel=1e-6)
+    with pytest.raises(model.ModelError, match="lumped RC"):
+        model.Reference.fit(170e-9, 1.1 * np.exp(-600 / 170), 600e-9, 8)
+
+
 def test_margin_and_error_rate_by_hand():
     # 3.4 mV from ref, 0.2 mV of offset and 0.2 mV of half hysteresis leave 3 mV, Q(3) = 1.35e-3
     part = slicer(offset=0.2e-3, half_hysteresis=0.2e-3, sigma=1e-3)
