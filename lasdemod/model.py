@@ -600,6 +600,7 @@ import concurrent.futures
 import csv
 import re
 import resource
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 from lasdemod import blocks, manchester, stimulus
@@ -639,7 +640,6 @@ RECORDED_MARGINS = {
              "`signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` "
              "on commit 4eaa195, extracted"),
 }
-
 
 # chain margin_mv on the schematic, and the slow chain at 200 mV, as further checks
 SCHEMATIC_MARGINS = {
@@ -885,7 +885,6 @@ class Reference:
 
     def settling(self):
         """The 63 % time of a step."""
-        from scipy.optimize import brentq
         return brentq(lambda time: self.step(time) - np.exp(-1), 0, 50 * self.taus.max())
 
     def scaled(self, factor):
@@ -898,7 +897,6 @@ class Reference:
         A lumped Rr Cr with that tau leaves exp(-time / tau). The line's own capacitance
         speeds the tail, so a smaller residual sets how much of it there is.
         """
-        from scipy.optimize import brentq
         if tau <= 0 or time <= 0:
             raise ModelError("Rr Cr and the residual's time must be positive")
         lumped = np.exp(-time / tau)
@@ -1183,13 +1181,12 @@ def error_rates(model, range_, depths=SWEEP_DEPTHS, amplitudes=SWEEP_AMPLITUDES)
                       for amplitude in amplitudes] for depth in depths])
 
 
-def smallest_amplitude(rates, amplitudes=SWEEP_AMPLITUDES, target=1e-9):
-    """The lowest swept amplitude from which the error rate stays at or below target."""
-    good = rates <= target
-    if not good[-1]:
-        return None
-    bad = np.flatnonzero(~good)
-    return float(amplitudes[bad[-1] + 1] if bad.size else amplitudes[0])
+def good_ranges(rates, amplitudes=SWEEP_AMPLITUDES, target=1e-9):
+    """The spans of swept amplitude over which the error rate stays at or below target."""
+    good = np.concatenate(([False], np.asarray(rates) <= target, [False]))
+    edges = np.flatnonzero(np.diff(good.astype(int)))
+    return [(float(amplitudes[start]), float(amplitudes[stop - 1]))
+            for start, stop in zip(edges[0::2], edges[1::2])]
 
 
 def run_label():
@@ -1384,8 +1381,8 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "",
         "![model error rate, slow range](error_rate_slow.png)",
         "",
-        "The table gives the lowest swept amplitude from which the error rate stays at 1e-9 "
-        "or less (model, noise estimate).",
+        "The table gives the spans of carrier amplitude over which the error rate stays at "
+        "1e-9 or less (model, noise estimate), within the swept 100 to 600 mV.",
         "",
     ]
     rows = []
@@ -1393,8 +1390,9 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         for corner, grid in by_corner.items():
             cells = []
             for row in grid:
-                amplitude = smallest_amplitude(row)
-                cells.append("none" if amplitude is None else f"{amplitude * 1e3:.0f}")
+                spans = good_ranges(row)
+                cells.append(", ".join(f"{low * 1e3:.0f} to {high * 1e3:.0f}" for low, high in spans)
+                             or "none")
             rows.append([range_name, corner] + cells)
     lines += [table(["Range", "Corner"] + [f"{depth * 100:.0f} %, mV" for depth in SWEEP_DEPTHS],
                     rows), ""]

@@ -178,3 +178,12 @@ def test_chain_values_file(cases):
         model.chain_margins(path)
     found, sources = model.chain_margins(cases / "absent.csv")
     assert found["fast"]["typical"] == pytest.approx(28.1) and "f7c01c1" in sources["fast"]
+
+
+def test_amplitude_spans_below_the_target():
+    amplitudes = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
+    spans = model.good_ranges([1e-3, 1e-12, 1e-10, 1e-6, 1e-20], amplitudes)
+    print("spans", spans)
+    assert spans == [(0.2, 0.3), (0.5, 0.5)]
+    assert model.good_ranges([1e-20, 1e-6, 1e-6, 1e-6, 1e-3], amplitudes) == [(0.1, 0.1)]
+    assert model.good_ranges(np.full(5, 0.5), amplitudes) == []

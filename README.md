@@ -188,6 +188,7 @@ that every failing item is listed in signoff/pending.
 | `make check` | runs the tests, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make blocks` | runs the block benches at the three corners |
 | `make settle` | compares the idle operating point with a 40 us transient at the slow corner, in both ranges |
+| `make model` | runs the shifter, reference and slicer block benches at every corner, then the chain's error and noise model, and writes doc/model.md and its error-rate curves |
 | `make range` | runs the chain at 600 mV at every corner in both ranges and with pseudo-random data at the slow corner, and writes doc/range.md |
 | `make step` | runs chain_fast at typical with 20 and 10 ps steps and writes doc/step.md |
 | `make crossings` | runs the block benches at the crossings of the ranges and writes doc/crossings.md |
