@@ -1021,6 +1021,12 @@ class ChainModel:
         return cls(corner, runs, Clamps.from_runs(runs), Follower.from_runs(runs), references,
                    slicer)
 
+    def delivered(self, amp):
+        """The carrier at rf that the antenna fixture gives for a bench's amp parameter, in
+        the proportion of the lowest shifter run."""
+        base = min(self.runs, key=lambda run: run.carrier)
+        return amp * base.carrier / base.amplitude
+
     def chip_levels(self, amplitude, depth):
         """env on high and low chips: sh's mean is held by the high chips, and its troughs
         move with the present chip's amplitude."""
@@ -1112,7 +1118,7 @@ def corner_parameters(corners, workers=2, reuse=False):
             print(f"{source}: {name} range, Rr Cr {values[f'{name}_tau_ns']:.0f} ns, the line's "
                   f"own capacitance {share:.2f} times Cr", flush=True)
 
-    # slicer at the chain's env level, the middle of the 400 mV chip levels
+    # slicer at the chain's env level, the middle of the lower carrier's chip levels
     levels = {corner: round((runs[corner][0].high + runs[corner][0].low) / 2, 4)
               for corner in corners}
     jobs = [(bench, corner, {"cm": levels[corner]})
@@ -1258,7 +1264,7 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "",
         "## Running it",
         "",
-        "You run `make model`, which takes about 35 CPU minutes with two simulations at a "
+        "You run `make model`, which takes about 40 CPU minutes with two simulations at a "
         "time, writes this page and the curves, and leaves every block run under build/model. "
         "`make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. "
         f"The figures on this page come from `make model` on {label}, with block simulations "
@@ -1273,9 +1279,12 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
     rows.append(["carrier at rf in the shifter runs, mV",
                  pick(lambda m: "{:.0f} and {:.0f}".format(*(run.carrier * 1e3 for run in m.runs)))])
     rows.append(["carrier division onto sh", pick(lambda m: f"{m.clamps.divisions[0]:.3f}")])
-    rows.append(["sh held mean at 400 mV, mV", pick(lambda m: f"{m.clamps.held_mean(0.4) * 1e3:.0f}")])
-    rows.append(["env, high / low chip at 400 mV and 50 %, V",
-                 pick(lambda m: "{:.3f}, {:.3f}".format(*m.chip_levels(0.4, 0.5)))])
+    rows.append(["sh held mean at that carrier, mV",
+                 pick(lambda m: f"{m.clamps.held_mean(m.delivered(0.4)) * 1e3:.0f}")])
+    rows.append(["carrier at rf for a bench amp of 0.4, mV",
+                 pick(lambda m: f"{m.delivered(0.4) * 1e3:.0f}")])
+    rows.append(["env, high / low chip at that carrier and 50 %, V",
+                 pick(lambda m: "{:.3f}, {:.3f}".format(*m.chip_levels(m.delivered(0.4), 0.5)))])
     rows.append(["follower gain, env over the trough of sh, at the two carriers",
                  pick(lambda m: "{:.2f} and {:.2f}".format(*m.follower.gains))])
     rows.append(["env attack / release time constant, ns",
@@ -1298,8 +1307,9 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
     lines += [
         "## Margin against the chain",
         "",
-        "The model runs each chain bench's own pattern after its unmodulated lead-in, at "
-        "400 mV and 50 %, counted from bit 3. Its margin is env's distance from ref, as the "
+        "The model runs each chain bench's own pattern after its unmodulated lead-in, at 50 % "
+        "depth and at the carrier that the antenna fixture gives for the bench's amp (listed "
+        "under Parameters for 400 mV), counted from bit 3. Its margin is env's distance from ref, as the "
         "chain's margin_mv is, so neither offset nor hysteresis enters this comparison. The "
         f"two agree when they differ by at most {AGREEMENT * 100:.0f} % of the chain's "
         "figure.",
@@ -1312,10 +1322,10 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
                      "" if schematic_mv is None else f"{schematic_mv:.1f}",
                      "" if schematic_mv is None else
                      ("met" if agrees(model_mv, schematic_mv) else "not met")])
-    lines += [table(["Range", "Carrier, mV", "Corner", "Model, mV", "Chain, mV", "Agreement",
+    lines += [table(["Range", "Bench amp, mV", "Corner", "Model, mV", "Chain, mV", "Agreement",
                      "Chain on the schematic, mV", "Agreement"], rows), ""]
-    lines += [f"The chain figures of the {name} range at 400 mV come from {source}." for name, source
-              in sources.items()]
+    lines += [f"The chain figures of the {name} range at 400 mV come from {source}."
+              for name, source in sources.items()]
     lines += [f"The schematic column comes from {SCHEMATIC_SOURCE}, and the slow range at 200 mV "
               "from `signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` with "
               "the stretch row's carrier on commit 4eaa195, extracted.", ""]
@@ -1324,20 +1334,31 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
               in comparison if not agrees(model_mv, chain_mv)]
     lines += ["## Where the model and the transistors disagree", ""]
     if missed:
-        listed = ", ".join(f"{name} range at {amplitude * 1e3:.0f} mV and {corner}"
-                           for name, amplitude, corner in missed)
+        lower = all(model_mv < chain_mv for _, _, _, model_mv, chain_mv, _ in comparison
+                    if not agrees(model_mv, chain_mv))
+        carriers = np.array([[run.carrier for run in model.runs] for model in models.values()])
         lines += [
-            f"The model misses the chain's margin by more than {AGREEMENT * 100:.0f} % in the "
-            f"{listed}. The model differs from the chain in these ways, each of which moves the "
-            "margin:",
+            f"The model misses the chain's margin by more than {AGREEMENT * 100:.0f} % at "
+            f"{len(missed)} of the {len(comparison)} points in the table (not met in the first "
+            "Agreement column)"
+            + (", and wherever it misses it gives less margin than the transistors. "
+               if lower else ". ") +
+            "Its reference is not the cause, because the modes of the line follow "
+            "the reference cell in ngspice within 0.5 mV on a chip pattern "
+            "(test_reference_modes_follow_the_reference_cell in tests/test_model_chain.py). "
+            "The difference therefore lies in env, where the model departs from the chain in "
+            "these ways:",
             "",
             "- Its chip levels come from the schematic shifter, while the chain figures come "
             "from the extracted one, whose port and clamp nodes carry more capacitance.",
             "- Both ranges use the chip levels of the fast-range shifter runs, while the slow "
             "range switches extra capacitance onto both clamps and holds each chip five times "
             "longer.",
-            "- ref is a first-order lag with the time constant of the reference bench's 63 % "
-            "point, while Rr is a distributed line that responds faster at first and slower later.",
+            "- The follower's gain is interpolated between carriers of "
+            f"{carriers[:, 0].min() * 1e3:.0f} to {carriers[:, 0].max() * 1e3:.0f} mV and "
+            f"{carriers[:, -1].min() * 1e3:.0f} to {carriers[:, -1].max() * 1e3:.0f} mV, and "
+            "it falls steeply toward env's floor, so between and beyond those carriers it is "
+            "uncertain.",
             "- The clamps hold their lead-in shift, whereas the chain's clamps drift once the "
             "data halves their duty, and the carrier ripple on env is left out.",
             "",
@@ -1349,7 +1370,7 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "## Pseudo-random data",
         "",
         f"The worst margin over {PRBS_BITS} bits of PRBS7 (seed 1001011), counted from bit 3, "
-        "at 400 mV and 50 %, shows how far ref wanders with long runs. The distance is env "
+        "at the 400 mV bench carrier and 50 %, shows how far ref wanders with long runs. The distance is env "
         "from ref, and the decision margin is that less offset and half hysteresis. The "
         f"reference is revised only where the distance falls below {MARGIN_ROW * 1e3:.0f} mV.",
         "",
@@ -1434,11 +1455,13 @@ def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md", reus
     comparison = []
     for range_ in RANGES:
         for corner in corners:
-            result = models[corner].pattern(range_, 0.4, 0.5, range_.pattern)
+            result = models[corner].pattern(range_, models[corner].delivered(0.4), 0.5,
+                                            range_.pattern)
             comparison.append((range_.name, 0.4, corner, result.worst_distance * 1e3,
                                chain[range_.name][corner], SCHEMATIC_MARGINS[range_.name][corner]))
     for corner in corners:
-        result = models[corner].pattern(RANGES[1], LOW_CARRIER, 0.5, RANGES[1].pattern)
+        result = models[corner].pattern(RANGES[1], models[corner].delivered(LOW_CARRIER), 0.5,
+                                        RANGES[1].pattern)
         comparison.append(("slow", LOW_CARRIER, corner, result.worst_distance * 1e3,
                            LOW_CARRIER_MARGINS[corner], None))
     for name, amplitude, corner, model_mv, chain_mv, _ in comparison:
@@ -1450,7 +1473,7 @@ def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md", reus
     for range_ in RANGES:
         rates[range_.name] = {}
         for corner in corners:
-            result = models[corner].pattern(range_, 0.4, 0.5, prbs())
+            result = models[corner].pattern(range_, models[corner].delivered(0.4), 0.5, prbs())
             random[(range_.name, corner)] = result
             print(f"PRBS7 {range_.name} {corner}: distance {result.worst_distance * 1e3:.1f} mV, "
                   f"decision margin {result.worst_margin * 1e3:.1f} mV, "

@@ -187,3 +187,49 @@ def test_amplitude_spans_below_the_target():
     assert spans == [(0.2, 0.3), (0.5, 0.5)]
     assert model.good_ranges([1e-20, 1e-6, 1e-6, 1e-6, 1e-3], amplitudes) == [(0.1, 0.1)]
     assert model.good_ranges(np.full(5, 0.5), amplitudes) == []
+
+
+def test_reference_modes_follow_the_reference_cell(cases):
+    # fit the line to the reference bench, then drive the cell with a chip pattern in ngspice
+    from lasdemod import blocks, manchester, raw
+    from conftest import ngspice
+
+    output, failed = blocks.run("reference", "typical", {"step": model.REFERENCE_STEP},
+                                cases / "bench")
+    assert not failed, output
+    values = model.bench_figures(output, model.REFERENCE_FIGURES, "reference at typical")
+    line, share = model.Reference.fit(values["fast_tau_ns"] * 1e-9,
+                                      values["fast_bit3_mv"] * 1e-3 / model.REFERENCE_STEP,
+                                      model.REFERENCE_TIMES["fast"], model.reference_segments())
+    print(f"line's own capacitance {share:.2f} times Cr")
+
+    # env steps between chip levels with first-order edges, from a settled lead-in
+    high, low, attack, release, chip, lead = 0.15, 0.24, 9e-9, 11e-9, 100e-9, 1e-6
+    carrier = np.array(manchester.chips(manchester.parse_pattern(FAST.pattern)))
+    levels = np.where(carrier == 1, high, low)
+    times, envs, env = [0.0, lead], [high, high], high
+    steps = np.arange(1, 201) * 0.5e-9
+    for level in levels:
+        lag = attack if level < env else release
+        piece = level + (env - level) * np.exp(-steps / lag)
+        times += list(times[-1] + steps)
+        envs += list(piece)
+        env = piece[-1]
+    points = " ".join(f"{time:.5e} {value:.6f}" for time, value in zip(times, envs))
+    (cases / ".spiceinit").write_text(blocks.spiceinit())
+    deck = ["reference cell on a chip pattern"] + blocks.header_lines(blocks.corner_named("typical"))
+    deck += [f".include {model.ROOT}/spice/lasdemod_ref.spice", ".options reltol=1e-4 method=gear",
+             "Vdd vdd 0 {vdd}", f"Venv env 0 PWL({points})", "Xref env ref vdd vdd 0 lasdemod_ref",
+             ".control", "set filetype=binary", f"tran 0.5n {times[-1]:.5e} 0 0.5n",
+             "write ref.raw v(ref)", ".endc", ".end", ""]
+    ngspice(cases, "\n".join(deck))
+    plot = raw.read(cases / "ref.raw", "tran")
+
+    envs_model, refs_model = model.trace(levels, chip, attack, release, line, high, high)
+    inside = lead + chip * (np.arange(len(levels))[:, None] + np.linspace(0.25, 0.75, model.SAMPLES))
+    refs_cell = np.interp(inside, plot.scale.real, plot["v(ref)"].real)
+    difference = np.max(np.abs(refs_cell - refs_model))
+    wander = np.ptp(refs_model)
+    print(f"ref wanders {wander * 1e3:.1f} mV, model and cell differ by {difference * 1e3:.3f} mV")
+    assert wander > 0.02
+    assert difference < 0.5e-3
