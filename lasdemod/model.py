@@ -1267,9 +1267,9 @@ def write_page(path, models, levels, comparison, sources, random, rates, label, 
         "You run `make model`, which takes about 40 CPU minutes with two simulations at a "
         "time, writes this page and the curves, and leaves every block run under build/model. "
         "`make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. "
-        f"The figures on this page come from `make model` on {label}, with block simulations "
-        f"run on {simulated}. Every figure here is from the model unless a column says "
-        "otherwise.",
+        f"The figures on this page come from `make model` on {label}, and its block "
+        f"simulations from `make model` on {simulated}. Every figure here is from the model "
+        "unless a column says otherwise.",
         "",
         "## Parameters",
         "",

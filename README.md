@@ -126,6 +126,18 @@ of it in the transient.
 | 600 mV, 1.5 us, model / transistors | 348.8 / 344.8, 365.9 / 375.3 | 289.8 / 284.6, 311.5 / 321.4 | 421.7 / 418.3, 427.8 / 436.8 |
 | 600 mV, 2.5 us, model / transistors | 358.3 / 354.9, 361.6 / 370.2 | 299.6 / 294.1, 311.0 / 319.6 | 429.8 / 426.2, 416.3 / 423.0 |
 
+## Chain model
+
+The last part of lasdemod/model.py carries the chain from the clamps to the decision. The clamps
+hold the shift that the high chips set, env follows the troughs of sh through the follower's
+measured transfer, ref is env through the Rr Cr line, and each chip's margin against the
+slicer's offset, half hysteresis and noise estimate (from .noise) gives its error probability.
+`make model` takes every parameter from block benches at the three corners, compares the model's
+margin with chain_fast's and chain_slow's margin_mv, finds the worst margin over 127 bits of
+PRBS7, and sweeps the error rate against amplitude and depth. doc/model.md gives the results and
+says where the model and the transistors disagree, and doc/error_rate_fast.png and
+doc/error_rate_slow.png plot the curves.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -214,7 +226,8 @@ The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) an
 ## Still pending
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
-that the drawn slicer misses and the chain part of the model are open. make
+that the drawn slicer misses are open, and the chain part of the model misses the chain's margin
+by more than 20 % at several points (doc/model.md). make
 range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.

@@ -6,7 +6,7 @@ Every parameter comes from a block bench at the corner, simulated on the schemat
 
 ## Running it
 
-You run `make model`, which takes about 40 CPU minutes with two simulations at a time, writes this page and the curves, and leaves every block run under build/model. `make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. The figures on this page come from `make model` on commit 088a412 with uncommitted changes, with block simulations run on commit b08972e, 39.1 CPU minutes. Every figure here is from the model unless a column says otherwise.
+You run `make model`, which takes about 40 CPU minutes with two simulations at a time, writes this page and the curves, and leaves every block run under build/model. `make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. The figures on this page come from `make model` on commit bfac1ca, with block simulations run on commit b08972e, 39.1 CPU minutes. Every figure here is from the model unless a column says otherwise.
 
 ## Parameters
 
@@ -49,11 +49,11 @@ The schematic column comes from `signoff run signoff/lasdemod.toml` on a clone o
 
 ## Where the model and the transistors disagree
 
-The model misses the chain's margin by more than 20 % in the fast range at 400 mV and fast, slow range at 400 mV and typical, slow range at 400 mV and slow, slow range at 400 mV and fast, slow range at 200 mV and typical, slow range at 200 mV and slow, slow range at 200 mV and fast. Where it misses, it gives less margin than the transistors. Its reference is not the cause, because the modes of the line follow the reference cell in ngspice within 0.5 mV on a chip pattern (test_reference_modes_follow_the_reference_cell in tests/test_model_chain.py). The difference therefore lies in env, where the model departs from the chain in these ways:
+The model misses the chain's margin by more than 20 % at 7 of the 9 points in the table (not met in the first Agreement column), and wherever it misses it gives less margin than the transistors. Its reference is not the cause, because the modes of the line follow the reference cell in ngspice within 0.5 mV on a chip pattern (test_reference_modes_follow_the_reference_cell in tests/test_model_chain.py). The difference therefore lies in env, where the model departs from the chain in these ways:
 
 - Its chip levels come from the schematic shifter, while the chain figures come from the extracted one, whose port and clamp nodes carry more capacitance.
 - Both ranges use the chip levels of the fast-range shifter runs, while the slow range switches extra capacitance onto both clamps and holds each chip five times longer.
-- The follower's gain is interpolated between carriers near 370 and 540 mV, and it falls steeply toward env's floor, so its value at 400 mV is uncertain, most of all at the fast corner.
+- The follower's gain is interpolated between carriers of 362 to 378 mV and 532 to 555 mV, and it falls steeply toward env's floor, so between and beyond those carriers it is uncertain.
 - The clamps hold their lead-in shift, whereas the chain's clamps drift once the data halves their duty, and the carrier ripple on env is left out.
 
 ## Pseudo-random data
