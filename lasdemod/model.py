@@ -603,7 +603,7 @@ import resource
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from lasdemod import blocks, manchester, stimulus
+from lasdemod import blocks as block_benches, manchester, stimulus
 
 RISE = np.log(9)
 BENCH_DEPTH = 0.5
@@ -1082,7 +1082,7 @@ def block_run(bench, corner, params, reuse=False):
             raise ModelError(f"the earlier run of {bench} at {tag} failed (see {log})")
         print(f"{bench} at {tag}: reused {log}", flush=True)
         return output, f"{bench} at {tag}"
-    output, failed = blocks.run(bench, corner, params, folder)
+    output, failed = block_benches.run(bench, corner, params, folder)
     if failed:
         raise ModelError(f"{bench} at {tag} failed in ngspice (see {folder / 'run.log'})")
     print(f"{bench} at {tag}: done", flush=True)
