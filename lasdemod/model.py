@@ -815,6 +815,7 @@ class Slicer:
                              f"{noise['ref_noise_uv']:.3g} uV of noise, so Rr made none")
         if min(noise["gain_above"], noise["gain_below"]) < 1:
             raise ModelError(f"slicer_noise bench {source}: the pair's gain is below 1")
+        # the noisier side of the trip point for every chip
         sigma = max(noise["noise_above_uv"], noise["noise_below_uv"]) * 1e-6
         return cls(trips["offset_mv"] * 1e-3, trips["half_hysteresis_mv"] * 1e-3, sigma,
                    noise["ref_noise_uv"] * 1e-6)
@@ -1097,6 +1098,7 @@ def parallel(jobs, workers, reuse=False):
 
 def corner_parameters(corners, workers=2, reuse=False):
     """Shifter, reference and slicer block runs at each corner, then one model per corner."""
+    # shifter in the fast range only, whose chip levels the slow range shares
     jobs = [("shifter", corner, {"amp": amplitude, "cport": SCHEMATIC_PORT})
             for corner in corners for amplitude in BENCH_AMPLITUDES]
     jobs += [("reference", corner, {"step": REFERENCE_STEP}) for corner in corners]
