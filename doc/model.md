@@ -6,7 +6,7 @@ Every parameter comes from a block bench at the corner, simulated on the schemat
 
 ## Running it
 
-You run `make model`, which takes about 40 CPU minutes with two simulations at a time, writes this page and the curves, and leaves every block run under build/model. `make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. The figures on this page come from `make model` on commit 11bef04, and its block simulations from `make model` on commit b08972e, 39.1 CPU minutes. Every figure here is from the model unless a column says otherwise.
+You run `make model`, which takes about 40 CPU minutes with two simulations at a time, writes this page and the curves, and leaves every block run under build/model. `make model MODEL_FLAGS=--reuse` reads those runs back instead of simulating again. The figures on this page come from `make model` on commit ed2a2ae, and its block simulations from `make model` on commit b08972e, 39.1 CPU minutes. Every figure here is from the model unless a column says otherwise.
 
 ## Parameters
 
