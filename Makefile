@@ -5,7 +5,7 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test layout pictures curves signoff pending blocks crossings range step settle clean
+.PHONY: all deps sim check test layout pictures curves model signoff pending blocks crossings range step settle clean
 
 all: check
 
@@ -93,6 +93,5 @@ clean:
 	rm -rf build
 
 # chain error and noise model from block runs at every corner, written to doc/model.md
-.PHONY: model
 model:
-	$(PYTHON) -c 'import sys; from lasdemod.model import sweep_command; sys.exit(sweep_command(sys.argv[1:]))' $(MODEL_FLAGS)
+	$(PYTHON) -m lasdemod.model sweep $(MODEL_FLAGS)

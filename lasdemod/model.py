@@ -1,8 +1,12 @@
 """Clamp model of the level shifter"""
 
 import argparse
+import concurrent.futures
+import csv
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -10,9 +14,11 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 from scipy.special import i0e
+from scipy.stats import norm
 
-from lasdemod import raw, shift, stress
+from lasdemod import blocks as block_benches, manchester, raw, shift, stimulus, stress
 from lasdemod.trim import spiceinit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -605,34 +611,9 @@ def clamps():
     print(f"least_model_shift_mv = {min(shifts.values()) * 1e3:.2f}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lasdemod.model", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench", help="block simulations and the comparison, under signoff")
-    commands.add_parser("clamps", help="block simulations and the model alone, under signoff")
-    args = parser.parse_args(argv)
-    try:
-        clamps() if args.command == "clamps" else bench()
-    except (ModelError, shift.ShiftError, stress.StressError, raw.RawError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # chain error and noise model
-
-import concurrent.futures
-import csv
-import re
-import resource
-from scipy.optimize import brentq
-from scipy.stats import norm
-
-from lasdemod import blocks as block_benches, manchester, stimulus
 
 RISE = np.log(9)
 BENCH_DEPTH = 0.5
@@ -1519,16 +1500,29 @@ def sweep(corners=MODEL_CORNERS, workers=2, page=ROOT / "doc" / "model.md", reus
     print(f"model: wrote {page} and the error-rate curves", flush=True)
 
 
-def sweep_command(argv=None):
-    parser = argparse.ArgumentParser(prog="make model", description="Chain error and noise model")
-    parser.add_argument("--corner", action="append", choices=MODEL_CORNERS,
-                        help="a corner to run, every corner when not given")
-    parser.add_argument("--reuse", action="store_true",
-                        help="read the block runs under build/model back instead of simulating")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lasdemod.model", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="block simulations and the comparison, under signoff")
+    commands.add_parser("clamps", help="block simulations and the model alone, under signoff")
+    sweeping = commands.add_parser("sweep", help="chain error model at every corner (make model)")
+    sweeping.add_argument("--corner", action="append", choices=MODEL_CORNERS,
+                          help="a corner to run, every corner when not given")
+    sweeping.add_argument("--reuse", action="store_true",
+                          help="read the block runs under build/model back instead of simulating")
     args = parser.parse_args(argv)
     try:
-        sweep(tuple(args.corner or MODEL_CORNERS), reuse=args.reuse)
-    except (ModelError, OSError) as error:
+        if args.command == "sweep":
+            sweep(tuple(args.corner or MODEL_CORNERS), reuse=args.reuse)
+        elif args.command == "clamps":
+            clamps()
+        else:
+            bench()
+    except (ModelError, shift.ShiftError, stress.StressError, raw.RawError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
