@@ -374,3 +374,133 @@ Found in the second revision
      - chain_fast, chain_constant, startup and startup_settled on the extracted netlists.
      - Open, listed as pending rows of the chain configuration.
 
+
+Found in the review of the drawn core
+-------------------------------------
+
+The drawn shifter and slicer and the revised plan were reviewed again, with the extracted slicer
+netlist and a clean-clone CI run of commit 1a5c918. Findings 40, 41, 43 and 45 to 49 concern the
+slicer's circuit and layout, the bias restart and the margin row, and are built with the slicer
+redesign that follows the model. Until then their rows stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 40
+     - The drawn slicer routes cmp beside mirror and hold, which swing against it, and across
+       static trunks: 38.7 fF on cmp, 26.8 on mirror, 25.1 on hold and 19 on a and b, so chain_fast
+       loses 6 to 7 single chips at every corner on the extracted netlists.
+     - blocker
+     - The signal path drawn as one cluster, with cmp, mirror and hold as short local stubs and
+       cmp's port at the output stage on the cell's edge. Extracted budgets: cmp 8 fF, mirror and
+       hold 6 fF, a and b 12 fF.
+     - A make target that prints each net's extracted capacitance beside its schematic device
+       capacitance. The chain rows on the extracted netlists.
+     - Open, with the slicer redesign. chain_fast at typical still gives 6 errors and min_chip_ns
+       78.2 ns (make sim on commit 1484ae7, extracted).
+   * - 41
+     - The slicer takes 70 to 89 ns at 20 mV of overdrive on the schematic, against 20 ns in the
+       plan, so nothing is left for the drawn wiring.
+     - major
+     - A decision stage whose slewing node is small and local, and an in-cell port stage with a
+       fast edge at bounded current.
+     - Slicer block bench (both delays at 20 mV), chain_fast min_chip_ns.
+     - Open, with the slicer redesign. The slicer block bench gives 62.6 and 56.8 ns at typical on
+       the schematic (`python3 -m lasdemod.blocks slicer --corner typical`, commit 1484ae7).
+   * - 42
+     - Rr Cr is about 1.7 chips in the fast range, so ref wanders by about 40 mV with the data and
+       the margin depends on the pattern.
+     - major
+     - The model computes ref's wander for any pattern and the worst margin over a 127-bit
+       pseudo-random pattern at every corner. The reference is revised only if that falls below
+       12 mV.
+     - make model (doc/model.md), against chain_fast's and chain_slow's margin_mv.
+     - Met in the model, which alone covers it. The worst 127-bit distance of env from ref is
+       22.9, 26.2 and 15.9 mV in the fast range and 20.9, 24.4 and 14.4 mV in the slow range at
+       typical, slow and fast (make model on commit ed2a2ae, doc/model.md), so the reference stays
+       as built. The model gives less margin than chain_fast and chain_slow at 7 of 9 compared
+       points, so this figure is on the safe side where they disagree.
+   * - 43
+     - Once the start-up feeder has turned itself off, a core knocked to zero at a steady supply
+       restarts only through leakage (10.9 us at typical, not within 30 us at the slow corner).
+     - major
+     - A start-up that senses the core's current and engages again below about half of it.
+     - The bias bench forces the core to zero and prints restart_us (a 1 us row).
+     - Open, with the bias restart. Listed as bias_zero_state.
+   * - 44
+     - CI is at the edge of a 2-core machine: 209 CPU minutes for commit 1a5c918, with the model
+       bench and its fault still to come.
+     - major
+     - Each bench runs only as long as its figures need: the port bench's carrier window closes
+       0.2 us after onset, and the trim measures windows around predicted trip points and fewer
+       codes a sample.
+     - The README's CPU table from a clean-clone run.
+     - Open. The port bench takes 5.7 CPU minutes in both configurations, the trims 15.7 for 60
+       samples and the model's fault 0.7, but the clean-clone run of commit c7a0ec8 took 345 CPU
+       minutes in all, because its chain runs took 259 on this machine against 132 in the
+       review's run. Listed as ci_cpu.
+   * - 45
+     - The hysteresis is set by the mismatch of small steering devices (0.5 to 6 mV over the
+       samples), and at code 1111 cmp creeps and rings.
+     - minor
+     - Hysteresis from a ratio of matched sources of at least 1 um2 each, scaled with the trim
+       range.
+     - The trim bench's hysteresis over the samples and a run at each end code.
+     - Open, with the slicer redesign. Listed as slicer_hysteresis and slicer_end_codes.
+   * - 46
+     - The trim drives env and ref directly, which a tester cannot do.
+     - major
+     - The procedure also works through rf and out (make trim-rf, three samples, outside CI).
+     - make trim-rf.
+     - Open, not built. Listed as trim_through_pins.
+   * - 47
+     - A current-limited inverter as the port stage gives a slow port edge, and the buffer's
+       crowbar then lifts supply_constant over 2 uA.
+     - major
+     - A port stage with a fast edge at bounded current. Port edge 3 ns at the slow corner, port
+       stage and buffer 100 nA on constant data.
+     - chain_constant on the extracted slicer, slicer block bench (port edge).
+     - Open, with the slicer redesign.
+   * - 48
+     - The 12 mV margin no longer covers a quarter-chip decision with a 35 to 45 ns slicer, because
+       the spread of delays counts against one common latency.
+     - major
+     - A delay-spread budget, margin_fast raised to 20 mV, chain_fast at the slow and fast corners
+       one trim code either side of 1000 (make range).
+     - Row margin_fast, slicer block bench, make range.
+     - Open, with the slicer redesign. margin_fast stays at 12 mV until then.
+   * - 49
+     - The slicer budgets cannot all be met with a cross-coupled load on a and b.
+     - major
+     - A folded cascode whose fold sinks sit on a static bias line, with gain and regeneration at
+       cmp. Budgets on the delays and the untrimmed sigma.
+     - Slicer block bench, trim bench.
+     - Open, with the slicer redesign. The trim bench gives an untrimmed sigma of 5.57 mV over the
+       30 extracted samples (clean-clone run of commit c7a0ec8).
+   * - 50
+     - Stage 1's clamp time constant is about 4 us, so a short model bench compared with a settled
+       model fails at the slow corner by about 33 %.
+     - major
+     - The model integrates each clamp in time from onset under the bench's own envelope and is
+       compared at 1.5 and 2.5 us after onset, at 400 and 600 mV, in the fast range.
+     - The model bench at every corner (model_shift).
+     - Met. model_shift is 2.50, 3.08 and 2.05 % at typical, slow and fast (`signoff sim
+       signoff/lasdemod.toml model` on commit 52adfc2), and the same figures in the clean-clone
+       run of commit c7a0ec8.
+   * - 51
+     - The CPU plan does not close, and a trim through rf in CI would cost about 600 CPU minutes.
+     - major
+     - A CPU allocation per bench. The CI trim stays at the slicer's pins, and make trim-rf runs
+       outside CI.
+     - The README's CPU table from a clean-clone run.
+     - Open. Measured against the allocation in the clean-clone run of commit c7a0ec8: chain runs
+       259 (130), model bench and its fault 24.4 (18), port 5.7 (6), stress 24.0 (10), the two
+       trims 15.7 (12), bias and its fault 17.9 (10), in CPU minutes. make trim-rf is not built.
+       Listed as ci_cpu and trim_through_pins.

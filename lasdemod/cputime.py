@@ -36,17 +36,22 @@ def runs(folder):
         if not log.exists():
             raise CpuTimeError(f"{command} has no log beside it, so its run did not end")
         seconds = log.stat().st_mtime - command.stat().st_mtime
-        found.append((group(command.parent.relative_to(folder)), max(seconds, 0.0)))
+        relative = command.parent.relative_to(folder)
+        found.append((group(relative), relative, max(seconds, 0.0)))
     return found
 
 
 def table(found):
-    """Runs and minutes of each group, longest first."""
-    totals = defaultdict(lambda: [0, 0.0])
-    for name, seconds in found:
-        totals[name][0] += 1
-        totals[name][1] += seconds / 60
-    return sorted(((name, count, minutes) for name, (count, minutes) in totals.items()),
+    """Run folders and minutes of each group, longest first.
+
+    A simulation and the post that reads it share a folder, so they count as one run.
+    """
+    folders = defaultdict(set)
+    minutes = defaultdict(float)
+    for name, relative, seconds in found:
+        folders[name].add(relative)
+        minutes[name] += seconds / 60
+    return sorted(((name, len(folders[name]), minutes[name]) for name in minutes),
                   key=lambda row: -row[2])
 
 

@@ -19,7 +19,8 @@ def run_files(folder, relative, start, stop, name="run.log"):
 def test_minutes_per_bench(cases):
     # two chain runs of unequal length, one trim sample and a fault's rerun
     run_files(cases, "spec/chain_fast/typical", 1000, 1000 + 600)
-    run_files(cases, "spec/chain_fast/slow", 1000, 1000 + 900)
+    run_files(cases, "spec/chain_fast/slow", 1000, 1000 + 840)
+    run_files(cases, "spec/chain_fast/slow", 1900, 1900 + 60, name="post.log")
     run_files(cases, "spec/trim/typical_sample_1", 2000, 2000 + 12, name="command.log")
     run_files(cases, "faults/feeder/spec/bias/fast", 3000, 3000 + 120)
     rows = cputime.table(cputime.runs(cases))

@@ -193,3 +193,17 @@ def test_failed_simulation_fails(cases):
     deck = "failing deck\nX1 a 0 no_such_cell\n.op\n.end\n"
     with pytest.raises(model.ModelError, match="ngspice failed"):
         model.simulate(cases, "failing", deck, timeout=60)
+
+
+def test_prediction_under_a_carrier_step():
+    # a long run settles to the equilibrium shift, and 600 mV shifts further than 400 mV
+    stages = (clamp(50e-9), clamp(50e-9, saturation=0.05e-9))
+    circuit = model.Shifter(stages[0], stages[1], network())
+    division1, _ = circuit.network.division(0.0)
+    shifts = model.predict(circuit, amplitudes=(0.4, 0.6), instants=(1e-6, 15e-6))
+    print(shifts)
+    assert sorted(shifts) == sorted(f"{node}_{amplitude}mv_{instant}us" for node in ("v1", "sh")
+                                    for amplitude in (400, 600) for instant in (1, 15))
+    expected = -stages[0].diode.equilibrium(50e-9, 0.4 * division1)
+    assert shifts["v1_400mv_15us"] == pytest.approx(expected, abs=0.5e-3)
+    assert shifts["v1_600mv_15us"] > shifts["v1_400mv_15us"] + 0.1

@@ -22,22 +22,22 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
 configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
 The schematic column comes from `signoff run signoff/lasdemod.toml` on a clone of commit 4d475ec
-(before the layouts entered the configuration, 221 CPU minutes on 4 cores). The extracted column
-comes from `bash .ci/run` on a clean clone of commit f7c01c1 (CI=true, empty HOME), which took 447
-CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps.
+(before the layouts entered the configuration). The extracted column comes from `bash .ci/run` on
+a clean clone of commit c7a0ec8 (CI=true, empty HOME). Both use trapezoidal integration at 20 ps.
 
 | Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
 | demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 6 / 7 / 7 | missed extracted, pending |
 | slow_errors: errors, 1 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | startup: first_bit_us at slow (1.5) | 1.470 | no error-free tail | missed extracted, pending |
-| trimmed_offset: mV, 30 samples (+-4) | -3.5 to +2.75 | met (chain and slicer configurations) | met |
+| trimmed_offset: mV, 30 samples (+-4) | -3.5 to +2.75 | -2.5 to +1.75 (chain and slicer configurations) | met |
 | supply_current: uA at typical (2.0) | 1.521 | 1.829 | met |
 | port_capacitance: fF (80) | 44.3 / 46.1 / 42.5 | 73.3 / 74.3 / 72.1 | met |
-| bias_startup: us (1.0) | 0.56 / 0.67 / 0.62 | same (bias not drawn) | met |
+| bias_startup: us (1.0) | 0.56 / 0.67 / 0.62 | 0.56 / 0.67 / 0.62 (bias not drawn) | met |
 | bias_loop: dB (-3) | -8.1 / -8.0 / -7.9 | same | met |
 | model_shift: model against transistors, % (10) | | 2.50 / 3.08 / 2.05 | met |
-| model_min_shift: smallest compared shift, mV (100) | | 170.4 / 105.0 / 247.0 | met |
+| model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.0 | met |
+| model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.3 | met |
 | margin_fast: mV (12) | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | met |
 | margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | met |
 | sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
@@ -45,13 +45,11 @@ CPU minutes and 71 minutes on 8 cores. Both use trapezoidal integration at 20 ps
 | startup_settled: us at slow (1.5) | 1.269 | 3.202 | missed extracted, pending |
 | device_stress: V at fast (1.5) | 1.317 | 1.328 | met |
 
-The chain_slow figures in the extracted column, and the stretch row at 200 mV (18.1 / 18.5 / 18.0 mV
-of margin), come from `signoff sim signoff/lasdemod.toml chain_slow --corner typical,slow,fast` on
-commit 4eaa195, whose slow deck runs to 7.6 us so that min_chip_ns covers the drawn slicer's 221 ns
-latency. The shortest chips there are 424 / 426 / 465 ns.
-
-The model rows come from `signoff sim signoff/lasdemod.toml model` at each corner on the drawn
-shifter, with the bias and reference as schematics. The section Clamp model gives their figures.
+In the same run chain_fast gives min_chip_ns 78.2 / 55.6 / 106.7 ns (its latency is 90.5 / 94.5 /
+148.8 ns), chain_slow 424 / 426 / 465 ns, and the stretch row at 200 mV keeps 18.1 / 18.5 / 18.0 mV of
+margin. The port capacitance is the larger of the AC figure at the idle operating point and the
+figure from the carrier's fundamental 0.2 us after onset. The model rows are on the drawn shifter,
+with the bias and reference as schematics, and the section Clamp model gives their figures.
 
 The drawn slicer is the cause of every extracted miss. Its extracted wiring puts 39 fF on cmp,
 27 fF on mirror, 25 fF on hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load,
@@ -59,11 +57,12 @@ so it is too slow for single 100 ns chips, while the slow range still decodes. T
 alone in the chain (slicer schematic) gave no errors in chain_fast at the slow corner. The
 antenna fixture is tuned for the drawn port of 73 fF.
 
-The analog configurations both end in SIGNOFF PASS in the same run: the shifter is DRC clean and
-LVS matched (6386 um2) with 70 to 74 fF at the port, and the slicer is DRC clean and LVS matched
+The analog configurations both end in SIGNOFF PASS in the same run. The shifter is DRC clean and
+LVS matched (6386 um2) with 71 to 74 fF at the port, and the slicer is DRC clean and LVS matched
 (4721 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault caught.
-On the schematic the untrimmed offset is -4.2 mV mean and 6.2 mV sigma (-14.75 to +7.0 mV), codes
-0010 to 1011, hysteresis 0.5 to 6 mV.
+Both circuit faults are caught in the chain configuration. On the drawn slicer the untrimmed offset
+is -3.59 mV mean and 5.57 mV sigma over the 30 samples, codes 0010 to 1010 serve them, and the
+trim reads 6.0 to 8.0 mV of hysteresis at 200 ns a step (trim bench in the same run).
 
 ## How it works
 
@@ -188,16 +187,25 @@ still three to four times the plan's 20 ns, which leaves the shortest single chi
 
 ## Using the project
 
-You need ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy,
-matplotlib and pytest, and the sign-off tool `signoff`, which this project needs and does not
-contain. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11, and the sign-off tool
+`signoff`, which this project needs and does not contain. Only a `signoff run` whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+signoff/pending. Two commands get you started on a fresh clone:
+
+```
+make sim      # installs numpy, scipy, matplotlib and pytest, draws the layouts, runs chain_fast at typical
+make check    # the test command: .ci/run calls it after installing the same packages
+```
+
+make sim prints the chain's figures and writes doc/chain_typical.png. It ends with signoff's
+status, so a missed row (see signoff/pending) makes it return an error after the plot is written.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the fast-range chain at the typical corner, prints its figures and writes doc/chain_typical.png |
-| `make layout` | writes the GDS of the level shifter and slicer under build/gds from their scripts |
 | `make check` | runs the tests, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | writes the GDS of the level shifter and slicer under build/gds from their scripts |
+| `make curves` | runs the slicer block bench at typical and writes the datasheet's slicer transfer and trim offset plots (the offsets from the last make check) |
 | `make blocks` | runs the block benches at the three corners |
 | `make settle` | compares the idle operating point with a 40 us transient at the slow corner, in both ranges |
 | `make model` | runs the shifter, reference and slicer block benches at every corner, then the chain's error and noise model, and writes doc/model.md and its error-rate curves |
@@ -209,8 +217,47 @@ The error counter finds one common latency, then requires both chips of every co
 hold below 0.3 or above 0.7 of vdd through the middle half of the chip, as a decoder that samples
 every chip needs. min_chip_ns is the shortest time between two edges of out over the counted bits.
 
-The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) and 71 minutes on
-8 cores, over the 200 CPU minutes that a 2-core CI machine allows, and this is listed as open.
+## CI time
+
+The table gives each bench's time in the clean-clone run of commit c7a0ec8 (`bash .ci/run`, CI=true,
+empty HOME, nothing else running), from `python3 -m lasdemod.cputime` on its three signoff folders.
+A run's time is the wall time from its command file to the last write of its log, which stands
+for its CPU time because every simulation runs on one thread with a core of its own. The whole run
+took 345 CPU minutes (user plus system, `/usr/bin/time -v`) and 57 minutes on 8 cores, with 207
+tests passed.
+
+| Configuration | Bench or step | Runs | Minutes |
+|---|---|---|---|
+| lasdemod | chain_slow | 6 | 165.1 |
+| lasdemod | chain_fast | 3 | 51.8 |
+| lasdemod | stress | 1 | 24.0 |
+| lasdemod | model | 3 | 23.2 |
+| lasdemod | chain_constant | 1 | 16.5 |
+| lasdemod | startup | 1 | 14.1 |
+| lasdemod | startup_settled | 1 | 11.4 |
+| lasdemod | fault startup_feeder_off | 4 | 10.6 |
+| lasdemod | bias | 3 | 7.3 |
+| lasdemod | trim | 30 | 7.3 |
+| lasdemod | port | 3 | 3.0 |
+| lasdemod | fault sources_short_channel | 5 | 0.7 |
+| lasdemod | model_clamps | 3 | 0.5 |
+| lasdemod | cells | 2 | 0.0 |
+| lasdemod_shifter | port | 3 | 2.7 |
+| lasdemod_shifter | drc | 1 | 0.4 |
+| lasdemod_shifter | cells | 2 | 0.0 |
+| lasdemod_slicer | trim | 30 | 8.4 |
+| lasdemod_slicer | drc | 1 | 0.4 |
+| lasdemod_slicer | fault quad_drains_crossed | 2 | 0.1 |
+| lasdemod_slicer | cells | 1 | 0.0 |
+| all | | | 347.9 |
+
+That is over the 180 CPU minutes that a 2-core CI machine needs, and ci_cpu stays open. The chain
+runs alone took 259 minutes, about 3.4 to 3.6 CPU minutes per microsecond of carrier on this
+machine, against 132 minutes for the same decks in a clean-clone run of commit 1a5c918 on the
+machine of that run. Their step, pattern and lead-in stay as they are. The other benches were cut
+to what their figures need: the port bench closes its carrier window 0.2 us after onset (5.7
+minutes for both configurations), the trim measures windows around predicted trip points (15.7
+minutes for 60 samples), and the model's fault reruns only the model's own bench (0.7 minutes).
 
 ## Layout of the project
 
@@ -227,7 +274,8 @@ The clean-clone run of commit f7c01c1 took 447 CPU minutes (user plus system) an
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
 that the drawn slicer misses are open, and the chain part of the model misses the chain's margin
-by more than 20 % at several points (doc/model.md). make
+by more than 20 % at several points (doc/model.md). make check takes 345 CPU minutes here, over
+the 180 that a 2-core CI machine needs (section CI time). make
 range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.

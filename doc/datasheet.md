@@ -38,24 +38,31 @@ several microseconds to settle before the first bit counts.
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The schematic figures come from `signoff run
 signoff/lasdemod.toml` on a clone of commit 4d475ec. The extracted figures, with the level shifter
-and the slicer on their drawn layouts, come from `bash .ci/run` on a clean clone of commit f7c01c1.
-The 1 Mb/s extracted rows come from `signoff sim signoff/lasdemod.toml chain_slow` at the three
-corners on commit 4eaa195. Bit errors are counted from the third bit, and a chip that does not hold below 0.3 or above 0.7 of
+and the slicer on their drawn layouts, come from `bash .ci/run` on a clean clone of commit c7a0ec8.
+Bit errors are counted from the third bit, and a chip that does not hold below 0.3 or above 0.7 of
 vdd through its middle half counts as an error.
 
 | Parameter | Condition | Schematic, typ / slow / fast | Extracted, typ / slow / fast | Limit | Unit |
 |---|---|---|---|---|---|
 | Bit errors, 5 Mb/s | 400 mV, 50 %, 12 bits | 0 / 0 / 0 | 6 / 7 / 7 | 0 | bits |
 | Bit errors, 1 Mb/s | 400 mV, 50 %, 5 bits | 0 / 0 / 0 | 0 / 0 / 0 | 0 | bits |
+| Bit errors, 1 Mb/s | 200 mV, 50 %, 5 bits | | 0 / 0 / 0 | stretch | bits |
 | Decision margin, 5 Mb/s | middle half of each chip | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | 12 min | mV |
 | Decision margin, 1 Mb/s | middle half of each chip | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | 12 min | mV |
+| Shortest chip at out, 5 Mb/s | 12 bits | 58.8 / 55.6 / 59.6 | 78.2 / 55.6 / 106.7 | | ns |
 | First correct bit after carrier onset | supply ramp, slow corner | 1.470 | no error-free tail | 1.5 max | us |
 | First correct bit after carrier onset | settled supply, slow corner | 1.269 | 3.202 | 1.5 max | us |
 | Supply current | bench pattern, typical | 1.521 | 1.829 | 2.0 max | uA |
 | Supply current | constant data, typical | 1.656 | 1.736 | 2.0 max | uA |
 | Antenna-port capacitance | 2.4 GHz, 5 Mb/s range | 44.3 / 46.1 / 42.5 | 73.3 / 74.3 / 72.1 | 80 max | fF |
-| Slicer offset after trim | 30 mismatch samples | -3.5 to +2.75 | within the limit | +-4 | mV |
+| Slicer offset after trim | 30 mismatch samples | -3.5 to +2.75 | -2.5 to +1.75 | +-4 | mV |
+| Clamp shift, model against transistors | 400 and 600 mV, 1.5 and 2.5 us | | 2.50 / 3.08 / 2.05 | 10 max | % |
 | Largest device terminal voltage | 600 mV carrier, fast corner | 1.317 | 1.328 | 1.5 max | V |
+
+The schematic shortest chips come from the clean-clone run of commit 8b9c7a7, whose slicer had
+four tail units against five now. The slicer's delay at 20 mV of overdrive is 62.6 ns rising and
+56.8 ns falling on the schematic at typical (slicer block bench, commit 1484ae7). On the drawn
+slicer at the slow corner it was 249 and 227 ns in a scratch copy of that bench (doc/failures.md).
 
 With the slicer on its drawn layout, the fast range misses bits at every corner. Its extracted
 wiring loads cmp with 39 fF, and at the slow corner that alone stretches the slicer's delay from
@@ -65,16 +72,44 @@ its schematic load. signoff/pending lists this and every other open row.
 
 ## Trimming the slicer
 
-The untrimmed offset is -4.2 mV mean and 6.2 mV sigma over 30 schematic mismatch samples. You
-choose the trim code once, at 27 C and 1.2 V, from the slicer's two trip points. Hold env, step ref
+You choose the trim code once, at 27 C and 1.2 V, from the slicer's two trip points. Hold env, step ref
 in 0.5 mV steps of 200 ns and watch cmp. Measure code 1000 first, then codes 0100 and 1100 for the
 direction and size of a code step, predict the code of zero offset and measure it and its
 neighbour across zero. Take the one with the smaller offset. Approach every trip over at least
 2 mV of fine steps from a level at least 4 mV beyond the other trip, because cmp creeps near
-its threshold and a shorter approach reads the trip a step late. The code then holds the offset within +-4 mV at 0 C and
-1.1 V and at 70 C and 1.3 V as well. Codes 0010 to 1011 served every schematic sample, so both end
-codes stay spare. Avoid code 1111, where cmp creeps before it switches. The hysteresis
-spreads from 0.5 to 6 mV between parts.
+its threshold and a shorter approach reads the trip a step late. The code then holds the offset
+within +-4 mV at 0 C and 1.1 V and at 70 C and 1.3 V as well.
+
+On the drawn slicer the untrimmed offset is -3.59 mV mean and 5.57 mV sigma over the 30
+mismatch samples, and codes 0010 to 1010 served every sample (trim bench in `bash .ci/run` on a clean clone of
+commit c7a0ec8, extracted). Avoid code 1111, where
+cmp creeps before it switches. The hysteresis read by this procedure at 200 ns a step is 6.0 to 8.0
+mV, and it grows with shorter steps, so it is a dynamic figure rather than a static one.
+
+![Untrimmed and trimmed offset of the 30 samples](trim_offsets.png)
+
+## Curves
+
+The chain at the typical corner, with the level shifter and the slicer on their drawn layouts
+(`make sim` on commit 1484ae7, extracted). The carrier starts at 0.1 us and the data at 2.1 us.
+Single 100 ns chips come out short or are lost at out, which is the open fast-range miss.
+
+![chain_fast at typical, extracted](chain_typical.png)
+
+The slicer's transfer on the schematic at the typical corner with code 1000, from the slow
+triangle of the slicer block bench (`make curves` on commit 1484ae7). cmp and out switch at
+different levels of env - ref on the way down and up, which is the hysteresis.
+
+![slicer transfer, schematic](slicer_transfer.png)
+
+The error rate from the model against the carrier at rf, at several depths, for both ranges and
+every corner (`make model` on commit ed2a2ae, model with schematic block parameters and the
+slicer's noise as an estimate from .noise). doc/model.md gives the model's parameters and where
+it departs from the transistors, which give more margin than the model in most cases.
+
+![model error rate, 5 Mb/s](error_rate_fast.png)
+
+![model error rate, 1 Mb/s](error_rate_slow.png)
 
 ## Limits of use
 

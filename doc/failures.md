@@ -392,7 +392,8 @@ typical took 947 CPU seconds for 4.75 us here (make sim), about 3.3 CPU minutes 
 A 0.6 us copy of the deck with `rusage all` made 30014 time points with 2.83 Newton iterations each,
 and 89 % of its time went into loading the devices (161 MOS, 18 of them layout dummies with all
 terminals on one net, and the rppd segments). The step, the pattern and the lead-in stay, so
-the chain runs cost about 238 CPU minutes on this machine, and make check cannot reach 180.
+the chain runs took 259 CPU minutes in the clean-clone run of commit c7a0ec8, against 132 for the
+same decks in the clean-clone run of commit 1a5c918, and make check took 345 in all, over 180.
 
 **make sim stopped before its plot.** make sim ran signoff sim and then the plot, so a missed row
 ended make before doc/chain_typical.png was written, and the committed plot still showed an
