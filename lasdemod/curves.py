@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from lasdemod import raw
+from lasdemod.plot import save
 
 FIGURE = re.compile(r"^\s*(offset_raw_mv|offset_trimmed_mv|code)\s*=\s*(\S+)\s*$")
 LIMIT_MV = 4
@@ -108,10 +109,7 @@ def main(argv=None):
         print(f"curves: {error}", file=sys.stderr)
         return 1
 
-    path = pathlib.Path(args.out)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    chart.savefig(path)
-    print(f"curves: wrote {path}", file=sys.stderr)
+    save(chart, args.out, "curves")
     return 0
 
 

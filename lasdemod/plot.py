@@ -65,11 +65,16 @@ def main(argv=None):
         print(f"plot: {error}", file=sys.stderr)
         return 1
 
-    path = pathlib.Path(args.out)
+    save(chart, args.out, "plot")
+    return 0
+
+
+def save(chart, out, tool):
+    """Write a chart as PNG, making its folder first."""
+    path = pathlib.Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     chart.savefig(path)
-    print(f"plot: wrote {path}", file=sys.stderr)
-    return 0
+    print(f"{tool}: wrote {path}", file=sys.stderr)
 
 
 if __name__ == "__main__":
