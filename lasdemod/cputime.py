@@ -60,7 +60,7 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="signoff out folders, such as build/signoff/lasdemod")
     args = parser.parse_args(argv)
 
-    print("| Configuration | Bench or step | Runs | Minutes |")
+    print("| Configuration | Bench or step | Runs | CPU minutes |")
     print("|---|---|---|---|")
     overall = 0.0
     try:

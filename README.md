@@ -226,7 +226,7 @@ for its CPU time because every simulation runs on one thread with a core of its 
 took 345 CPU minutes (user plus system, `/usr/bin/time -v`) and 57 minutes on 8 cores, with 207
 tests passed.
 
-| Configuration | Bench or step | Runs | Minutes |
+| Configuration | Bench or step | Runs | CPU minutes |
 |---|---|---|---|
 | lasdemod | chain_slow | 6 | 165.1 |
 | lasdemod | chain_fast | 3 | 51.8 |
