@@ -116,7 +116,8 @@ carrier's division into each stage. One transient of two drawn shifters (400 and
 for both, env loaded by the reference and a 10 fF slicer gate) then gives the transistor shifts
 1.5 and 2.5 us after onset. The model runs under the carrier amplitude measured at rf in that
 transient, which is the stimulus at the port. The bench takes about 7 CPU minutes a corner, most
-of it in the transient.
+of it in the transient. The table comes from the model bench in the clean-clone run of commit
+c7a0ec8 (model against the extracted shifter).
 
 | Figure, v1 / sh, mV | typical | slow | fast |
 |---|---|---|---|

@@ -399,3 +399,17 @@ same decks in the clean-clone run of commit 1a5c918, and make check took 345 in 
 ended make before doc/chain_typical.png was written, and the committed plot still showed an
 older bench with the carrier at 1 us. The plot is now written first, and make then ends with
 signoff's status.
+
+**Chain model below the transistors' margin.** The first chain part of the error model gives
+less margin than chain_fast and chain_slow at 7 of 9 compared points (fast range 23.2, 26.7 and
+16.1 mV against 28.1, 26.1 and 22.8 mV extracted, `make model` on commit ed2a2ae). Its reference
+follows the reference cell in ngspice within 0.5 mV, so the difference lies in env: the chip
+levels come from the schematic shifter, the slow range reuses the fast range's levels, and the
+model holds the clamp shift through the data. No fix yet, and the model row stays pending.
+
+**Shifter block bench detuned by the drawn-port fixture.** At its defaults the shifter block bench
+drives the schematic shifter (about 45 fF) through the antenna fixture tuned for the drawn port's
+73 fF, and gave only 159 mV at rf for a 400 mV setting. make model passes cport=45f to its
+shifter runs, which brings the carrier to 362 to 378 mV. The README's block-bench table predates
+the retuned fixture and is not reproduced at the defaults.
+
