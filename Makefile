@@ -5,7 +5,7 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test layout pictures curves model signoff pending blocks crossings range step settle clean
+.PHONY: all deps sim check test layout pictures curves model signoff pending blocks crossings range step settle capacitance clean
 
 all: check
 
@@ -91,6 +91,10 @@ settle:
 
 clean:
 	rm -rf build
+
+# extracted capacitance per net beside the schematic's device capacitance, written to doc/capacitance.md
+capacitance: layout
+	$(PYTHON) -m lasdemod.capacitance --run "make capacitance, commit $$(git rev-parse --short HEAD)"
 
 # chain error and noise model from block runs at every corner, written to doc/model.md
 model:

@@ -1,16 +1,16 @@
 chain, fast range
 .include spice/lasdemod.spice
 .include benches/antenna.spice
-.param amp=0.4
+.param amp=0.4 code=8
 
-* supply, range and trim pins, on for good
+* supply, range and trim pins, on for good (code 8 is no correction)
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vrange range 0 {vdd}
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+Vtrim3 trim3 0 {vdd*floor(code/8)}
+Vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 
 * carrier: onset at 100 ns, 2 us lead-in, fast pattern from 2.1 us
 * envelope written by python3 -m lasdemod.stimulus chain_fast

@@ -35,6 +35,8 @@ RUNS = {
          ["chain_fast", "chain_slow", "--corner", "slow",
           "-D", "fast_deck=chain_fast_prbs", "-D", f"fast_pattern={PRBS_FAST}",
           "-D", "slow_deck=chain_slow_prbs", "-D", f"slow_pattern={PRBS_SLOW}"]),
+        ("trim code one LSB either side of 1000, 400 mV",
+         ["chain_fast", "--corner", "slow,fast", "--at", "code=7,9"]),
     ],
     "step": [
         ("20 ps step", ["chain_fast", "--corner", "typical"]),
@@ -98,16 +100,24 @@ def main(argv=None):
     parser.add_argument("-j", "--cores", type=int, default=6)
     parser.add_argument("--reuse", action="store_true",
                         help="write the record from the logs under build/ without running")
+    parser.add_argument("--runs", help="indices of the runs to make, such as 0,2; the rest are "
+                                       "listed as not run")
     args = parser.parse_args(argv)
+    chosen = (set(range(len(RUNS[args.set]))) if args.runs is None
+              else {int(index) for index in args.runs.split(",")})
     if args.set == "step":
         half_step_deck()
 
+    flags = "" if args.runs is None else f" --runs {args.runs}"
     lines = [f"# {TITLES[args.set]}", "",
-             f"Written by `python3 -m lasdemod.records {args.set}` (`make {args.set}`), "
-             "schematic netlists. Each table names the command that made it.", ""]
+             f"Written by `python3 -m lasdemod.records {args.set}{flags}` (`make {args.set}`). "
+             "Each table names the command that made it and the netlists that signoff used.", ""]
     failed = False
     tables = []
     for index, (label, arguments) in enumerate(RUNS[args.set]):
+        if index not in chosen:
+            lines += [f"## {label}", "", "Not run in this record.", ""]
+            continue
         command, found, broken, bad = run(label, arguments, f"build/{args.set}/{index}", args.cores,
                                           args.reuse)
         failed |= bad
@@ -115,7 +125,10 @@ def main(argv=None):
         names = []
         for _, _, values in found:
             names += [name for name in values if name not in names]
-        lines += [f"## {label}", "", f"`{' '.join(command)}`", ""]
+        netlists = next((line.split(";")[0].strip() for line in
+                         (ROOT / f"build/{args.set}/{index}" / "sim.log").read_text().splitlines()
+                         if line.startswith("Not a sign-off.")), "Netlists not stated by signoff")
+        lines += [f"## {label}", "", f"`{' '.join(command)}`", "", netlists.removeprefix("Not a sign-off. ") + ".", ""]
         if bad and not found:
             lines += ["The run failed and printed no figures; its log is not kept in the project.", ""]
         if found:
