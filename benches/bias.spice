@@ -1,12 +1,12 @@
-lasdemod bias start-up and loop gain
+lasdemod bias start-up, restart and loop gain
 .include spice/lasdemod_bias.spice
 .options reltol=1e-4 method=gear
 
 * Mirror load of the chain: 20 PMOS units, 10 of them cascoded. Nothing in the chain
 * mirrors vbn yet, so its only load is the NMOS unit brought out to an ammeter beside
-* one cascoded PMOS unit.
-.subckt bias_rig vdd iop ion
-Xbias vbp vbn vcp vdd 0 lasdemod_bias
+* one cascoded PMOS unit. The block has its own supply pin (core) for its current.
+.subckt bias_rig vdd core iop ion vbp vbn
+Xbias vbp vbn vcp core 0 lasdemod_bias
 XPA pa vbp vdd vdd sg13_lv_pmos w=1u l=4u m=9
 XCA 0 vcp pa vdd sg13_lv_pmos w=1u l=1u m=9
 XPP pp vbp vdd vdd sg13_lv_pmos w=1u l=4u
@@ -22,9 +22,10 @@ XWC vcp 0 cparasitic c=30f
 Vdd1 vdd1 0 dc {vdd} pwl(0 0 0.1u {vdd})
 Vdd2 vdd2 0 dc {vdd} pwl(0 0 1u {vdd})
 Vdd3 vdd3 0 dc {vdd} pwl(0 0 100u {vdd})
-X1 vdd1 iop1 ion1 bias_rig
-X2 vdd2 iop2 ion2 bias_rig
-X3 vdd3 iop3 ion3 bias_rig
+Vb3 vdd3 core3 0
+X1 vdd1 vdd1 iop1 ion1 vbp1 vbn1 bias_rig
+X2 vdd2 vdd2 iop2 ion2 vbp2 vbn2 bias_rig
+X3 vdd3 core3 iop3 ion3 vbp3 vbn3 bias_rig
 Vp1 iop1 0 0
 Vp2 iop2 0 0
 Vp3 iop3 0 0
@@ -35,12 +36,18 @@ Vn3 ion3 0 0.3
 * supply dips to 0 V and to 0.5 V for 1 us, 0.1 us edges
 Vdd5 vdd5 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0 21u 0 21.1u {vdd})
 Vdd6 vdd6 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0.5 21u 0.5 21.1u {vdd})
-X5 vdd5 iop5 ion5 bias_rig
-X6 vdd6 iop6 ion6 bias_rig
+X5 vdd5 vdd5 iop5 ion5 vbp5 vbn5 bias_rig
+X6 vdd6 vdd6 iop6 ion6 vbp6 vbn6 bias_rig
 Vp5 iop5 0 0
 Vp6 iop6 0 0
 Vn5 ion5 0 0.3
 Vn6 ion6 0 0.3
+
+* rig 1 forced to zero at its steady supply from 40 to 42 us
+* The clamps are conductances scaled by hold, so they carry exactly nothing once hold is 0.
+Vhold hold 0 pwl(0 0 40u 0 40.01u 1 42u 1 42.01u 0)
+Bzn vbn1 0 i = v(hold) * v(vbn1) / 1k
+Bzp vbp1 vdd1 i = v(hold) * (v(vbp1) - v(vdd1)) / 1k
 
 * open loop at the gate of MN2, same mirror load
 * XREP puts MN2's gate capacitance back on vbn, which the break would otherwise remove.
@@ -57,8 +64,14 @@ XWN4 vbn4 0 cparasitic c=30f
 XWC4 vcp4 0 cparasitic c=30f
 
 .control
-save vdd1 vdd2 vdd3 vdd5 vdd6 i(vp1) i(vp2) i(vp3) i(vp5) i(vp6) i(vn1) i(vn2) i(vn3) i(vn5) i(vn6) vbn4 loop4
+save vdd1 vdd2 vdd3 vdd5 vdd6 hold i(vp1) i(vp2) i(vp3) i(vp5) i(vp6) i(vn1) i(vn2) i(vn3) i(vn5) i(vn6) i(vb3) vbn4 loop4
 tran 2n 105u
+
+* start after each ramp, from the supply's crossing of 1.0 V
+* Rig 1 is judged before its forced zero, against its currents just before the force.
+let before = (time gt 39e-6) and (time lt 40e-6)
+let ipf1 = mean(i(vp1) * before) / mean(before)
+let inf1 = -mean(i(vn1) * before) / mean(before)
 foreach k 1 2 3
   let supply = v(vdd$k)
   let ready = vecmax(time * (supply lt 1.0))
@@ -66,17 +79,26 @@ foreach k 1 2 3
   let in = -i(vn$k)
   let ipf = ip[length(ip)-1]
   let inf = in[length(in)-1]
-  let late = time * ((abs(ip - ipf) gt 0.1*ipf) or (abs(in - inf) gt 0.1*inf))
+  let window = time lt 40e-6
+  if $k = 1
+    let ipf = ipf1
+    let inf = inf1
+  else
+    let window = time ge 0
+  end
+  let late = window * time * ((abs(ip - ipf) gt 0.1*ipf) or (abs(in - inf) gt 0.1*inf))
   let start = (vecmax(late) - ready) * 1e6
   if start lt 0
     let start = 0
   end
   echo "start_us = $&start"
-  if $k = 3
-    let iref = ipf * 1e9
-    echo "iref_na = $&iref"
-  end
 end
+
+* reference and block current at the end of the slow ramp
+let iref = i(vp3)[length(time)-1] * 1e9
+echo "iref_na = $&iref"
+let block = i(vb3)[length(time)-1] * 1e9
+echo "bias_na = $&block"
 
 * restart after each dip, from the supply's return to 1.0 V
 foreach k 5 6
@@ -91,8 +113,17 @@ foreach k 5 6
   if restart lt 0
     let restart = 0
   end
-  echo "restart_us = $&restart"
+  echo "dip_restart_us = $&restart"
 end
+
+* restart of rig 1 from its forced zero, against its currents before the force
+* A core that never comes back reads as the whole time left after release.
+let released = vecmax(time * (v(hold) gt 0.5))
+let ip = i(vp1)
+let in = -i(vn1)
+let late = time * ((abs(ip - ipf1) gt 0.1*ipf1) or (abs(in - inf1) gt 0.1*inf1))
+let restart = (vecmax(late) - released) * 1e6
+echo "restart_us = $&restart"
 
 ac dec 20 1k 1g
 let ratio = v(vbn4) / v(loop4)

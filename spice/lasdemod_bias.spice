@@ -41,10 +41,13 @@ XMPE en pc vdd vdd sg13_lv_pmos w=1u l=4u             ; conducts only while en c
 XMSE en start vss vss sg13_lv_nmos w=0.5u l=0.5u
 XCE en vss cap_cmim w=2u l=2u                         ; holds en low through a 0.1 us ramp
 
-* leakage pull-up on start
-* With the core at zero and en still high, only leakage can lift start and let MSE turn
-* the feeder on again, which takes microseconds at typical and far longer when cold.
-XMSL start vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* re-arm
+* MPR sources a fixed current that half a unit in MND takes only while the core runs above
+* about half of its current. Below that weak rises, and MSR holds en low so the feeder runs again.
+XMPR weak vss vdd vdd sg13_lv_pmos w=0.15u l=400u     ; about 15 nA at typical, the block's only added static current
+XMND weak vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMWD weak weak vss vss sg13_lv_nmos w=0.5u l=4u       ; clamps weak near a threshold, so it falls soon after the core starts
+XMSR en weak vss vss sg13_lv_nmos w=1u l=4u           ; twice MWD
 
 * wire loads inside the block
 XWP vbp vss cparasitic c=20f
@@ -52,6 +55,7 @@ XWN vbn vss cparasitic c=10f
 XWC vcp vss cparasitic c=10f
 XWPC pc vss cparasitic c=5f
 XWE en vss cparasitic c=2f
+XWW weak vss cparasitic c=2f
 .ends
 
 .subckt lasdemod_bias vbp vbn vcp vdd vss
