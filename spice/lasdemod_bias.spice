@@ -44,7 +44,7 @@ XCE en vss cap_cmim w=2u l=2u                         ; holds en low through a 0
 * re-arm
 * MPR sources a fixed current that half a unit in MND takes only while the core runs above
 * about half of its current. Below that weak rises, and MSR holds en low so the feeder runs again.
-XMPR weak vss vdd vdd sg13_lv_pmos w=0.15u l=400u     ; about 15 nA at typical, the block's only added static current
+XMPR weak vss vdd vdd sg13_lv_pmos w=0.15u l=400u     ; about 13 nA at typical, the block's only added static current
 XMND weak vbn vss vss sg13_lv_nmos w=0.5u l=4u
 XMWD weak weak vss vss sg13_lv_nmos w=0.5u l=4u       ; clamps weak near a threshold, so it falls soon after the core starts
 XMSR en weak vss vss sg13_lv_nmos w=1u l=4u           ; twice MWD

@@ -119,9 +119,15 @@ against passives, that the three sign-off corners miss.
 
 ### bias
 
+The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit 39becdb,
+after the start-up gained its re-arm. restart_us is the restart from a forced zero at a steady
+supply, and dip_restart_us the restart after the two supply dips.
+
 | Figure | ss_hot_low | ss_cold_high | ff_hot_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives |
 |---|---|---|---|---|---|---|
-| start_us | 1.83865 / 1.832 / 0 | 0.849674 / 0.839377 / 0 | 0.968646 / 0.92234 / 0 | 0.951051 / 0.584078 / 0 | 0.716852 / 0.754 / 0 | 0.390852 / 0.69 / 0 |
-| iref_na | 47.8018 | 40.0331 | 59.4336 | 52.6967 | 52.6664 | 45.331 |
-| restart_us | 1.9192 / 1.4012 | 0.740032 / 1.45003 | 1.06634 / 1.36434 | 0.503726 / 1.44173 | 0.826859 / 1.15286 | 0.880587 / 1.69059 |
-| loop_gain_db | -7.95082 | -8.17183 | -7.70362 | -8.18265 | -7.91509 | -8.17465 |
+| start_us | 1.89665 / 1.8859 / 0 | 0.85643 / 0.853962 / 0 | 1.08065 / 1.02278 / 0 | 0.954708 / 0.742694 / 0 | 0.75073 / 0.784938 / 0 | 0.401583 / 0.540856 / 0 |
+| iref_na | 47.8017 | 40.0332 | 59.4221 | 52.6959 | 52.6663 | 45.3298 |
+| bias_na | 272.525 | 238.803 | 371.087 | 330.057 | 305.003 | 281.373 |
+| dip_restart_us | 1.98472 / 1.57072 | 0.779036 / 1.45704 | 1.13837 / 1.41037 | 0.589164 / 1.49916 | 1.63005 / 1.27605 | 0.992747 / 1.74875 |
+| restart_us | 0.972 | 1.66665 | 0.678 | 1.576 | 0.66791 | 1.654 |
+| loop_gain_db | -7.95082 | -10.0216 | -7.70844 | -8.19585 | -7.91509 | -8.18563 |
