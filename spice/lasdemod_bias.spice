@@ -39,15 +39,29 @@ XMS pc start vbn vss sg13_lv_nmos w=1u l=2u
 XMSD start vbn vss vss sg13_lv_nmos w=2u l=1u         ; takes the whole of MSW once the core runs
 XMPE en pc vdd vdd sg13_lv_pmos w=1u l=4u             ; conducts only while en charges
 XMSE en start vss vss sg13_lv_nmos w=0.5u l=0.5u
-XCE en vss cap_cmim w=2u l=2u                         ; holds en low through a 0.1 us ramp
+XCE en vss cap_cmim w=2.5u l=2.5u                     ; holds en low through a 0.1 us ramp and sets how long the clamp holds vbp
 
 * re-arm
 * MPR sources a fixed current that half a unit in MND takes only while the core runs above
 * about half of its current. Below that weak rises, and MSR holds en low so the feeder runs again.
-XMPR weak vss vdd vdd sg13_lv_pmos w=0.15u l=400u     ; about 13 nA at typical, the block's only added static current
+XMPR weak vss vdd vdd sg13_lv_pmos w=0.15u l=440u     ; about 12 nA at typical, long enough to pay for the clamp's leakage
 XMND weak vbn vss vss sg13_lv_nmos w=0.5u l=4u
 XMWD weak weak vss vss sg13_lv_nmos w=0.5u l=4u       ; clamps weak near a threshold, so it falls soon after the core starts
 XMSR en weak vss vss sg13_lv_nmos w=1u l=4u           ; twice MWD
+
+* restart clamp
+* While en is low, vbp is tied to a replica of its own diode and sink at four units of
+* current, so the line settles in a fraction of its own time constant and the kick's
+* undershoot is taken out. Both halves switch on one sharp edge, because a diode left on
+* alone lifts vbp. Nothing conducts once en is high.
+XMAP arm en vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; minimum size, longer inverters leak several nA at the fast corner
+XMAN arm en vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMRP ready arm vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XMRN ready arm vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMCN vbp vbn tail vss sg13_lv_nmos w=1u l=4u m=4      ; no cascode, so DIBL sets the replica level low
+XMCS tail arm vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMCT head ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMCP vbp vbp head vdd sg13_lv_pmos w=1u l=4u m=5      ; one unit more than the sink makes up for it
 
 * wire loads inside the block
 XWP vbp vss cparasitic c=20f
@@ -56,6 +70,8 @@ XWC vcp vss cparasitic c=10f
 XWPC pc vss cparasitic c=5f
 XWE en vss cparasitic c=2f
 XWW weak vss cparasitic c=2f
+XWA arm vss cparasitic c=2f
+XWR ready vss cparasitic c=2f
 .ends
 
 .subckt lasdemod_bias vbp vbn vcp vdd vss

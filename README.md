@@ -94,7 +94,9 @@ range.
 The slicer's hold inverter is starved to one bias unit on each side, which limits its crowbar
 current while cmp slews and evens out the rise and fall delays. The bias block's start-up feeder
 turns itself off once the core runs. A small fixed current, compared with half a unit of the core,
-turns the feeder on again whenever the core falls below about half of its running current.
+turns the feeder on again whenever the core falls below about half of its running current. While
+the feeder runs, vbp is tied to a switched replica of its own diode and sink, so the mirror line
+settles with the core and the kick's undershoot is removed.
 
 Only cap_cmim plates and PMOS devices touch the nodes that swing below ground (v1, sh, the
 switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd (for the
