@@ -119,15 +119,15 @@ against passives, that the three sign-off corners miss.
 
 ### bias
 
-The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit 39becdb,
-after the start-up gained its re-arm. restart_us is the restart from a forced zero at a steady
+The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit fe347c4,
+after the start-up gained its restart clamp. restart_us is the restart from a forced zero at a steady
 supply, and dip_restart_us the restart after the two supply dips.
 
 | Figure | ss_hot_low | ss_cold_high | ff_hot_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives |
 |---|---|---|---|---|---|---|
-| start_us | 1.89665 / 1.8859 / 0 | 0.85643 / 0.853962 / 0 | 1.08065 / 1.02278 / 0 | 0.954708 / 0.742694 / 0 | 0.75073 / 0.784938 / 0 | 0.401583 / 0.540856 / 0 |
-| iref_na | 47.8017 | 40.0332 | 59.4221 | 52.6959 | 52.6663 | 45.3298 |
-| bias_na | 272.525 | 238.803 | 371.087 | 330.057 | 305.003 | 281.373 |
-| dip_restart_us | 1.98472 / 1.57072 | 0.779036 / 1.45704 | 1.13837 / 1.41037 | 0.589164 / 1.49916 | 1.63005 / 1.27605 | 0.992747 / 1.74875 |
-| restart_us | 0.972 | 1.66665 | 0.678 | 1.576 | 0.66791 | 1.654 |
-| loop_gain_db | -7.95082 | -10.0216 | -7.70844 | -8.19585 | -7.91509 | -8.18563 |
+| start_us | 2.11346 / 2.10425 / 0 | 0.36963 / 0.438122 / 0 | 1.01865 / 1.10996 / 0 | 1.07173 / 0.933112 / 0 | 1.071 / 1.12299 / 0 | 0.825658 / 0.319224 / 0 |
+| iref_na | 47.8004 | 40.037 | 59.1329 | 52.6913 | 52.6705 | 45.2871 |
+| bias_na | 271.823 | 237.188 | 370.583 | 328.376 | 303.982 | 280.087 |
+| dip_restart_us | 1.74886 / 1.83286 | 0.565498 / 1.8355 | 0.896928 / 1.60693 | 0.750513 / 1.65851 | 1.26084 / 1.50484 | 0.160959 / 1.95296 |
+| restart_us | 1.4761 | 0.519713 | 0.84572 | 1.34972 | 0.8992 | 1.29107 |
+| loop_gain_db | -7.95083 | -11.3451 | -7.71274 | -8.20439 | -7.9151 | -8.18977 |
