@@ -119,9 +119,15 @@ against passives, that the three sign-off corners miss.
 
 ### bias
 
+The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit fe347c4,
+after the start-up gained its restart clamp. restart_us is the restart from a forced zero at a steady
+supply, and dip_restart_us the restart after the two supply dips.
+
 | Figure | ss_hot_low | ss_cold_high | ff_hot_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives |
 |---|---|---|---|---|---|---|
-| start_us | 1.83865 / 1.832 / 0 | 0.849674 / 0.839377 / 0 | 0.968646 / 0.92234 / 0 | 0.951051 / 0.584078 / 0 | 0.716852 / 0.754 / 0 | 0.390852 / 0.69 / 0 |
-| iref_na | 47.8018 | 40.0331 | 59.4336 | 52.6967 | 52.6664 | 45.331 |
-| restart_us | 1.9192 / 1.4012 | 0.740032 / 1.45003 | 1.06634 / 1.36434 | 0.503726 / 1.44173 | 0.826859 / 1.15286 | 0.880587 / 1.69059 |
-| loop_gain_db | -7.95082 | -8.17183 | -7.70362 | -8.18265 | -7.91509 | -8.17465 |
+| start_us | 2.11346 / 2.10425 / 0 | 0.36963 / 0.438122 / 0 | 1.01865 / 1.10996 / 0 | 1.07173 / 0.933112 / 0 | 1.071 / 1.12299 / 0 | 0.825658 / 0.319224 / 0 |
+| iref_na | 47.8004 | 40.037 | 59.1329 | 52.6913 | 52.6705 | 45.2871 |
+| bias_na | 271.823 | 237.188 | 370.583 | 328.376 | 303.982 | 280.087 |
+| dip_restart_us | 1.74886 / 1.83286 | 0.565498 / 1.8355 | 0.896928 / 1.60693 | 0.750513 / 1.65851 | 1.26084 / 1.50484 | 0.160959 / 1.95296 |
+| restart_us | 1.4761 | 0.519713 | 0.84572 | 1.34972 | 0.8992 | 1.29107 |
+| loop_gain_db | -7.95083 | -11.3451 | -7.71274 | -8.20439 | -7.9151 | -8.18977 |
