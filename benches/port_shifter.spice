@@ -25,8 +25,8 @@ Vprobe pin rf 0 ac 1
 Xshifter rf env rg range vbp vcp vdd 0 lasdemod_shifter
 Xbias vbp vbn vcp vdd 0 lasdemod_bias
 Xref env ref range vdd 0 lasdemod_ref
-Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd 0 lasdemod_slicer
-Xbuf cmp out vdd 0 lasdemod_buf
+Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd 0 lasdemod_slicer
+Xbuf decision out vdd 0 lasdemod_buf
 Xload load out vload 0 sg13g2_inv_1
 
 * quadrature products for the fundamentals of v(rf) and the pin current

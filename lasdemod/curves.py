@@ -26,7 +26,7 @@ def pyplot():
 
 
 def transfer(path, label):
-    """cmp and out against env - ref over the slow triangle of the slicer block bench."""
+    """cmp, decision and out against env - ref over the slow triangle of the slicer block bench."""
     plot = raw.read(path, "tran")
     time = plot["time"].real
     difference = (plot.find("v(env)").real - plot.find("v(ref)").real) * 1e3
@@ -35,12 +35,12 @@ def transfer(path, label):
         raise CurveError(f"{path}: env does not fall and rise again, so it holds no triangle")
 
     chart, axis = pyplot().subplots(figsize=(6, 3.6), dpi=100)
-    for name, style in (("v(cmp)", "-"), ("v(out)", "--")):
+    for name, style in (("v(xslicer.cmp)", "-"), ("v(decision)", ":"), ("v(out)", "--")):
         values = plot.find(name).real
         axis.plot(difference[:turn], values[:turn], style, color="tab:blue", linewidth=1,
-                  label=f"{name[2:-1]}, env falling")
+                  label=f"{name[2:-1].split('.')[-1]}, env falling")
         axis.plot(difference[turn:], values[turn:], style, color="tab:orange", linewidth=1,
-                  label=f"{name[2:-1]}, env rising")
+                  label=f"{name[2:-1].split('.')[-1]}, env rising")
     axis.set_xlim(-15, 15)
     axis.set_xlabel("env - ref (mV)")
     axis.set_ylabel("V")

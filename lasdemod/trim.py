@@ -18,17 +18,16 @@ STEP = 0.5e-3
 COARSE_STEP = 4e-3
 BITS = 4
 NO_CORRECTION = 0b1000
-# The slicer creeps through mid-supply and can ring once at code 1111, so the direction of the
-# trim is taken four codes either side of no correction.
+# direction of the trim, four codes either side of no correction
 POLARITY_CODES = (0b0100, 0b1100)
 # Offset change per code at typical (a higher code lowers the offset). It only places the first
 # windows of the polarity codes, and a window that misses falls back to a wide search.
-NOMINAL_SLOPE = -2.5e-3
+NOMINAL_SLOPE = -2.1e-3
 WIDE = 32e-3
-# cmp creeps near its threshold, so a trip approached over fewer fine steps comes out a step
+# decision lags near its threshold, so a trip approached over fewer fine steps comes out a step
 # late. Every trip must follow at least this much of 0.5 mV steps that did not flip it.
 APPROACH = 2e-3
-# Before each search ref is held this far beyond the other trip, so cmp starts fully switched.
+# Before each search ref is held this far beyond the other trip, so decision starts fully switched.
 OVERDRIVE = 4e-3
 # Gear at the reltol of the configurations. Trapezoidal integration moved one trip by 1.5 mV
 # against Gear at 1e-4, while Gear at 1e-3 gave the same trips.
@@ -114,7 +113,7 @@ def ladder(start, stop, step):
 class Staircase:
     """ref for one code: held at reset, stepped up through rise, held at top, stepped down through fall.
 
-    The first lead levels of rise and of fall must leave cmp as it was.
+    The first lead levels of rise and of fall must leave decision as it was.
     """
 
     reset: float
@@ -133,7 +132,7 @@ class Staircase:
 def wide(center, window=WIDE, step=COARSE_STEP):
     """Coarse steps from center - window to center + window and back.
 
-    Each coarse step lasts two dwells. In one dwell cmp lagged the ramp by up to one and a half
+    Each coarse step lasts two dwells. In one dwell the output lagged the ramp by up to one and a half
     coarse steps, which a fine window of one coarse step did not cover.
     """
     up = ladder(center - window, center + window, step)
@@ -157,7 +156,7 @@ def around(up, down, margin, step=STEP):
 
 
 def refine(coarse, margin=2.5e-3, step=COARSE_STEP):
-    """Fine windows from the levels at which cmp flipped on a coarse staircase.
+    """Fine windows from the levels at which decision flipped on a coarse staircase.
 
     The rising trip lies within one coarse step below coarse.up, the falling one within one above
     coarse.down.
@@ -216,10 +215,29 @@ class Run:
         return np.array(times), np.array(values)
 
 
-def trip_points(time, cmp, run, threshold, env=ENV):
-    """Trips of each code of a run: a Threshold, or a Miss where a trip left its window."""
+def logic_levels(values, threshold, band):
+    """The pin as a logic input reads it: high above threshold + band, low below threshold - band,
+    and unchanged between them."""
+    high = np.empty(len(values), dtype=bool)
+    state = values[0] > threshold
+    for index, value in enumerate(values):
+        if value > threshold + band:
+            state = True
+        elif value < threshold - band:
+            state = False
+        high[index] = state
+    return high
+
+
+def trip_points(time, decision, run, threshold, env=ENV):
+    """Trips of each code of a run: a Threshold, or a Miss where a trip left its window.
+
+    A flip counts once decision passes a third of the way from mid-supply to a rail. Near a trip
+    decision can dwell at mid-supply for tens of nanoseconds, where a single threshold read one
+    slow flip as several.
+    """
     time = np.asarray(time, dtype=float)
-    high = np.asarray(cmp, dtype=float) > threshold
+    high = logic_levels(np.asarray(decision, dtype=float), threshold, threshold / 3)
     if time[-1] < run.stop - run.dwell:
         raise TrimError(f"the run ends at {time[-1] * 1e6:.2f} us, before the staircase does")
     return [segment_trips(time, high, run, index, env) for index in range(len(run.codes))]
@@ -241,25 +259,25 @@ def segment_trips(time, high, run, index, env):
 
     flips = begin + np.flatnonzero(high[begin:finish] != initial)
     if not len(flips):
-        return Miss(f"cmp never flips between {staircase.levels[1] * 1e3:.1f} and "
+        return Miss(f"decision never flips between {staircase.levels[1] * 1e3:.1f} and "
                     f"{staircase.top * 1e3:.1f} mV")
     up = time[flips[0]]
     rising = step_at(up)
     if rising >= top:
-        return Miss(f"cmp flips only after ref stops rising at {staircase.top * 1e3:.1f} mV")
+        return Miss(f"decision flips only after ref stops rising at {staircase.top * 1e3:.1f} mV")
     if rising - first_rise < staircase.lead:
-        return Miss(f"cmp flips at {staircase.levels[rising] * 1e3:.1f} mV, within the approach")
+        return Miss(f"decision flips at {staircase.levels[rising] * 1e3:.1f} mV, within the approach")
 
     back = flips[0] + np.flatnonzero(high[flips[0]:finish] == initial)
     if not len(back):
-        return Miss(f"cmp never flips back while ref falls to {staircase.fall[-1] * 1e3:.1f} mV")
+        return Miss(f"decision never flips back while ref falls to {staircase.fall[-1] * 1e3:.1f} mV")
     down = time[back[0]]
     falling = step_at(down)
     if falling < first_fall:
-        raise TrimError(f"cmp flips back at {down * 1e6:.3f} us while ref still rises "
+        raise TrimError(f"decision flips back at {down * 1e6:.3f} us while ref still rises "
                         "(oscillation or a glitch)")
     if falling - first_fall < staircase.lead:
-        return Miss(f"cmp flips back at {staircase.levels[falling] * 1e3:.1f} mV, within the approach")
+        return Miss(f"decision flips back at {staircase.levels[falling] * 1e3:.1f} mV, within the approach")
 
     # time from each step's edge to its flip, which must stay inside a dwell
     delay = max(up - starts[rising], down - starts[falling])
@@ -341,6 +359,8 @@ def procedure(measure, report=print, conditions=CONDITIONS):
 
     def search(code, condition, center):
         """Wide coarse staircase, then fine windows around its trips."""
+        # keep every code on one coarse grid, so equal trips read equal
+        center = on_grid(center, condition.env, COARSE_STEP)
         coarse = measure((code,), (wide(center),), condition)[0]
         if isinstance(coarse, Miss):
             report(f"{condition.name}, code {code:04b}: {coarse}, so the window is doubled")
@@ -436,7 +456,8 @@ def procedure(measure, report=print, conditions=CONDITIONS):
     return {"offset_raw_mv": raw_offset.offset * 1e3,
             "offset_trimmed_mv": worst([result.offset for result in results]) * 1e3,
             "code": code,
-            "hysteresis_mv": min(result.hysteresis for result in results) * 1e3}
+            "half_hysteresis_min_mv": min(result.hysteresis for result in results) * 500,
+            "half_hysteresis_max_mv": max(result.hysteresis for result in results) * 500}
 
 
 def spiceinit(folder):
@@ -474,8 +495,8 @@ def deck(header, netlist, vdd, env=ENV, fixtures=()):
         "Cref ref 0 1p",
         "",
         "Xbias vbp vbn vcp vdd vss lasdemod_bias",
-        "Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer",
-        "Xbuf cmp out vdd vss lasdemod_buf",
+        "Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss lasdemod_slicer",
+        "Xbuf decision out vdd vss lasdemod_buf",
         ".end",
         "",
     ]
@@ -593,9 +614,9 @@ class Bench:
                 self.session.command(f"option {SOLVER}")
         self.runs += 1
         raw_name = f"run{self.runs}.raw"
-        self.session.command(f"write {raw_name} v(cmp) v(ref)")
+        self.session.command(f"write {raw_name} v(decision) v(ref)")
         plot = raw.read(self.folder / raw_name, "tran")
-        results = trip_points(plot["time"].real, plot["v(cmp)"].real, run, condition.vdd / 2,
+        results = trip_points(plot["time"].real, plot["v(decision)"].real, run, condition.vdd / 2,
                               condition.env)
         steps = [f"{'wide' if staircase.step > STEP else 'fine'} {code:04b}"
                  for code, staircase in zip(codes, staircases)]

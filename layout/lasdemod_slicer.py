@@ -14,7 +14,7 @@ LAYERS = {
 }
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
-PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "cmp", "vbp", "vbn", "vdd", "vss"]
+PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "decision", "vbp", "vbn", "vdd", "vss"]
 PITCH = 0.6
 # Keep these pairs off neighbouring tracks, so that they couple little.
 APART = [{"a", "b"}, {"env", "ref"}]

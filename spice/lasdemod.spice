@@ -3,6 +3,6 @@
 Xbias vbp vbn vcp vdd vss lasdemod_bias
 Xshifter rf env rg range vbp vcp vdd vss lasdemod_shifter
 Xref env ref range vdd vss lasdemod_ref
-Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer
-Xbuf cmp out vdd vss lasdemod_buf
+Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss lasdemod_slicer
+Xbuf decision out vdd vss lasdemod_buf
 .ends lasdemod

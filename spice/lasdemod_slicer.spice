@@ -1,54 +1,58 @@
 * lasdemod slicer
 
-.subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss
+.subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss
 
-* tail, five units, no cascode to leave 0.15 V across it at 1.1 V with inputs at 0.6 V
-XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=5
+* tail, six units
+XMT tail vbp vdd vdd sg13_lv_pmos w=1u l=4u m=6
 
-* input pair
-* Short and wide gives a lower source-gate voltage than 16u/0.5u with under a third of
-* the gate area, which keeps the load on env small. The wells sit at vdd, and the body
-* effect keeps the pair conducting down to -0.25 V.
-XM1A a env tail vdd sg13_lv_pmos w=8u l=0.15u ng=2  ; halves on the diagonals of a quad
-XM1B a env tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
-XM2A b ref tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
-XM2B b ref tail vdd sg13_lv_pmos w=8u l=0.15u ng=2
+* input quad
+* Short and wide gives a low source-gate voltage for the top of the input window, and the
+* body effect (wells at vdd) keeps the pair conducting down to -0.25 V.
+XM1A a env tail vdd sg13_lv_pmos w=4u l=0.15u ng=2  ; halves on the diagonals of a quad
+XM1B a env tail vdd sg13_lv_pmos w=4u l=0.15u ng=2
+XM2A b ref tail vdd sg13_lv_pmos w=4u l=0.15u ng=2
+XM2B b ref tail vdd sg13_lv_pmos w=4u l=0.15u ng=2
 
-* folded branches
-* Small diodes keep a and b fast and low enough for the pair at -0.25 V. The cross-coupled
-* pair at 0.7 of the diodes adds gain without latching, which divides the offset of the
-* output stage.
-XMN1A a a vss vss sg13_lv_nmos w=1u l=0.5u      ; halves placed ABBA in the row
-XMN1B a a vss vss sg13_lv_nmos w=1u l=0.5u
-XMN2A b b vss vss sg13_lv_nmos w=1u l=0.5u
-XMN2B b b vss vss sg13_lv_nmos w=1u l=0.5u
-XMX1A a b vss vss sg13_lv_nmos w=0.7u l=0.5u
-XMX1B a b vss vss sg13_lv_nmos w=0.7u l=0.5u
-XMX2A b a vss vss sg13_lv_nmos w=0.7u l=0.5u
-XMX2B b a vss vss sg13_lv_nmos w=0.7u l=0.5u
+* fold sinks
+* Their gates sit on vbn, so their matched area loads no signal node.
+XMS1A a vbn vss vss sg13_lv_nmos w=2.8u l=4u         ; halves placed ABBA in the row
+XMS1B a vbn vss vss sg13_lv_nmos w=2.8u l=4u
+XMS2A b vbn vss vss sg13_lv_nmos w=2.8u l=4u
+XMS2B b vbn vss vss sg13_lv_nmos w=2.8u l=4u
 
-* output stage
-* The sinks copy the diodes one to one. A smaller copy saved current but slewed cmp too
-* slowly for single 100 ns chips.
-XMO1A mirror a vss vss sg13_lv_nmos w=1u l=0.5u ; halves at the ends of the diode row
-XMO1B mirror a vss vss sg13_lv_nmos w=1u l=0.5u
-XMO2A cmp b vss vss sg13_lv_nmos w=1u l=0.5u
-XMO2B cmp b vss vss sg13_lv_nmos w=1u l=0.5u
-XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.6u l=0.3u
+* cascode bias
+* One unit into a long diode sets vcn, which holds a and b near 0.1 V, low enough for the
+* pair at -0.25 V and high enough to keep the fold sinks saturated.
+XMCP vcn vbp vdd vdd sg13_lv_pmos w=1u l=4u
+XMCN vcn vcn vss vss sg13_lv_nmos w=0.15u l=16u
+
+* cascodes and mirror
+XMC1 cmp vcn a vss sg13_lv_nmos w=0.5u l=0.5u
+XMC2 mirror vcn b vss sg13_lv_nmos w=0.5u l=0.5u
+XMP1 mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=1u
+XMP2 cmp mirror vdd vdd sg13_lv_pmos w=0.5u l=1u
+
+* port stage
+* A minimum inverter, unstarved. Its gates are the smallest load on cmp, and the kick below
+* carries cmp through its threshold quickly, which bounds its crowbar charge per edge.
+XPP decision cmp vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XPN decision cmp vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* hold inverter and kick
+* hold follows cmp through two inversions. XKN and XKP are gates used as capacitors
+* between hold and cmp, one for each half of hold's swing. They couple hold's edge back
+* onto cmp, which adds no static hysteresis.
+XIP hold decision vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XIN hold decision vss vss sg13_lv_nmos w=0.15u l=0.13u
+XKN hold cmp hold vss sg13_lv_nmos w=0.3u l=0.13u
+XKP hold cmp hold vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * hysteresis
-* About 10 nA is steered into the branch that is already winning. The hold inverter is
-* starved to one bias unit (about 50 nA) on each side, which caps its crowbar current
-* while cmp crosses mid-supply and also delays the steering a little, which evens out
-* the rise and fall delays.
-XIP hold cmp hp vdd sg13_lv_pmos w=0.15u l=1u
-XIN hold cmp hn vss sg13_lv_nmos w=0.15u l=1u
-XLP hp vbp vdd vdd sg13_lv_pmos w=1u l=4u
-XLN hn vbn vss vss sg13_lv_nmos w=1u l=4u
-XH hsrc vbp vdd vdd sg13_lv_pmos w=1u l=20u
-XHA a hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
-XHB b cmp hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
+* XH is a quarter unit (about 12 nA), a fixed ratio to the tail and to the trim units.
+* decision and hold switch it fully into the branch that is already winning.
+XH hsrc vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+XHA a decision hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
+XHB b hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * trim decoding
 XTI0 trim0 bar0 vdd vss lasdemod_slicer_inv

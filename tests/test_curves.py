@@ -38,8 +38,8 @@ def test_transfer_needs_a_triangle(cases):
     time = np.linspace(0, 1e-6, 201)
     env = 0.25 + 0.05 * np.abs(time - 0.5e-6) / 0.5e-6
     cmp = np.where(env < 0.27, 1.2, 0.0)
-    waves = {"time": time, "v(env)": env, "v(ref)": np.full_like(time, 0.27), "v(cmp)": cmp,
-             "v(out)": cmp}
+    waves = {"time": time, "v(env)": env, "v(ref)": np.full_like(time, 0.27), "v(xslicer.cmp)": cmp,
+             "v(decision)": 1.2 - cmp, "v(out)": cmp}
     path = rawfiles.write(cases / "sweep.raw", waves)
     chart = curves.transfer(path, "synthetic")
     assert chart.axes[0].get_xlabel() == "env - ref (mV)"

@@ -214,13 +214,13 @@ def test_procedure_finds_the_best_code(raw_offset, lsb, direction):
     assert figures["code"] == best or abs(measured[figures["code"]]) <= abs(measured[best]) + 0.5e-3
     assert figures["offset_raw_mv"] == pytest.approx(raw_offset * 1e3, abs=0.25)
     assert figures["offset_trimmed_mv"] == pytest.approx(measured[figures["code"]] * 1e3, abs=0.25)
-    assert 9.0 <= figures["hysteresis_mv"] < 10.0
+    assert 4.5 <= figures["half_hysteresis_min_mv"] <= figures["half_hysteresis_max_mv"] < 5.0
     assert calls[0] == ((0b1000,), first.name)
 
 
 def test_procedure_order_of_runs():
     calls = []
-    figures = trim.procedure(bench_of(slicer(-3.1e-3, 2.5e-3, -1), calls))
+    figures = trim.procedure(bench_of(slicer(-3.1e-3, 2.1e-3, -1), calls))
     names = [condition.name for condition in trim.CONDITIONS]
     assert figures["code"] == 0b0111
     assert calls == [((0b1000,), names[0]), ((0b1000,), names[0]), ((0b0100, 0b1100), names[0]),
@@ -315,16 +315,16 @@ Rbp vbp vss 1meg
 Rbn vbn vss 1meg
 Rcp vcp vss 1meg
 .ends
-.subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss
+.subckt lasdemod_slicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss
 Bcode code vss V = (8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / max(v(vdd), 0.1)
 Bx x vss V = max(v(vdd), 0) * (1 + tanh(1e5*({sense}*(v(ref) - v(env) - {offset}
-+ - {direction}*{lsb}*(v(code) - 8)) + {hysteresis}/2*(2*v(cmp)/max(v(vdd), 0.1) - 1)))) / 2
-Rx x cmp 10k
-Cx cmp vss 100f
++ - {direction}*{lsb}*(v(code) - 8)) + {hysteresis}/2*(2*v(decision)/max(v(vdd), 0.1) - 1)))) / 2
+Rx x decision 10k
+Cx decision vss 100f
 .ends
-.subckt lasdemod_buf cmp out vdd vss
-Cin cmp vss 2f
-Bout out vss V = v(vdd) - v(cmp)
+.subckt lasdemod_buf decision out vdd vss
+Cin decision vss 2f
+Bout out vss V = v(vdd) - v(decision)
 .ends
 """
 
@@ -351,28 +351,29 @@ def test_command_on_behavioural_cells(cases, sense, direction, code):
     result = run_trim(cases, cells)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["offset_raw_mv", "offset_trimmed_mv", "code", "hysteresis_mv"]
+    assert list(figures) == ["offset_raw_mv", "offset_trimmed_mv", "code", "half_hysteresis_min_mv",
+                            "half_hysteresis_max_mv"]
     assert float(figures["offset_raw_mv"]) == pytest.approx(13.2, abs=0.3)
     assert int(figures["code"]) == code
     assert float(figures["offset_trimmed_mv"]) == pytest.approx(-1.3, abs=0.3)
-    assert float(figures["hysteresis_mv"]) == pytest.approx(18.2, abs=0.6)
+    assert float(figures["half_hysteresis_min_mv"]) == pytest.approx(9.1, abs=0.3)
     deck = (cases / "run" / "trim.sp").read_text()
-    assert "Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer" in deck
+    assert "Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss lasdemod_slicer" in deck
     assert "Xbias vbp vbn vcp vdd vss lasdemod_bias" in deck
 
 
 def test_command_fails_on_a_simulation_error(cases):
     cells = FAKE_CELLS.format(sense=1, offset="13.2m", direction=1, lsb="2.9m",
-                              hysteresis="18.2m").replace("Rx x cmp 10k", "Rx x cmp nowhere")
+                              hysteresis="18.2m").replace("Rx x decision 10k", "Rx x decision nowhere")
     result = run_trim(cases, cells)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
-def test_deck_loads_cmp_with_the_project_buffer(cases):
+def test_deck_loads_decision_with_the_project_buffer(cases):
     text = trim.deck("header.spice", "cells.spice", 1.2, fixtures=[trim.BUFFER])
     assert f".include {trim.BUFFER}" in text
-    assert "Xbuf cmp out vdd vss lasdemod_buf" in text
+    assert "Xbuf decision out vdd vss lasdemod_buf" in text
     assert f"Venv envsource 0 {trim.ENV}" in text and "Vstairs refsource 0 pwl(" in text
     assert "Renv envsource env 10k" in text and "Rref refsource ref 10k" in text
     assert "Vtrim3 trim3 0 pwl(0 0 1e-06 1.2)" in text and "Vtrim0 trim0 0 pwl(0 0 1e-06 0)" in text

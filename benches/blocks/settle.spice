@@ -37,11 +37,11 @@ let op_sh = v(xdut.xshifter.sh)
 let op_rg = v(xdut.rg)
 let op_vbp = v(xdut.vbp)
 let op_vbn = v(xdut.vbn)
-let op_cmp = v(xdut.cmp)
+let op_decision = v(xdut.decision)
 let op_supply = -i(vdd)
 
 * a 40 us idle transient from every node at 0 V, so the supply steps on at the start
-save v(xdut.env) v(xdut.ref) v(xdut.xshifter.v1) v(xdut.xshifter.sh) v(xdut.rg) v(xdut.vbp) v(xdut.vbn) v(xdut.cmp) i(vdd)
+save v(xdut.env) v(xdut.ref) v(xdut.xshifter.v1) v(xdut.xshifter.sh) v(xdut.rg) v(xdut.vbp) v(xdut.vbn) v(xdut.decision) i(vdd)
 tran 2n 40u 0 2n uic
 let last = length(time) - 1
 let env_mv = (v(xdut.env)[last] - op1.op_env) * 1e3
@@ -51,7 +51,7 @@ let sh_mv = (v(xdut.xshifter.sh)[last] - op1.op_sh) * 1e3
 let rg_mv = (v(xdut.rg)[last] - op1.op_rg) * 1e3
 let vbp_mv = (v(xdut.vbp)[last] - op1.op_vbp) * 1e3
 let vbn_mv = (v(xdut.vbn)[last] - op1.op_vbn) * 1e3
-let cmp_v = v(xdut.cmp)[last]
+let decision_v = v(xdut.decision)[last]
 let supply_ua = -i(vdd)[last] * 1e6
 let op_supply_ua = op1.op_supply * 1e6
 let tran_vbp = v(xdut.vbp)[last]
@@ -59,8 +59,8 @@ let tran_vbn = v(xdut.vbn)[last]
 echo "tran_vbp_v = $&tran_vbp"
 echo "tran_vbn_v = $&tran_vbn"
 echo "op_env_v = $&op1.op_env"
-echo "op_cmp_v = $&op1.op_cmp"
-echo "tran_cmp_v = $&cmp_v"
+echo "op_decision_v = $&op1.op_decision"
+echo "tran_decision_v = $&decision_v"
 echo "env_diff_mv = $&env_mv"
 echo "ref_diff_mv = $&ref_mv"
 echo "v1_diff_mv = $&v1_mv"

@@ -28,17 +28,17 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd 0 lasdemod_slicer
-Xbuf cmp out vdd 0 lasdemod_buf
+Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd 0 lasdemod_slicer
+Xbuf decision out vdd 0 lasdemod_buf
 Xload load out vdd 0 sg13g2_inv_1
 
 .control
-* noise of the folded pair on both sides of the trip point, cmp held at each rail
+* noise of the folded pair on both sides of the trip point, decision held at each rail
 let level = cm + over
 alter venv dc = $&level
 op
-let cmp_high = v(cmp)
-echo "cmp_above_v = $&cmp_high"
+let decision_high = v(decision)
+echo "decision_above_v = $&decision_high"
 noise v(xslicer.a, xslicer.b) venv dec 20 1k 10G
 let gain = noise1.onoise_spectrum[0]/noise1.inoise_spectrum[0]
 let sigma = 1e6*noise2.onoise_total/gain
@@ -48,8 +48,8 @@ echo "noise_above_uv = $&sigma"
 let level = cm - over
 alter venv dc = $&level
 op
-let cmp_low = v(cmp)
-echo "cmp_below_v = $&cmp_low"
+let decision_low = v(decision)
+echo "decision_below_v = $&decision_low"
 noise v(xslicer.a, xslicer.b) venv dec 20 1k 10G
 let gain = noise3.onoise_spectrum[0]/noise3.inoise_spectrum[0]
 let sigma = 1e6*noise4.onoise_total/gain
