@@ -17,7 +17,8 @@ layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 PORTS = ["env", "ref", "trim3", "trim2", "trim1", "trim0", "decision", "vbp", "vbn", "vdd", "vss"]
 PITCH = 0.6
 # Keep these pairs off neighbouring tracks, so that they couple little.
-APART = [{"a", "b"}, {"env", "ref"}]
+APART = [{"a", "b"}, {"env", "ref"}, {"cmp", "decision"}, {"cmp", "mirror"}, {"cmp", "hold"},
+         {"hold", "decision"}, {"mirror", "decision"}]
 PAD = 0.3
 STUB = 0.2
 
@@ -76,10 +77,12 @@ def variant(kind, **params):
 class Device:
     """A transistor or tap in a row, with the net of each stripe and of its gate."""
 
-    def __init__(self, kind, nets, gate=None, **params):
+    def __init__(self, kind, nets, gate=None, sd_up=False, gate_up=True, **params):
         self.kind = kind
         self.nets = nets
         self.gate = gate
+        self.sd_up = sd_up
+        self.gate_up = gate_up
         self.cell, self.active, self.stripes, self.fingers = variant(kind, **params)
         self.x = 0.0
         self.y = 0.0
@@ -92,11 +95,16 @@ class Device:
     def height(self):
         return self.active.height()
 
+    @property
+    def p_type(self):
+        return self.kind in ("pmos", "ntap1")
+
     def stripe_pins(self):
-        """(net, x, y) at the bottom of every source or drain stripe, or of a tap's metal."""
+        """(net, x, y) at the channel end of every source or drain stripe, or of a tap's metal."""
         if self.kind in ("ntap1", "ptap1"):
-            return [(self.nets[0], self.x + self.active.center().x, self.y + 0.1)]
-        return [(self.nets[index % len(self.nets)], self.x + (left + right) / 2, self.y + bottom)
+            return [(self.nets[0], self.x + self.active.center().x, self.y + (0.9 if self.sd_up else 0.1))]
+        y = self.y + self.height if self.sd_up else self.y
+        return [(self.nets[index % len(self.nets)], self.x + (left + right) / 2, y)
                 for index, (left, bottom, right, top_edge) in enumerate(self.stripes)]
 
     def gate_pin(self):
@@ -104,117 +112,131 @@ class Device:
             return None
         left = self.fingers[0][0]
         right = self.fingers[-1][2]
-        return (self.gate, self.x + (left + right) / 2, self.y + self.height + 0.3)
+        y = self.y + self.height + 0.3 if self.gate_up else self.y - 0.3
+        return (self.gate, self.x + (left + right) / 2, y)
 
     def draw(self):
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(self.x, self.y)))
+        if self.sd_up and self.kind not in ("ntap1", "ptap1"):
+            place = pya.DTrans(pya.DTrans.M0, pya.DVector(self.x, self.y + self.height))
+        else:
+            place = pya.DTrans(self.x, self.y)
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), place))
         if self.gate is None:
             return
 
-        # join the fingers above the active area and contact them
+        # join the fingers beyond the active area and contact them
         left = self.x + self.fingers[0][0]
         right = self.x + self.fingers[-1][2]
         middle = (left + right) / 2
-        ceiling = self.y + self.height
+        side = 1 if self.gate_up else -1
+        edge = self.y + self.height if self.gate_up else self.y
         for finger in self.fingers:
-            box("poly", self.x + finger[0], ceiling - 0.05, self.x + finger[2], ceiling + 0.2)
-        box("poly", min(left, middle - 0.15), ceiling + 0.15, max(right, middle + 0.15), ceiling + 0.45)
-        contact(middle, ceiling + 0.3)
-        box("metal1", middle - 0.13, ceiling + 0.22, middle + 0.13, ceiling + 0.38)
+            box("poly", self.x + finger[0], edge - side * 0.05, self.x + finger[2], edge + side * 0.2)
+        box("poly", min(left, middle - 0.15), edge + side * 0.15, max(right, middle + 0.15), edge + side * 0.45)
+        contact(middle, edge + side * 0.3)
+        box("metal1", middle - 0.13, edge + side * 0.22, middle + 0.13, edge + side * 0.38)
 
 
-def ntap():
-    return Device("ntap1", ["vdd"], w="1u", l="1u")
+def ntap(**options):
+    return Device("ntap1", ["vdd"], w="1u", l="1u", **options)
 
 
-def ptap():
-    return Device("ptap1", ["vss"], w="1u", l="1u")
+def ptap(**options):
+    return Device("ptap1", ["vss"], w="1u", l="1u", **options)
 
 
-def pmos(source, gate, drain, w, l, ng=1):
-    return Device("pmos", [source, drain], gate, w=w, l=l, ng=ng)
+def pmos(left, gate, right, w, l, ng=1, **options):
+    return Device("pmos", [left, right], gate, w=w, l=l, ng=ng, **options)
 
 
-def nmos(source, gate, drain, w, l, ng=1):
-    return Device("nmos", [source, drain], gate, w=w, l=l, ng=ng)
+def nmos(left, gate, right, w, l, ng=1, **options):
+    return Device("nmos", [left, right], gate, w=w, l=l, ng=ng, **options)
 
+
+FLIP = {"sd_up": True, "gate_up": False}
+LOW_GATE = {"gate_up": False}
 
 # list the rows, bottom up
-# Every matched pair is split into halves on a common centroid, with dummies at the row's ends.
-misc_nmos = [
+# The port stage, hold inverter, kick pair and hysteresis switches sit in the lowest row, whose
+# gates meet the cascodes and mirror of the row above in one channel: cmp and mirror live there only.
+# The switches are drawn upside down so that their gates reach decision and hold below.
+port_row = [
     ptap(),
-    nmos("hn", "cmp", "hold", "0.15u", "1u"),
-    nmos("vss", "vbn", "hn", "1u", "4u"),
+    nmos("hold", "cmp", "hold", "0.3u", "0.13u"),
+    nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
+    pmos("decision", "cmp", "vdd", "0.15u", "0.13u"),
+    pmos("hold", "cmp", "hold", "0.3u", "0.13u"),
+    ntap(),
+    pmos("hold", "decision", "vdd", "0.15u", "0.13u"),
+    nmos("vss", "decision", "hold", "0.15u", "0.13u"),
+    ptap(),
+    pmos("b", "hold", "hsrc", "0.3u", "0.13u", **FLIP),
+    pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
+    ntap(),
+]
+
+cascode_row = [
+    ptap(),
+    nmos("b", "vcn", "mirror", "0.5u", "0.5u"),
+    pmos("mirror", "mirror", "vdd", "0.5u", "1u", **LOW_GATE),
+    ntap(),
+    pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
+    nmos("cmp", "vcn", "a", "0.5u", "0.5u"),
+    pmos("hsrc", "vbp", "vdd", "0.5u", "8u"),
+    ntap(),
+]
+
+# The fold sinks go ABBA between dummies, with the trim inverters' NMOS and the vcn diode at the left.
+fold_row = [
+    ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
+    ptap(),
+    nmos("vcn", "vcn", "vss", "0.15u", "16u", **LOW_GATE),
+    ptap(),
+    nmos("vss", "vss", "vss", "2.8u", "4u"),
+    nmos("vss", "vbn", "a", "2.8u", "4u"),
+    nmos("b", "vbn", "vss", "2.8u", "4u"),
+    nmos("vss", "vbn", "b", "2.8u", "4u"),
+    nmos("a", "vbn", "vss", "2.8u", "4u"),
+    nmos("vss", "vss", "vss", "2.8u", "4u"),
     ptap(),
 ]
 
-misc_pmos = [
+switch_row = [
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
     ntap(),
-    pmos("vdd", "mirror", "mirror", "0.6u", "0.3u"),
-    pmos("vdd", "mirror", "cmp", "0.6u", "0.3u"),
-    pmos("hp", "cmp", "hold", "0.15u", "1u"),
-    pmos("vdd", "vbp", "hp", "1u", "4u"),
-    ntap(),
-]
-
-fold_row = [
-    ptap(),
-    nmos("vss", "vss", "vss", "1u", "0.5u"),
-    nmos("vss", "a", "mirror", "1u", "0.5u"),
-    nmos("vss", "b", "cmp", "1u", "0.5u"),
-    nmos("vss", "b", "a", "0.7u", "0.5u"),
-    nmos("vss", "a", "b", "0.7u", "0.5u"),
-    nmos("vss", "a", "a", "1u", "0.5u"),
-    nmos("vss", "b", "b", "1u", "0.5u"),
-    nmos("vss", "b", "b", "1u", "0.5u"),
-    nmos("vss", "a", "a", "1u", "0.5u"),
-    nmos("vss", "a", "b", "0.7u", "0.5u"),
-    nmos("vss", "b", "a", "0.7u", "0.5u"),
-    nmos("vss", "b", "cmp", "1u", "0.5u"),
-    nmos("vss", "a", "mirror", "1u", "0.5u"),
-    nmos("vss", "vss", "vss", "1u", "0.5u"),
-    ptap(),
-]
-
-# Put the switches and the hysteresis pair right above the fold row, so that a and b stay local.
-# The long hysteresis source goes at the far end, its hsrc side facing HA and HB.
-switch_row = [
-    ntap(),
-    *[device for bit in (3, 2) for device in (
-        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
-        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
-    pmos("hsrc", "hold", "a", "0.3u", "0.13u"),
-    pmos("hsrc", "cmp", "b", "0.3u", "0.13u"),
-    *[device for bit in (1, 0) for device in (
+    *[device for bit in (3, 2, 1, 0) for device in (
         pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
         pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
     ntap(),
-    pmos("hsrc", "vbp", "vdd", "1u", "20u"),
+    pmos("vdd", "vbp", "vcn", "1u", "4u"),
     ntap(),
 ]
 
 
 # draw the input quad with M1 (env) and M2 (ref) on the diagonals, drains in the middle
 def pair_half(gate, drain):
-    return pmos("tail", gate, drain, "8u", "0.15u", 2)
+    return pmos("tail", gate, drain, "4u", "0.15u", 2)
 
 
 def pair_dummy():
-    return pmos("vdd", "vdd", "vdd", "8u", "0.15u", 2)
+    return pmos("vdd", "vdd", "vdd", "4u", "0.15u", 2)
 
 
 quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap()]
 quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
-rows = [misc_nmos, misc_pmos, fold_row, switch_row, quad_lower, quad_upper]
+rows = [port_row, cascode_row, fold_row, switch_row, quad_lower, quad_upper]
 
-# space the devices along each row, the fold and switch rows tighter
+# space the devices along each row, wider where the well type changes
 for row in rows:
     x = 0.0
-    gap = 0.3 if row is fold_row else 0.7 if row is switch_row else 0.8
-    for device in row:
+    gap = 0.7 if row is switch_row else 0.8
+    for index, device in enumerate(row):
+        if index and device.p_type != row[index - 1].p_type:
+            x += 1.0 - gap
+        elif index and device.width > 4 and row[index - 1].width > 4:
+            x += 0.3 - gap
         device.x = x
         x += device.width + gap
 
@@ -227,6 +249,19 @@ for row in (fold_row, switch_row):
         device.x += shift
 
 
+def shift_row(row, shift):
+    shift = round(shift / 0.01) * 0.01
+    for device in row:
+        device.x += shift
+
+
+# centre the cascodes under the quad, and start the cmp gates below the mirror's cmp drain
+cascodes = [device for device in cascode_row if device.gate == "vcn"]
+shift_row(cascode_row, core_x - (cascodes[0].x + cascodes[1].x + cascodes[1].width) / 2)
+cmp_drain = [pin[1] for pin in cascode_row[4].stripe_pins() if pin[0] == "cmp"][0]
+shift_row(port_row, cmp_drain - 0.15 - port_row[1].x)
+
+
 # join the upper quad's drains straight to the straps of a and b, which leaves its channel free of them
 def direct(device, pin):
     return device in quad_upper and pin[0] in ("a", "b")
@@ -236,14 +271,38 @@ def direct(device, pin):
 strap_x = {pin[0]: pin[1] + (1.1 if pin[1] > core_x else -1.1)
            for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)}
 
-# collect the nets of each channel
-# Channel k lies under row k, whose gates go up to channel k + 1.
-channels = [{"sd": [], "gate": []} for _ in range(len(rows) + 1)]
-for index, row in enumerate(rows):
+
+# collect the pins of each channel
+# Channel k lies under row k. Pins from the row below come first, then those from the row above.
+def pins_below(row):
+    pins = []
     for device in row:
-        channels[index]["sd"] += [pin[0] for pin in device.stripe_pins() if not direct(device, pin)]
-        if device.gate is not None:
-            channels[index + 1]["gate"].append(device.gate)
+        if device.gate is not None and device.gate_up:
+            pins.append(device.gate_pin())
+        if device.sd_up:
+            pins += device.stripe_pins()
+    return pins
+
+
+def pins_above(row):
+    pins = []
+    for device in row:
+        if not device.sd_up:
+            pins += [pin for pin in device.stripe_pins() if not direct(device, pin)]
+        if device.gate is not None and not device.gate_up:
+            pins.append(device.gate_pin())
+    return pins
+
+
+channels = []
+for index in range(len(rows) + 1):
+    below = pins_below(rows[index - 1]) if index else []
+    above = pins_above(rows[index]) if index < len(rows) else []
+    channels.append({"below": below, "above": above})
+
+# Keep swinging nets off neighbouring tracks: the lowest channel puts both supplies between
+# decision and hold, and the next one a spare track between decision and cmp.
+ORDER = {0: ["decision", "vss", "vdd", "hold"], 1: ["decision", "cmp", "a", "b", "hsrc", "vdd", "vss", "mirror"]}
 
 
 def arrange(nets):
@@ -262,49 +321,62 @@ def quiet_gap(previous, net):
     return previous is not None and bool(pair & {"a", "b"}) and not pair & {"vss", "vdd"} and pair != {"a", "b"}
 
 
-# stack the channels and rows, gate tracks low in a channel and source and drain tracks high
+# stack the channels and rows
+# Nets met only from below go low, nets met from both sides in the middle, the rest high.
 tracks = []
 y = 0.0
 for index, channel in enumerate(channels):
+    below = list(dict.fromkeys(pin[0] for pin in channel["below"]))
+    above = list(dict.fromkeys(pin[0] for pin in channel["above"]))
+    if index in ORDER:
+        order = ORDER[index]
+        assert set(order) == set(below + above), (index, below, above)
+    else:
+        both = [net for net in below if net in above]
+        order = arrange([net for net in below if net not in both]) + arrange(both) \
+            + arrange([net for net in above if net not in both])
+    channel["y"] = {}
     previous = None
-    for key in ("gate", "sd"):
-        channel[key + "_y"] = {}
-        for net in arrange(channel[key]):
-            if {previous, net} in APART or quiet_gap(previous, net):
-                y += PITCH
-            channel[key + "_y"][net] = y
-            previous = net
+    for net in order:
+        if {previous, net} in APART or quiet_gap(previous, net):
             y += PITCH
+        channel["y"][net] = y
+        previous = net
+        y += PITCH
     if index < len(rows):
         for device in rows[index]:
-            device.y = y
+            device.y = y + (0.3 if any(not device.gate_up for device in rows[index]) else 0.0)
         y += max(device.height for device in rows[index]) + 0.95
+        if any(device.gate is not None and not device.gate_up for device in rows[index]):
+            y += 0.6
 channel_top = y
 
-# list the pins of every track
+# list the pins of every track, now that the rows have their heights
 for index, channel in enumerate(channels):
-    channel["sd"] = [pin for device in rows[index] for pin in device.stripe_pins() if not direct(device, pin)] \
-        if index < len(rows) else []
-    channel["gate"] = [device.gate_pin() for device in rows[index - 1] if device.gate is not None] if index else []
-    for key in ("gate", "sd"):
-        for net, y_track in channel[key + "_y"].items():
-            tracks.append((net, y_track, [pin[1] for pin in channel[key] if pin[0] == net]))
+    channel["below"] = pins_below(rows[index - 1]) if index else []
+    channel["above"] = pins_above(rows[index]) if index < len(rows) else []
+    for net, y_track in channel["y"].items():
+        tracks.append((net, y_track, [pin[1] for pin in channel["below"] + channel["above"] if pin[0] == net]))
 
 # draw the rows
 for row in rows:
     for device in row:
         device.draw()
 
-# run stripes down to their tracks and gates up to theirs
+# run every pin to its track
+# Where a pin from below meets one from above on the same track, they share one via, joined in Metal1.
 for channel in channels:
-    for net, x, y_pin in channel["sd"]:
-        y_track = channel["sd_y"][net]
-        box("metal1", x - STUB / 2, y_track, x + STUB / 2, y_pin + 0.1)
-        via1(x, y_track)
-    for net, x, y_pin in channel["gate"]:
-        y_track = channel["gate_y"][net]
-        box("metal1", x - STUB / 2, y_pin, x + STUB / 2, y_track)
-        via1(x, y_track)
+    vias = []
+    for net, x, y_pin in channel["below"] + channel["above"]:
+        y_track = channel["y"][net]
+        reach = 0.1 if (net, x, y_pin) in channel["above"] else -0.1
+        box("metal1", x - STUB / 2, y_track, x + STUB / 2, y_pin + reach)
+        near = [x_via for x_via, y_via in vias if y_via == y_track and abs(x_via - x) < 0.45]
+        if near:
+            box("metal1", min(x, near[0]) - PAD / 2, y_track - PAD / 2, max(x, near[0]) + PAD / 2, y_track + PAD / 2)
+        else:
+            via1(x, y_track)
+            vias.append((x, y_track))
 
 
 # stack the long DAC and tail units in columns, sources on the left, drains on the right
@@ -393,7 +465,7 @@ dac_x = max(strap_x.values()) + 1.2 - 17.3
 dac_drain_x = {"b": dac_x + 17.3, **{f"d{bit}": dac_x + 18.5 + PITCH * bit for bit in range(4)}}
 dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
 tail_x = dac_drain_x["d3"] + 1.5
-tail_top = column(tail_x, dac_y, ["tail"] * 5, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
+tail_top = column(tail_x, dac_y, ["tail"] * 6, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
 block_top = max(dac_top, tail_top)
 
 # join the columns' vdd and vbp to the left trunks by lines under the columns
@@ -411,15 +483,21 @@ for net, x, y_pin in [pin for device in quad_upper for pin in device.stripe_pins
     box("metal2", x - 0.15, y_via - 0.25, x + 0.15, y_via + 0.25)
     tracks.append((net, y_via, [x]))
 
-# give a trunk on the left to every port and every other net on more than one track
+# join decision's two tracks at the hold inverter's PMOS, and end it at the cell's lower edge there
+decision_x = port_row[6].gate_pin()[1]
+add_trunk("decision", decision_x, None)
+
+# give a trunk on the left to every other port and every static net on more than one track
 # vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-nearest = ["vdd", "vbp", "env", "vss", "ref", "vbn", "mirror", "cmp", "hold"]
+nearest = ["vdd", "vbp", "env", "vss", "ref", "vbn", "vcn"]
 left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
-             if net not in strap_x and (net in PORTS or net in nearest
-                                        or (track_count.get(net, 0) > 1 and net not in trunks))]
+             if net not in strap_x and net != "decision"
+             and (net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks))]
+for net in ("cmp", "mirror", "hold", "hsrc"):
+    assert track_count[net] == 1 and net not in left_nets, net
 left_edge = min(min(device.x for row in rows for device in row) - 1.0, dac_x - 0.45)
 for index, net in enumerate(left_nets):
     add_trunk(net, left_edge - PITCH * index, None)
@@ -461,9 +539,21 @@ for net, places in trunks.items():
             box("metal3_pin", x - 0.15, low - 0.15, x + 0.15, low + 0.45)
             top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.15))
 
-# cover the PMOS rows with n-wells, one for the small devices and one for the core and columns
+# cover each run of PMOS and n-taps in the two lower rows with one n-well
+for row in (port_row, cascode_row):
+    runs = []
+    for index, device in enumerate(row):
+        if device.p_type:
+            if index and row[index - 1].p_type:
+                runs[-1].append(device)
+            else:
+                runs.append([device])
+    for run in runs:
+        box("nwell", run[0].x - 0.31, min(device.y for device in run) - 0.31,
+            run[-1].x + run[-1].width + 0.31, max(device.y + device.height for device in run) + 0.31)
+
+# cover the switch row, the quad and the columns with one n-well
 right_edge = max(device.x + device.width for row in rows for device in row)
-box("nwell", left_edge + 0.5, misc_pmos[0].y - 1.2, right_edge + 1.0, misc_pmos[0].y + 2.2)
 box("nwell", min(left_edge + 0.5, dac_x - 1.0), switch_row[0].y - 1.2, max(right_edge + 1.0, tail_x + 6.0), block_top)
 
 # write the cell
