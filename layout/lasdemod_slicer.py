@@ -187,6 +187,8 @@ cascode_row = [
 ]
 
 # The fold sinks go ABBA between dummies, with the trim inverters' NMOS and the vcn diode at the left.
+# Every sink keeps its drain on the right, where the extractor names the drain, so that its large
+# gate-source capacitance is read on vss and not on a or b.
 fold_row = [
     ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
@@ -195,9 +197,9 @@ fold_row = [
     ptap(),
     nmos("vss", "vss", "vss", "2.8u", "4u"),
     nmos("vss", "vbn", "a", "2.8u", "4u"),
-    nmos("b", "vbn", "vss", "2.8u", "4u"),
     nmos("vss", "vbn", "b", "2.8u", "4u"),
-    nmos("a", "vbn", "vss", "2.8u", "4u"),
+    nmos("vss", "vbn", "b", "2.8u", "4u"),
+    nmos("vss", "vbn", "a", "2.8u", "4u"),
     nmos("vss", "vss", "vss", "2.8u", "4u"),
     ptap(),
 ]
