@@ -178,11 +178,11 @@ port_row = [
 cascode_row = [
     ptap(),
     nmos("b", "vcn", "mirror", "0.5u", "0.5u"),
-    pmos("mirror", "mirror", "vdd", "0.5u", "1u", **LOW_GATE),
+    pmos("vdd", "mirror", "mirror", "0.5u", "1u", **LOW_GATE),
     ntap(),
     pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
     nmos("cmp", "vcn", "a", "0.5u", "0.5u"),
-    pmos("hsrc", "vbp", "vdd", "0.5u", "8u"),
+    pmos("vdd", "vbp", "hsrc", "0.5u", "8u"),
     ntap(),
 ]
 
@@ -193,7 +193,7 @@ fold_row = [
     ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
     ptap(),
-    nmos("vcn", "vcn", "vss", "0.15u", "16u", **LOW_GATE),
+    nmos("vss", "vcn", "vcn", "0.15u", "16u", **LOW_GATE),
     ptap(),
     nmos("vss", "vss", "vss", "2.8u", "4u"),
     nmos("vss", "vbn", "a", "2.8u", "4u"),
