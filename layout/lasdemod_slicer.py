@@ -162,15 +162,15 @@ LOW_GATE = {"gate_up": False}
 # The switches are drawn upside down so that their gates reach decision and hold below.
 port_row = [
     ptap(),
-    nmos("hold", "cmp", "hold", "0.3u", "0.13u"),
     nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
-    pmos("decision", "cmp", "vdd", "0.15u", "0.13u"),
+    nmos("hold", "cmp", "hold", "0.3u", "0.13u"),
     pmos("hold", "cmp", "hold", "0.3u", "0.13u"),
+    pmos("vdd", "cmp", "decision", "0.15u", "0.13u"),
     ntap(),
-    pmos("hold", "decision", "vdd", "0.15u", "0.13u"),
+    pmos("vdd", "decision", "hold", "0.15u", "0.13u"),
+    pmos("hsrc", "hold", "b", "0.3u", "0.13u", **FLIP),
     nmos("vss", "decision", "hold", "0.15u", "0.13u"),
     ptap(),
-    pmos("b", "hold", "hsrc", "0.3u", "0.13u", **FLIP),
     pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
     ntap(),
 ]
@@ -181,7 +181,7 @@ cascode_row = [
     pmos("vdd", "mirror", "mirror", "0.5u", "1u", **LOW_GATE),
     ntap(),
     pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
-    nmos("cmp", "vcn", "a", "0.5u", "0.5u"),
+    nmos("a", "vcn", "cmp", "0.5u", "0.5u"),
     pmos("vdd", "vbp", "hsrc", "0.5u", "8u"),
     ntap(),
 ]
