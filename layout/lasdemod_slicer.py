@@ -168,11 +168,10 @@ port_row = [
     pmos("vdd", "cmp", "decision", "0.15u", "0.13u"),
     ntap(),
     pmos("vdd", "decision", "hold", "0.15u", "0.13u"),
+    pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
     pmos("hsrc", "hold", "b", "0.3u", "0.13u", **FLIP),
     nmos("vss", "decision", "hold", "0.15u", "0.13u"),
     ptap(),
-    pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
-    ntap(),
 ]
 
 cascode_row = [
