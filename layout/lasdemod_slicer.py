@@ -157,9 +157,10 @@ FLIP = {"sd_up": True, "gate_up": False}
 LOW_GATE = {"gate_up": False}
 
 # list the rows, bottom up
-# The port stage, hold inverter, kick pair and hysteresis switches sit in the lowest row, whose
-# gates meet the cascodes and mirror of the row above in one channel: cmp and mirror live there only.
-# The switches are drawn upside down so that their gates reach decision and hold below.
+# The port stage, hold inverter, kick pair and hysteresis switches sit in the lowest row. Its gates
+# meet the cascodes and mirror of the row above in one channel, so cmp and mirror stay in that
+# channel. The hysteresis switches are drawn upside down, which brings their gates down to decision
+# and hold.
 port_row = [
     ptap(),
     nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
@@ -301,8 +302,8 @@ for index in range(len(rows) + 1):
     above = pins_above(rows[index]) if index < len(rows) else []
     channels.append({"below": below, "above": above})
 
-# Keep swinging nets off neighbouring tracks: the lowest channel puts both supplies between
-# decision and hold, and the next one a spare track between decision and cmp.
+# Keep swinging nets off neighbouring tracks. The lowest channel puts both supplies between
+# decision and hold, and the next one leaves a spare track between decision and cmp.
 ORDER = {0: ["decision", "vss", "vdd", "hold"], 1: ["decision", "cmp", "a", "b", "hsrc", "vdd", "vss", "mirror"]}
 
 
