@@ -380,8 +380,9 @@ Found in the review of the drawn core
 
 The drawn shifter and slicer and the revised plan were reviewed again, with the extracted slicer
 netlist and a clean-clone CI run of commit 1a5c918. Findings 40, 41, 43 and 45 to 49 concern the
-slicer's circuit and layout, the bias restart and the margin row, and are built with the slicer
-redesign that follows the model. Until then their rows stay in signoff/pending.
+slicer's circuit and layout, the bias restart and the margin row. The redesigned slicer (a folded
+cascode with an in-cell port stage, redrawn by the layout rule) and the bias re-arm are built, and
+what they still miss stays in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -403,8 +404,12 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
        hold 6 fF, a and b 12 fF.
      - A make target that prints each net's extracted capacitance beside its schematic device
        capacitance. The chain rows on the extracted netlists.
-     - Open, with the slicer redesign. chain_fast at typical still gives 6 errors and min_chip_ns
-       78.2 ns (make sim on commit 1484ae7, extracted).
+     - Met for the chain, partly met for the budgets. On the redrawn slicer chain_fast decodes
+       every bit at every corner with 27.2, 24.3 and 22.9 mV of margin, chain_constant decodes
+       every bit at typical, and startup gives 1.461 us at the slow corner (`signoff sim
+       signoff/lasdemod.toml` at each corner, extracted, circuits of commit 3102a03). cmp
+       carries 4.8 fF in all, but mirror 7.6, hold 7.1 and a and b about 30 fF (make
+       capacitance, doc/capacitance.md). Listed as slicer_node_capacitance.
    * - 41
      - The slicer takes 70 to 89 ns at 20 mV of overdrive on the schematic, against 20 ns in the
        plan, so nothing is left for the drawn wiring.
@@ -412,8 +417,10 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
      - A decision stage whose slewing node is small and local, and an in-cell port stage with a
        fast edge at bounded current.
      - Slicer block bench (both delays at 20 mV), chain_fast min_chip_ns.
-     - Open, with the slicer redesign. The slicer block bench gives 62.6 and 56.8 ns at typical on
-       the schematic (`python3 -m lasdemod.blocks slicer --corner typical`, commit 1484ae7).
+     - Partly met. The delay at 20 mV is 37.0 ns at the slow corner on the schematic (40 ns
+       budget) and 68.4 ns extracted (50 ns budget), and min_chip_ns is 86.9, 89.4 and 84.7 ns
+       in chain_fast at typical, slow and fast, extracted (circuits of commit 3102a03). The
+       slicer current is 635 nA at typical. Listed as slicer_delay.
    * - 42
      - Rr Cr is about 1.7 chips in the fast range, so ref wanders by about 40 mV with the data and
        the margin depends on the pattern.
@@ -433,7 +440,11 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
      - major
      - A start-up that senses the core's current and engages again below about half of it.
      - The bias bench forces the core to zero and prints restart_us (a 1 us row).
-     - Open, with the bias restart. Listed as bias_zero_state.
+     - Met on the schematic bias. A re-arm compares a fixed long PMOS with half a unit and runs
+       the feeder again, and while it runs a replica of vbp's diode and sink holds the line.
+       restart_us is 0.821, 0.941 and 0.739 us at typical, slow and fast against the 1 us row
+       bias_restart (`signoff sim signoff/lasdemod.toml bias`, commit fe347c4). At the six
+       crossings it takes 0.52 to 1.48 us (listed under crossing_bias_startup).
    * - 44
      - CI is at the edge of a 2-core machine: 209 CPU minutes for commit 1a5c918, with the model
        bench and its fault still to come.
@@ -453,7 +464,11 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
      - Hysteresis from a ratio of matched sources of at least 1 um2 each, scaled with the trim
        range.
      - The trim bench's hysteresis over the samples and a run at each end code.
-     - Open, with the slicer redesign. Listed as slicer_hysteresis and slicer_end_codes.
+     - Met on the schematic. A quarter-unit source (0.5 by 8 um) is switched fully into the
+       winning branch, so the half hysteresis is 3.25 to 4.25 mV over the 30 trim samples and
+       3.4 to 5.5 mV at codes 0000 and 1111, where cmp crosses mid-supply exactly twice over
+       the triangle at every corner (slicer block bench and trim bench, schematic, commit
+       59dc7d9). The extracted trim bench prints the smallest and largest half hysteresis.
    * - 46
      - The trim drives env and ref directly, which a tester cannot do.
      - major
@@ -467,7 +482,12 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
      - A port stage with a fast edge at bounded current. Port edge 3 ns at the slow corner, port
        stage and buffer 100 nA on constant data.
      - chain_constant on the extracted slicer, slicer block bench (port edge).
-     - Open, with the slicer redesign.
+     - Open. The port stage is a minimum unstarved inverter that cmp's kick carries through
+       its threshold. Its edge is 3.48 ns at the slow corner on the schematic and 7.71 ns
+       extracted, and the port stage and buffer draw 344 nA on toggling data at typical on the
+       schematic, 108 nA of it in the buffer (slicer block bench, commit 59dc7d9; slicer bench
+       in signoff/lasdemod_slicer.toml at commit 35489e0). Listed as port_edge and
+       port_buffer_current.
    * - 48
      - The 12 mV margin no longer covers a quarter-chip decision with a 35 to 45 ns slicer, because
        the spread of delays counts against one common latency.
@@ -475,15 +495,20 @@ redesign that follows the model. Until then their rows stay in signoff/pending.
      - A delay-spread budget, margin_fast raised to 20 mV, chain_fast at the slow and fast corners
        one trim code either side of 1000 (make range).
      - Row margin_fast, slicer block bench, make range.
-     - Open, with the slicer redesign. margin_fast stays at 12 mV until then.
+     - Built. margin_fast is 20 mV, the slicer bench prints delay_spread_ns, and make range
+       runs chain_fast one code either side of 1000. The spread is 55.7 to 57.1 ns on the
+       schematic, against 25 ns, so the budget is missed (listed as slicer_spread).
    * - 49
      - The slicer budgets cannot all be met with a cross-coupled load on a and b.
      - major
      - A folded cascode whose fold sinks sit on a static bias line, with gain and regeneration at
        cmp. Budgets on the delays and the untrimmed sigma.
      - Slicer block bench, trim bench.
-     - Open, with the slicer redesign. The trim bench gives an untrimmed sigma of 5.57 mV over the
-       30 extracted samples (clean-clone run of commit c7a0ec8).
+     - Built. The slicer is a folded cascode with its fold sinks on vbn, gain at cmp and an
+       in-cell port stage. Its delay at 20 mV is 37.0 ns at the slow corner on the schematic
+       and 68.4 ns extracted, against 40 and 50 ns. The untrimmed sigma is 4.67 mV over the 30
+       schematic samples, and the LSB is 1.6 to 2.9 mV (trim bench and slicer block bench,
+       schematic, commit 59dc7d9).
    * - 50
      - Stage 1's clamp time constant is about 4 us, so a short model bench compared with a settled
        model fails at the slow corner by about 33 %.

@@ -204,7 +204,10 @@ def main(argv=None):
              "terminals that share a net counted once), on the schematic and on the extracted "
              "netlist, which carries the drawn junction areas. The wire columns are the extracted "
              "capacitors. The slicer sits at env = ref = 0.2 V and code 1000, the shifter at rf = 0 V "
-             "in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out.", ""]
+             "in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out. The "
+             "drawn columns take each device's drain and source as the extractor names them, so "
+             "a device drawn with its ends the other way round moves its gate-source capacitance "
+             "onto the drain's net.", ""]
     failed = []
     for cell in ("lasdemod_slicer", "lasdemod_shifter"):
         rows, worst = table(cell, ROOT / "spice" / f"{cell}.spice", extracted / f"{cell}.spice")

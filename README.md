@@ -13,7 +13,7 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
       │      D1  Ic1      D2  Ic2                  If      Rr (rppd, 8 parts) │
       │      vss          vss                               └── ref ─ Cr, Cx  │
       └── range rectifier ── rg (clamp range switches)            │           │
-                                              slicer, hysteresis, trim ── cmp ── buffer ── out
+                                              slicer, hysteresis, trim ── decision ── buffer ── out
  range ─► shifter, reference       bias (beta multiplier) ─► vbp, vcp, vbn
 ```
 
@@ -91,8 +91,14 @@ switch connects the far plate to vdd at ordinary logic levels, so rg serves only
 switches. Because range is static, rg may settle for several microseconds after a change of
 range.
 
-The slicer's hold inverter is starved to one bias unit on each side, which limits its crowbar
-current while cmp slews and evens out the rise and fall delays. The bias block's start-up feeder
+The slicer is a folded cascode. A PMOS quad on env and ref folds into NMOS sinks on the static
+line vbn, so the sinks' matched area loads no signal node, and NMOS cascodes with a PMOS mirror
+give the gain at one small node, cmp. cmp drives only a minimum port inverter, whose output is
+the slicer's pin decision, and the hold inverter. Two small gates between hold and cmp kick cmp
+through the port threshold once it starts to move. A quarter-unit source (0.5 by 8 um), switched
+fully by decision and hold into the branch that is winning, sets the hysteresis as a ratio of
+matched sources, and the trim DAC's units come from the same vbp line. The buffer keeps only the
+sharpening and output stages. The bias block's start-up feeder
 turns itself off once the core runs. A small fixed current, compared with half a unit of the core,
 turns the feeder on again whenever the core falls below about half of its running current. While
 the feeder runs, vbp is tied to a switched replica of its own diode and sink, so the mirror line
@@ -155,8 +161,11 @@ doc/error_rate_slow.png plot the curves.
 
 These come from `python3 -m lasdemod.blocks BENCH --corner CORNER` on the schematic. The shifter
 figures were taken on the level shifter and reference of this revision before the blocks were
-merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the slicer
-netlist as committed (commit 0b8e8fa), with both delays started 20 mV past the other trip point.
+merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the redesigned slicer
+(commit 59dc7d9), with each delay started 20 mV past the other trip point. On the extracted slicer
+(slicer bench of signoff/lasdemod_slicer.toml, commit 35489e0, the same geometry as the drawn cell)
+the delay at 20 mV is 65.0, 68.4 and 68.0 ns, the spread 106.2, 107.8 and 111.0 ns and the port
+edge 5.26, 7.71 and 6.69 ns at typical, slow and fast.
 
 | Figure (plan's estimate) | typical | slow | fast |
 |---|---|---|---|
@@ -169,11 +178,14 @@ netlist as committed (commit 0b8e8fa), with both delays started 20 mV past the o
 | rg 1.6 us after onset, slow range, V (-0.4) | -0.22 | -0.04 | -0.40 |
 | port capacitance of the shifter alone, fF (45) | 44.3 | 46.1 | 42.6 |
 | Rr Cr, fast / slow range, ns | 173 / 848 | 198 / 1010 | 151 / 702 |
-| slicer delay at 20 mV, rise / fall, ns (20) | 75.2 / 70.3 | 88.7 / 86.0 | 61.3 / 55.6 |
-| slicer half hysteresis, mV | 3.27 | 3.43 | 2.21 |
-| slicer offset, code 1000, no mismatch, mV | 3.86 | 1.98 | 7.33 |
-| slicer tail headroom, V (0.15 at 1.1 V) | 0.311 | 0.144 | 0.492 |
-| slicer current, nA (500) | 510 | 345 | 805 |
+| slicer delay at 20 mV, rise / fall, ns (40 at slow) | 33.8 / 34.8 | 37.0 / 36.4 | 33.8 / 36.3 |
+| slicer delay spread, ns (25) | 55.7 | 57.1 | 57.0 |
+| slicer port edge, ns (3 at slow) | 2.28 | 3.48 | 3.12 |
+| slicer half hysteresis, code 1000 / 0000 / 1111, mV (2 to 6) | 4.14 / 4.30 / 4.20 | 3.29 / 3.37 / 3.42 | 5.25 / 5.51 / 5.48 |
+| slicer offset, code 1000, no mismatch, mV | 1.51 | 1.12 | 1.92 |
+| slicer tail headroom, inputs at -0.25 / +0.6 V, V | 0.030 / 0.280 | 0.111 / 0.119 | 0.003 / 0.455 |
+| slicer current, nA (700 at typical) | 635 | 500 | 841 |
+| port stage and buffer on toggling data, nA (100) | 344 | 169 | 876 |
 
 With a 600 mV carrier (`--param amp=0.6`) the shifts are 280 / 304 mV at the slow corner and
 411 / 429 mV at the fast corner, and S1 carries 0.71 and 0.029 nA. env runs into its floor near
@@ -184,10 +196,10 @@ corner conflict by about 0.27 V with any follower size, so a port limiter is the
 The shifter_stress block bench (fast corner, 600 mV, carrier on, off and on again) gives a worst
 gate, drain or source pair of 1.30 V in the fast range and 1.32 V in the slow range.
 
-The slicer's tail keeps only 0.144 V at the slow corner, under the 0.15 V that the plan asks for,
-and with both inputs at -0.25 V it shows 21 to 39 mV of offset and little hysteresis. Its delay is
-still three to four times the plan's 20 ns, which leaves the shortest single chip at out near
-56 ns at the slow corner.
+The slicer's delay at 20 mV meets its 40 ns at every corner on the schematic, but its delay
+spread does not, because cmp leaves its rail on the input current alone, so that part of the
+delay grows as 1/overdrive. With both inputs at -0.25 V the input pair leaves saturation at the
+fast corner (26.9 mV of offset there), while the slow corner holds at both ends of the window.
 
 ## Using the project
 

@@ -413,3 +413,105 @@ drives the schematic shifter (about 45 fF) through the antenna fixture tuned for
 shifter runs, which brings the carrier to 362 to 378 mV. The README's block-bench table predates
 the retuned fixture and is not reproduced at the defaults.
 
+
+## Bias restart
+
+**Forced zero restarted only through leakage.** Once the start-up feeder had cut itself off, a
+core forced to zero at a steady supply came back in 10.96 us at typical and not at all within
+the run at the slow corner (bias bench, forced-zero case, old netlist). A re-arm now compares a
+fixed long PMOS (MPR) with half a unit from vbn and pulls en low whenever the core falls below
+about half its current, so the feeder runs again.
+
+**A voltage detector could not tell zero from running.** vcp - nc reaches 0.47 V while running at
+the fast corner but only 0.76 V at zero at the slow corner, which leaves no usable threshold. The
+re-arm compares currents instead.
+
+**The re-arm released slowly.** With MPR at l = 200 um and no clamp, the sense node took about
+1.2 us to fall, which kept the feeder on and added a dip when it turned off. A diode (MWD) on the
+sense node limits its swing.
+
+**The vbp kick undershot after a restart.** The feeder brought the core back within about 0.2 us,
+but vbp started from vdd and the kick pulled it 34 to 41 mV below its final level, so the first
+re-arm restarted in 1.52, 0.60 and 1.18 us at typical, slow and fast. Smaller or current-limited
+kicks, a buffered kick and a deficit-following kick each failed a start or the restart. While en
+is low, vbp is now tied to a replica of its own diode and sink (five units against four), which
+catches the undershoot: 0.82, 0.94 and 0.74 us.
+
+**The clamp lifted vbp as it let go.** Switched by en alone, the sink's switch opened before the
+diode's, so the replica diode pushed current into vbp with nothing against it. Two minimum
+inverters now drive both switches from one edge. A diode switch on the drain side turned itself
+back on, so the diode is switched at its vdd source.
+
+**The replica's level moved with the corner.** The uncascoded sink's DIBL differs from the unit's,
+so typical wanted a higher diode ratio and slow a lower one. The ratio is 5 to 4 with the clamp
+held longer (CE 2.5 by 2.5 um). A cascoded sink showed the same spread. The restart at the
+crossings is 0.52 to 1.48 us, and the 0.5 V dip now takes 1.8 us at typical.
+
+**The clamp's inverters leaked at the fast corner.** They added 0.8 to 5.1 nA, growing with their
+length. They are minimum size, the switches 0.3 um wide, and MPR was lengthened to 440 um, so
+bias_na stays at or below its earlier figure at every corner.
+
+## Slicer redesign
+
+**The new slicer's delay spread.** The folded cascode meets the delay at 20 mV (37.0 ns at the
+slow corner on the schematic) but t(5 mV) - t(70 mV) plus the rise-fall difference is 55.7 to
+57.1 ns against 25 ns. cmp leaves its rail on the input current alone, so that part of the delay
+scales with 1/overdrive. Three circuits were tried and not kept: a rail-to-rail cmp with a weak
+port inverter (about 150 ns), a pseudo-resistor from mirror to cmp to bound its swing (gain 0.8
+with its gate at vss, no bound at vbp), and clamps on cmp biased from vcn (the lower too weak, the
+upper left the port inverter conducting at the fast corner).
+
+**Hysteresis and trim polarity.** The first steering fed the losing branch and gave negative
+hysteresis, so decision and hold now steer the other way round. The DAC's steering was then
+reversed by reading the block bench's env minus ref convention, while the trim steps ref against
+a held env. A set bit steers into a again.
+
+**Trim chatter at mid-supply.** decision dwells near mid-supply for about 70 ns close to a trip,
+and a single vdd/2 threshold read one flip as several, so 6 of 30 samples failed with "flips
+back". The trim now reads the pin as a logic input would, with a band a third of the way from
+mid-supply to each rail. Wide searches are also centred on the 4 mV grid, because off-grid
+centres gave trips 0.3 mV apart for equal slicers, which read as a trim effect.
+
+**Bench counters.** ngspice vectors do not survive a new tran, and a while loop over vector indices
+miscounted cmp's crossings. The slicer bench keeps scalars in set variables and counts crossings
+with meas cross=k. The expected missing crossings 3 to 5 are listed in the bench's may_fail,
+because signoff otherwise voided every run on the missed measure.
+
+**First layout of the new slicer lost its hysteresis.** Drawn with the output cluster at the end of
+the fold and switch rows, its extracted half hysteresis was -0.12 mV at the slow corner, cmp
+crossed mid-supply five times at the end codes, and typical stopped with "timestep too small".
+It had 8.8 fF of wire on cmp, 8.9 on hold and 2.7 fF between hold and mirror. It was not kept.
+
+**Second layout.** The port stage, kicks, hold inverter and hysteresis switches sit in one row
+under the cascodes and mirror, and the gates of one row meet the drains of the other in a single
+channel, so cmp and mirror each have one short track. cmp is 4.8 fF in all. While it was drawn:
+all ports shorted in LVS because the pins were collected before the rows had their heights; small
+trim inverters in the fold row's tight 0.3 um gap broke metal1 spacing; two pins reaching one
+track 0.22 um apart broke via spacing until they shared a via; and a read 45 fF until every
+device was drawn with its real drain on the right, because the extractor names the right-hand
+stripe the drain and a long device's gate-source capacitance then lands on the net named as
+source. Moving the trim inverters into the port row (hold 10.7 fF) and a two-finger kick (hold
+7.9 fF) made things worse and were reverted.
+
+**Drawn delay.** The second layout still doubles the delay (68.4 ns at the slow corner against
+37.0 on the schematic) because a and b carry about 30 fF against 14 fF of devices: their straps
+cross the cascode, fold and switch rows to reach the quad. A floorplan with the quad beside the
+cascodes is the next attempt.
+
+## Trim through rf
+
+**ngspice alter refused the envelope.** The tester's envelope had 552 points, written every 10 ns
+through the lead-in and every ramp, and alter stopped with "too many args". Points within 1e-4 of
+a straight line are now dropped.
+
+**The clamps' release biased the tester's reading.** Below the amplitude that set the clamps, env
+drifts up by 20 to 25 mV/us, which read every offset about 4 mV low. The release is part of the
+tester's model of the chain. Large positive balance segments pushed the envelope above full
+carrier, so they are capped at 20 mV and ordered, from a baseline of 0.8.
+
+**Resets too short for the drawn slicer.** It stayed high through 150 ns resets even at -46 mV,
+so resets last 300 ns.
+
+**Detuned schematic runs.** benches/antenna.spice tunes the fixture for the drawn port (73 fF),
+so a schematic run reached only about 37 % of each asked level and 153 mV at rf in chain_fast.
+Schematic chain runs pass cport=45f.
