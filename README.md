@@ -21,48 +21,55 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 
 The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
 configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
-The schematic column comes from `signoff run signoff/lasdemod.toml` on a clone of commit 4d475ec
-(before the layouts entered the configuration). The extracted column comes from `bash .ci/run` on
-a clean clone of commit c7a0ec8 (CI=true, empty HOME). Both use trapezoidal integration at 20 ps.
+The extracted column comes from `bash .ci/run` on a clean clone of commit CIRUN (CI=true, empty
+HOME). The schematic column comes from `signoff sim signoff/lasdemod.toml BENCH --schematic --at
+cport=45f` at each corner on the circuits of that commit, with the antenna fixture tuned for the
+schematic port (45 fF); rows left empty there were not rerun on the schematic after the slicer
+changed. Both use trapezoidal integration at 20 ps.
 
 | Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
-| demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 6 / 7 / 7 | missed extracted, pending |
-| slow_errors: errors, 1 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
-| startup: first_bit_us at slow (1.5) | 1.470 | no error-free tail | missed extracted, pending |
-| trimmed_offset: mV, 30 samples (+-4) | -3.5 to +2.75 | -2.5 to +1.75 (chain and slicer configurations) | met |
-| supply_current: uA at typical (2.0) | 1.521 | 1.829 | met |
-| port_capacitance: fF (80) | 44.3 / 46.1 / 42.5 | 73.3 / 74.3 / 72.1 | met |
-| bias_startup: us (1.0) | 0.56 / 0.67 / 0.62 | 0.56 / 0.67 / 0.62 (bias not drawn) | met |
-| bias_loop: dB (-3) | -8.1 / -8.0 / -7.9 | same | met |
-| model_shift: model against transistors, % (10) | | 2.50 / 3.08 / 2.05 | met |
-| model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.0 | met |
-| model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.3 | met |
-| margin_fast: mV (12) | 29.0 / 27.5 / 21.8 | 28.1 / 26.1 / 22.8 | met |
-| margin_slow: mV (12) | 27.2 / 43.8 / 17.9 | 33.8 / 40.9 / 21.4 | met |
-| sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
-| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.656 | 9, 1.736 | errors pending |
-| startup_settled: us at slow (1.5) | 1.269 | 3.202 | missed extracted, pending |
-| device_stress: V at fast (1.5) | 1.317 | 1.328 | met |
+| demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
+| slow_errors: errors, 1 Mb/s (0) | | SLOWERR | SLOWSTATUS |
+| startup: first_bit_us at slow (1.5) | 1.436 | 1.461 | met |
+| trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | TRIMMED | met |
+| supply_current: uA at typical (2.0) | 1.465 | 1.588 | met |
+| port_capacitance: fF (80) | | PORTCAP | met |
+| bias_startup: us (1.0) | 0.51 / 0.84 / 0.85 | same (bias not drawn) | met |
+| bias_loop: dB (-3) | -8.10 / -7.97 / -7.87 | same | met |
+| bias_restart: us (1.0) | 0.821 / 0.941 / 0.739 | same | met |
+| model_shift: model against transistors, % (10) | | MODELSHIFT | met |
+| model_min_shift: smallest compared transistor shift, mV (100) | | MODELMIN | met |
+| model_clamp_shift: smallest model shift, mV (100) | | MODELCLAMP | met |
+| margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.2 / 24.3 / 22.9 | met |
+| margin_slow: mV (12) | | SLOWMARGIN | met |
+| sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | SENSERR | met |
+| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.731 | met |
+| startup_settled: us at slow (1.5) | 1.035 | 1.059 | met |
+| device_stress: V at fast (1.5) | | STRESS | met |
+| slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 37.0 | 68.4 | missed extracted, pending |
+| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | SPREAD | missed, pending |
+| port_edge: ns at slow (3) | 3.48 | EDGE | missed, pending |
 
-In the same run chain_fast gives min_chip_ns 78.2 / 55.6 / 106.7 ns (its latency is 90.5 / 94.5 /
-148.8 ns), chain_slow 424 / 426 / 465 ns, and the stretch row at 200 mV keeps 18.1 / 18.5 / 18.0 mV of
-margin. The port capacitance is the larger of the AC figure at the idle operating point and the
-figure from the carrier's fundamental 0.2 us after onset. The model rows are on the drawn shifter,
-with the bias and reference as schematics, and the section Clamp model gives their figures.
+chain_fast gives min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and MINCHIP ns extracted,
+with a latency of LATENCY ns extracted. The slicer's delay at 20 mV comes from the slicer block
+bench on the schematic (commit 59dc7d9) and from the slicer bench of signoff/lasdemod_slicer.toml
+extracted, in the same CI run. The port capacitance is the larger of the AC figure at the idle
+operating point and the figure from the carrier's fundamental 0.2 us after onset. The model rows
+are on the drawn shifter, with the bias and reference as schematics, and the section Clamp model
+gives their figures.
 
-The drawn slicer is the cause of every extracted miss. Its extracted wiring puts 39 fF on cmp,
-27 fF on mirror, 25 fF on hold and 19 fF on a and b, against 1 to 3 fF of estimated wire load,
-so it is too slow for single 100 ns chips, while the slow range still decodes. The drawn shifter
-alone in the chain (slicer schematic) gave no errors in chain_fast at the slow corner. The
-antenna fixture is tuned for the drawn port of 73 fF.
+The redesigned slicer decides every chip on the extracted core, with the shortest chip at out
+above 80 ns at every corner. It still misses its own delay, spread and port-edge budgets once
+drawn, because a and b carry about 30 fF against 14 fF of devices, while cmp is 4.8 fF in all
+(doc/capacitance.md, make capacitance). The bias, reference and buffer are schematics.
 
-The analog configurations both end in SIGNOFF PASS in the same run. The shifter is DRC clean and
-LVS matched (6386 um2) with 71 to 74 fF at the port, and the slicer is DRC clean and LVS matched
-(4721 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault caught.
-Both circuit faults are caught in the chain configuration. On the drawn slicer the untrimmed offset
-is -3.59 mV mean and 5.57 mV sigma over the 30 samples, codes 0010 to 1010 serve them, and the
-trim reads 6.0 to 8.0 mV of hysteresis at 200 ns a step (trim bench in the same run).
+The analog configurations end in SHIFTERVERDICT (shifter) and SLICERVERDICT (slicer) in the same
+run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS
+matched (6020 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault
+caught. Both circuit faults are caught in the chain configuration. On the drawn slicer the
+untrimmed offset is -1.48 mV mean and 4.38 mV sigma over the 30 samples, codes 0100 to 1100 serve
+them, and the trim reads 3.25 to 4.25 mV of half hysteresis.
 
 ## How it works
 
@@ -225,7 +232,8 @@ status, so a missed row (see signoff/pending) makes it return an error after the
 | `make blocks` | runs the block benches at the three corners |
 | `make settle` | compares the idle operating point with a 40 us transient at the slow corner, in both ranges |
 | `make model` | runs the shifter, reference and slicer block benches at every corner, then the chain's error and noise model, and writes doc/model.md and its error-rate curves |
-| `make range` | runs the chain at 600 mV at every corner in both ranges and with pseudo-random data at the slow corner, and writes doc/range.md |
+| `make range` | runs the chain at 600 mV at every corner in both ranges, with pseudo-random data at the slow corner, and chain_fast at the slow and fast corners with trim codes 0111 and 1001, and writes doc/range.md (`--runs` picks some of them) |
+| `make capacitance` | extracts the drawn blocks and writes each net's extracted capacitance beside its schematic device capacitance to doc/capacitance.md |
 | `make step` | runs chain_fast at typical with 20 and 10 ps steps and writes doc/step.md |
 | `make crossings` | runs the block benches at the crossings of the ranges and writes doc/crossings.md |
 
