@@ -5,7 +5,7 @@ CONFIG := signoff/lasdemod.toml
 SIM := build/signoff/lasdemod.sim.chain_fast/spec/chain_fast/typical
 BLOCK_CORNERS := typical slow fast
 
-.PHONY: all deps sim check test layout pictures curves model signoff pending blocks crossings range step settle clean
+.PHONY: all deps sim check test layout pictures curves model signoff pending blocks crossings range step settle clean trim-rf
 
 all: check
 
@@ -22,10 +22,10 @@ sim: deps layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole, then the open items
+# every configuration in signoff/ but the trim through rf, whole, then the open items
 signoff: layout
 	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|$(TRIM_RF_CONFIG)) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
@@ -95,3 +95,14 @@ clean:
 # chain error and noise model from block runs at every corner, written to doc/model.md
 model:
 	$(PYTHON) -m lasdemod.model sweep $(MODEL_FLAGS)
+
+# trim through rf and out on three samples at typical, outside CI, recorded in doc/trim_rf.md
+# The record is written even when a sample fails, and make then ends with signoff's status.
+TRIM_RF_CONFIG := signoff/lasdemod_trim_rf.toml
+TRIM_RF_RUN := signoff sim $(TRIM_RF_CONFIG) trim --corner typical --samples 3
+
+trim-rf: deps layout
+	@status=0; $(TRIM_RF_RUN) -j 3 --out build/trim-rf || status=$$?; \
+	$(PYTHON) -m lasdemod.trim_rf record --runs build/trim-rf --run "$(TRIM_RF_RUN)" \
+	  --commit $$(git rev-parse --short HEAD) || exit 1; \
+	exit $$status

@@ -1,0 +1,210 @@
+import numpy as np
+import pytest
+
+from lasdemod import trim, trim_rf
+from lasdemod.trim import TrimError
+
+
+class Comparator(trim_rf.Search):
+    """An ideal slicer whose trips in y follow the code: offset(code) = raw + slope * (code - 8)."""
+
+    def __init__(self, raw, slope, hysteresis):
+        self.raw = raw
+        self.slope = slope
+        self.hysteresis = hysteresis
+        self.count = 0
+
+    def trips(self, code):
+        offset = self.raw + self.slope * (code - trim.NO_CORRECTION)
+        return offset + self.hysteresis / 2, offset - self.hysteresis / 2
+
+    def probe(self, code, level, rising):
+        self.count += 1
+        up, down = self.trips(code)
+        return level >= up - 1e-12 if rising else level <= down + 1e-12
+
+
+def settle(times, values, tester, step=1e-9):
+    """env and a first-order ref from the tester's envelope, with the clamps' release, both relative
+    to the full carrier."""
+    time = np.arange(0, times[-1], step)
+    envelope = np.interp(time, times, values)
+    env = np.empty_like(time)
+    ref = np.empty_like(time)
+    shift = 0.0
+    for index, value in enumerate(envelope):
+        target = tester.release * (1 - value)
+        lag = tester.release_time if target > shift else tester.attack_time
+        shift += (target - shift) * step / lag
+        env[index] = tester.gain * (1 - value) + shift
+        ref[index] = env[0] if index == 0 else ref[index - 1] + (env[index - 1] - ref[index - 1]) * step / tester.tau
+    return time, env, ref
+
+
+# bracket and the next probe
+
+def test_rising_trip_lies_between_held_and_flipped_levels():
+    probes = [(-2e-3, False), (6e-3, True), (2e-3, False), (4e-3, True)]
+    assert trim_rf.bracket(probes, True) == (2e-3, 4e-3)
+    assert trim_rf.bracket(list(reversed(probes)), True) == (2e-3, 4e-3)
+
+
+def test_falling_trip_lies_between_flipped_and_held_levels():
+    probes = [(-6e-3, True), (1e-3, False), (-3e-3, True), (-1e-3, False)]
+    assert trim_rf.bracket(probes, False) == (-3e-3, -1e-3)
+    assert trim_rf.bracket(list(reversed(probes)), False) == (-3e-3, -1e-3)
+
+
+def test_one_sided_probes_leave_the_other_bound_open():
+    assert trim_rf.bracket([(1e-3, False), (3e-3, False)], True) == (3e-3, None)
+    assert trim_rf.bracket([(1e-3, True)], False) == (1e-3, None)
+
+
+def test_crossed_probes_fail():
+    with pytest.raises(TrimError, match="not monotonic"):
+        trim_rf.bracket([(2e-3, True), (5e-3, False)], True)
+    with pytest.raises(TrimError, match="not monotonic"):
+        trim_rf.bracket([(-2e-3, False), (4e-3, True)], False)
+
+
+def test_next_level_doubles_away_then_halves():
+    probes = []
+    levels = []
+    up = 9.3e-3
+    while True:
+        level = trim_rf.next_level(probes, True, 0.0, span=2e-3)
+        if level is None:
+            break
+        levels.append(level)
+        probes.append((level, level >= up))
+    print("levels, mV:", [round(level * 1e3, 1) for level in levels])
+    assert levels[:4] == pytest.approx([0.0, 2e-3, 6e-3, 14e-3])
+    below, above = trim_rf.bracket(probes, True)
+    assert above == pytest.approx(10e-3)
+    assert above - below == pytest.approx(trim_rf.RESOLUTION)
+
+
+def test_next_level_stops_at_the_reach():
+    probes = [(0.0, False), (20e-3, False)]
+    with pytest.raises(TrimError, match="beyond"):
+        trim_rf.next_level(probes, True, 0.0, span=20e-3, reach=40e-3)
+
+
+# offset per code from the probes
+
+@pytest.mark.parametrize("raw, hysteresis", [(7.3e-3, 6.1e-3), (-11.6e-3, 4.4e-3), (0.2e-3, 8.9e-3)])
+def test_measure_finds_a_known_comparator(raw, hysteresis):
+    slicer = Comparator(raw, -2.5e-3, hysteresis)
+    found = slicer.measure(trim.NO_CORRECTION)
+    print(f"raw {raw * 1e3:+.2f} mV: found {found.offset * 1e3:+.2f} mV, hysteresis "
+          f"{found.hysteresis * 1e3:.2f} mV in {slicer.count} probes")
+    up, down = slicer.trips(trim.NO_CORRECTION)
+
+    # each trip is the first probe past it on the 1 mV grid
+    assert 0 <= found.up - up < trim_rf.RESOLUTION
+    assert 0 <= down - found.down < trim_rf.RESOLUTION
+    assert found.offset == pytest.approx(raw, abs=trim_rf.RESOLUTION / 2)
+
+
+def test_measure_from_a_wrong_guess_still_brackets():
+    slicer = Comparator(4e-3, -2.5e-3, 5e-3)
+    found = slicer.measure(trim.NO_CORRECTION, guess=(-10e-3, -16e-3))
+    assert found.offset == pytest.approx(4e-3, abs=trim_rf.RESOLUTION / 2)
+
+
+def test_threshold_needs_a_flip_on_each_side():
+    with pytest.raises(TrimError, match="no probe"):
+        trim_rf.threshold([(1e-3, False)], [(-1e-3, True)])
+
+
+# code choice
+
+@pytest.mark.parametrize("raw, expected", [(7.4e-3, 0b1011), (-8.2e-3, 0b0101), (0.4e-3, 0b1000),
+                                           (1.6e-3, 0b1001)])
+def test_search_picks_the_code_nearest_zero(raw, expected):
+    slicer = Comparator(raw, -2.5e-3, 6e-3)
+    code, found = trim_rf.search(slicer, report=print)
+    offsets = {known: threshold.offset for known, threshold in found.items()}
+    print(f"raw {raw * 1e3:+.1f} mV: code {code:04b}, offsets "
+          + ", ".join(f"{known:04b} {value * 1e3:+.1f}" for known, value in sorted(offsets.items())))
+    assert code == expected
+    assert code == trim.best_code(offsets, -1)
+    assert abs(found[code].offset) <= 1.25e-3 + trim_rf.RESOLUTION / 2
+
+
+def test_search_when_the_slope_is_half_the_nominal():
+    slicer = Comparator(9e-3, -1.25e-3, 6e-3)
+    code, found = trim_rf.search(slicer, report=print)
+    assert code == 0b1111
+    assert code in found
+
+
+def test_search_fails_when_the_code_does_nothing():
+    slicer = Comparator(9e-3, 0.0, 6e-3)
+    with pytest.raises(TrimError):
+        trim_rf.search(slicer, report=print)
+
+
+# the tester's envelope
+
+@pytest.mark.parametrize("reset, probe", [(-10e-3, 3e-3), (14e-3, 6e-3), (-4e-3, -9e-3), (12e-3, -2e-3)])
+def test_balanced_probe_has_no_area(reset, probe):
+    segments = trim_rf.balanced(reset, probe)
+    area = sum(segment.level * segment.duration for segment in segments)
+    assert area == pytest.approx(0, abs=1e-15)
+    assert segments[-1].level == probe and segments[-1].duration == trim_rf.DWELL
+    assert all(abs(segment.level) <= trim_rf.REACH + 1e-12 for segment in segments)
+    assert np.sign(segments[-2].level) == np.sign(reset)
+
+
+def test_tester_holds_y_on_a_first_order_reference():
+    tester = trim_rf.Tester()
+    tester.append(trim_rf.Segment(2e-6, envelope=1.0), 0.1e-6)
+    tester.append(trim_rf.Segment(1e-6, envelope=trim_rf.BASELINE))
+    starts = []
+    for level in (-8e-3, 5e-3, 12e-3, -3e-3):
+        starts.append(tester.append(trim_rf.Segment(200e-9, level)))
+    time, env, ref = settle(*tester.points(), tester)
+    y = ref - env
+    for start, level in zip(starts, (-8e-3, 5e-3, 12e-3, -3e-3)):
+        window = (time > start + 20e-9) & (time < start + 180e-9)
+        print(f"held {level * 1e3:+.1f} mV: {y[window].min() * 1e3:+.2f} to {y[window].max() * 1e3:+.2f} mV")
+        assert y[window] == pytest.approx(level, abs=0.2e-3)
+
+
+def test_tester_refuses_a_carrier_above_the_clamped_level():
+    tester = trim_rf.Tester()
+    tester.append(trim_rf.Segment(1e-6, envelope=trim_rf.BASELINE))
+    with pytest.raises(TrimError, match="envelope"):
+        tester.append(trim_rf.Segment(1e-6, 30e-3))
+
+
+def test_tester_refuses_a_segment_in_the_past():
+    tester = trim_rf.Tester()
+    tester.append(trim_rf.Segment(1e-6, envelope=1.0))
+    with pytest.raises(TrimError, match="before"):
+        tester.append(trim_rf.Segment(1e-6, envelope=1.0), 0.5e-6)
+
+
+# watching out
+
+def test_flips_in_each_direction():
+    time = np.linspace(0, 1e-6, 1001)
+    out = np.where(time > 0.4e-6, 1.2, 0.0)
+    assert trim_rf.flips(time, out, 0.3e-6, 0.5e-6, 0.6, True)
+    assert not trim_rf.flips(time, out, 0.1e-6, 0.3e-6, 0.6, True)
+    assert trim_rf.flips(time, 1.2 - out, 0.3e-6, 0.5e-6, 0.6, False)
+    assert not trim_rf.state_at(time, out, 0.3e-6, 0.6)
+    assert trim_rf.state_at(time, out, 0.5e-6, 0.6)
+
+
+def test_flips_without_samples_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(TrimError, match="no samples"):
+        trim_rf.flips(time, time * 0, 2e-6, 3e-6, 0.6, True)
+
+
+def test_pins_follow_each_code():
+    points = trim_rf.pins([(0.0, 0b1000), (1e-6, 0b0111)], 1.2)
+    assert points[3] == ([0.0, 1e-6, 1e-6 + 1e-9], [1.2, 1.2, 0.0])
+    assert points[0] == ([0.0, 1e-6, 1e-6 + 1e-9], [0.0, 0.0, 1.2])
