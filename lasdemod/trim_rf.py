@@ -33,17 +33,24 @@ STEP = 20e-12
 
 # The tests run below the shift that the lead-in set, so a test never lifts the carrier above the
 # clamped amplitude. Above it the clamps attack at twice the gain and keep the larger shift.
-BASELINE = 0.85
+BASELINE = 0.8
 SETTLE = 0.6e-6
 CEILING = 0.98
-FLOOR = 0.5
+FLOOR = 0.3
 
 # probe timing and levels of y = ref - env, V
 DWELL = 200e-9
-RESET = 120e-9
-OVERDRIVE = 5e-3
+RESET = 150e-9
+RESET_SPAN = 20e-3
 RESOLUTION = 1e-3
-REACH = 40e-3
+# Code 1000 is searched without a guess and only places the next codes, so 2 mV serves there.
+COARSE = 2e-3
+REACH = 50e-3
+# A positive y ends near the baseline's 38 mV of env above its ceiling less that y, so a balance
+# stays at 20 mV or less and lasts longer instead.
+BALANCE = 20e-3
+# expected trip spacing through rf, which only places the first probe of the lower trip
+HYSTERESIS = 7e-3
 # A code change moves vbp, which the shifter's compensation also uses, so the next probe waits.
 CODE_HOLD = 1e-6
 
@@ -123,19 +130,21 @@ class Tester:
         return np.array(self.times), np.array(self.values)
 
 
-def balanced(reset, probe, limit=REACH):
-    """Segments for one probe: a balance, the reset and the probe, whose area in y is zero.
+def balanced(reset, probe, balance_limit=BALANCE):
+    """Segments for one probe, whose area in y is zero, and the index of the probe among them.
 
-    The reset is deepened to carry the balance where the signs agree; otherwise a balance of the
-    opposite sign goes first. Either way the reference ends where it began.
+    A balance cancels the area of the reset and the probe. A negative balance goes first, where it
+    lifts the reference, and a positive one last, so that a positive y never meets the ceiling of
+    the envelope before the reference has been lifted.
     """
     area = -(reset * RESET + probe * DWELL)
-    if area * reset > 0 and abs(reset + area / RESET) <= limit:
-        return [Segment(RESET, reset + area / RESET), Segment(DWELL, probe)]
-    if abs(area) < 1e-12:
-        return [Segment(RESET, reset), Segment(DWELL, probe)]
-    duration = max(RESET, abs(area) / limit)
-    return [Segment(duration, area / duration), Segment(RESET, reset), Segment(DWELL, probe)]
+    if abs(area) < 1e-15:
+        return [Segment(RESET, reset), Segment(DWELL, probe)], 1
+    duration = max(RESET, abs(area) / balance_limit)
+    balance = Segment(duration, area / duration)
+    if area < 0:
+        return [balance, Segment(RESET, reset), Segment(DWELL, probe)], 2
+    return [Segment(RESET, reset), Segment(DWELL, probe), balance], 1
 
 
 def flips(time, out, start, stop, threshold, rising):
@@ -331,10 +340,10 @@ class Search:
     def probe(self, code, level, rising):
         raise NotImplementedError
 
-    def trip(self, code, rising, guess, span=4e-3):
+    def trip(self, code, rising, guess, span=4e-3, resolution=RESOLUTION):
         probes = []
         while True:
-            level = next_level(probes, rising, guess, span)
+            level = next_level(probes, rising, guess, span, resolution)
             if level is None:
                 return probes
             result = self.probe(code, level, rising)
@@ -345,9 +354,9 @@ class Search:
     def measure(self, code, guess=None):
         """Trips of code; guess is an expected (up, down) pair in y."""
         if guess is None:
-            up = self.trip(code, True, OVERDRIVE, 8e-3)
+            up = self.trip(code, True, 0.0, 6e-3, COARSE)
             high = bracket(up, True)[1]
-            down = self.trip(code, False, high - 2 * OVERDRIVE, 4e-3)
+            down = self.trip(code, False, high - HYSTERESIS, 4e-3, COARSE)
         else:
             up = self.trip(code, True, guess[0], 2e-3)
             down = self.trip(code, False, guess[1], 2e-3)
@@ -358,11 +367,11 @@ class Carrier(Search):
     """The search through rf: one transient that halts after every probe, so the next one can
     follow from what out did."""
 
-    def __init__(self, chain, report=print):
+    def __init__(self, chain, report=print, tester=None):
         self.chain = chain
         self.session = chain.session
         self.report = report
-        self.tester = Tester()
+        self.tester = Tester() if tester is None else tester
         self.changes = [(0.0, NO_CORRECTION)]
         self.code = NO_CORRECTION
         self.halted = 0.0
@@ -438,22 +447,26 @@ class Carrier(Search):
         self.halt_at(self.tester.time)
         return starts
 
-    def probe(self, code, level, rising):
-        """Reset cmp, hold y at level, and say whether out flipped."""
-        reset = (min(level, 0.0) - OVERDRIVE * 2) if rising else (max(level, 0.0) + OVERDRIVE * 2)
-        segments = balanced(reset, level)
+    def probe(self, code, level, rising, span=RESET_SPAN):
+        """Reset the slicer from span beyond level on the other side, hold y at level, and say
+        whether out flipped. A reset that does not take is tried once more from twice as far."""
+        reset = level - span if rising else level + span
+        segments, index = balanced(reset, level)
         starts = self.run(segments, code)
-        probe_start = starts[-1]
-        if state_at(self.time, self.out, probe_start, self.threshold) == rising:
+        begin = starts[index]
+        if state_at(self.time, self.out, begin, self.threshold) == rising:
+            if span < 2 * RESET_SPAN:
+                self.report(f"code {code:04b}: the reset at {reset * 1e3:+.1f} mV did not take")
+                return self.probe(code, level, rising, 2 * span)
             return Miss(f"the reset at {reset * 1e3:+.1f} mV did not set out "
                         f"{'low' if rising else 'high'}")
         self.probes += 1
-        flipped = flips(self.time, self.out, probe_start + EDGE, probe_start + DWELL,
-                        self.threshold, rising)
+        flipped = flips(self.time, self.out, begin + EDGE, begin + DWELL, self.threshold, rising)
         self.report(f"code {code:04b}: y {level * 1e3:+.1f} mV {'rising' if rising else 'falling'}, "
                     f"{'flips' if flipped else 'holds'} ({self.halted * 1e6:.2f} us of carrier, "
                     f"{clock.monotonic() - self.started:.0f} s)")
         return flipped
+
 
 def search(carrier, report=print):
     """Code nearest zero offset through rf, by the CI trim's rule."""

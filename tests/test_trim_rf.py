@@ -100,16 +100,22 @@ def test_measure_finds_a_known_comparator(raw, hysteresis):
           f"{found.hysteresis * 1e3:.2f} mV in {slicer.count} probes")
     up, down = slicer.trips(trim.NO_CORRECTION)
 
-    # each trip is the first probe past it on the 1 mV grid
+    # each trip is the first probe past it on the coarse grid
+    assert 0 <= found.up - up < trim_rf.COARSE
+    assert 0 <= down - found.down < trim_rf.COARSE
+    assert found.offset == pytest.approx(raw, abs=trim_rf.COARSE / 2)
+
+    # with a guess the grid is fine
+    found = slicer.measure(trim.NO_CORRECTION, guess=(up, down))
     assert 0 <= found.up - up < trim_rf.RESOLUTION
     assert 0 <= down - found.down < trim_rf.RESOLUTION
-    assert found.offset == pytest.approx(raw, abs=trim_rf.RESOLUTION / 2)
 
 
 def test_measure_from_a_wrong_guess_still_brackets():
     slicer = Comparator(4e-3, -2.5e-3, 5e-3)
     found = slicer.measure(trim.NO_CORRECTION, guess=(-10e-3, -16e-3))
     assert found.offset == pytest.approx(4e-3, abs=trim_rf.RESOLUTION / 2)
+    print(f"found {found.offset * 1e3:+.2f} mV in {slicer.count} probes from a guess 14 mV off")
 
 
 def test_threshold_needs_a_flip_on_each_side():
@@ -147,14 +153,20 @@ def test_search_fails_when_the_code_does_nothing():
 
 # the tester's envelope
 
-@pytest.mark.parametrize("reset, probe", [(-10e-3, 3e-3), (14e-3, 6e-3), (-4e-3, -9e-3), (12e-3, -2e-3)])
+@pytest.mark.parametrize("reset, probe", [(-20e-3, 3e-3), (30e-3, 10e-3), (-4e-3, 16e-3),
+                                          (12e-3, -8e-3)])
 def test_balanced_probe_has_no_area(reset, probe):
-    segments = trim_rf.balanced(reset, probe)
+    segments, index = trim_rf.balanced(reset, probe)
     area = sum(segment.level * segment.duration for segment in segments)
     assert area == pytest.approx(0, abs=1e-15)
-    assert segments[-1].level == probe and segments[-1].duration == trim_rf.DWELL
-    assert all(abs(segment.level) <= trim_rf.REACH + 1e-12 for segment in segments)
-    assert np.sign(segments[-2].level) == np.sign(reset)
+
+    # the reset comes just before the probe, and a negative balance first
+    assert segments[index].level == probe and segments[index].duration == trim_rf.DWELL
+    assert segments[index - 1].level == reset
+    assert all(abs(segment.level) <= max(abs(reset), abs(probe), trim_rf.BALANCE) + 1e-12 for segment in segments)
+    if len(segments) == 3:
+        balance = segments[0] if index == 2 else segments[2]
+        assert (balance.level < 0) == (index == 2)
 
 
 def test_tester_holds_y_on_a_first_order_reference():
