@@ -102,10 +102,13 @@ model:
 
 # trim through rf and out on three samples at typical, outside CI, recorded in doc/trim_rf.md
 # The record is written even when a sample fails, and make then ends with signoff's status.
+# TRIM_RF_FLAGS=--schematic runs the schematic netlists, which need no layout.
 TRIM_RF_CONFIG := signoff/lasdemod_trim_rf.toml
-TRIM_RF_RUN := signoff sim $(TRIM_RF_CONFIG) trim --corner typical --samples 3
+TRIM_RF_FLAGS ?=
+TRIM_RF_RUN := signoff sim $(TRIM_RF_CONFIG) trim --corner typical --samples 3 $(TRIM_RF_FLAGS)
+TRIM_RF_LAYOUT := $(if $(findstring --schematic,$(TRIM_RF_FLAGS)),,layout)
 
-trim-rf: deps layout
+trim-rf: deps $(TRIM_RF_LAYOUT)
 	@status=0; $(TRIM_RF_RUN) -j 3 --out build/trim-rf || status=$$?; \
 	$(PYTHON) -m lasdemod.trim_rf record --runs build/trim-rf --run "$(TRIM_RF_RUN)" \
 	  --commit $$(git rev-parse --short HEAD) || exit 1; \

@@ -38,6 +38,12 @@ SETTLE = 0.6e-6
 CEILING = 0.98
 FLOOR = 0.3
 
+# Envelope points within this of the straight line through their neighbours are dropped. In the
+# tester's model it moves y by about 0.01 mV, against probes 1 mV apart.
+TOLERANCE = 3e-5
+# ngspice's alter takes at most 1000 words, its name, "=" and brackets included
+ALTER_WORDS = 1000
+
 # probe timing and levels of y = ref - env, V
 DWELL = 200e-9
 RESET = 150e-9
@@ -79,6 +85,7 @@ class Tester:
     release_time: float = RELEASE_TIME
     attack_time: float = ATTACK_TIME
     substep: float = 10e-9
+    tolerance: float = TOLERANCE
     time: float = 0.0
     u: float = 0.0
     shift: float = 0.0
@@ -121,13 +128,39 @@ class Tester:
             values.append(value)
 
         # an edge to the first value, then straight lines through the middle of each substep
-        self.times += [start, start + EDGE, *moments[1:], start + segment.duration]
-        self.values += [self.values[-1], *values, values[-1]]
+        times = np.array([start, start + EDGE, *moments[1:], start + segment.duration])
+        values = np.array([self.values[-1], *values, values[-1]])
+        kept = reduced(times, values, self.tolerance)
+        self.times += list(times[kept])
+        self.values += list(values[kept])
         self.time = start + segment.duration
         return start
 
-    def points(self):
-        return np.array(self.times), np.array(self.values)
+    def points(self, since=0.0):
+        """The envelope from the last point at or before since."""
+        times = np.array(self.times)
+        first = max(int(np.searchsorted(times, since, side="right")) - 1, 0)
+        return times[first:], np.array(self.values)[first:]
+
+
+def reduced(times, values, tolerance):
+    """Indices of the points to keep, so that every dropped point lies within tolerance of the
+    straight line between the kept points on either side of it."""
+    kept = [0]
+    anchor = 0
+    for end in range(2, len(times)):
+        span = times[end] - times[anchor]
+        inner = slice(anchor + 1, end)
+        if span <= 0:
+            line = np.full(end - anchor - 1, values[end])
+        else:
+            line = values[anchor] + (values[end] - values[anchor]) * (times[inner] - times[anchor]) / span
+        if np.any(np.abs(values[inner] - line) > tolerance):
+            anchor = end - 1
+            kept.append(anchor)
+    if len(times) > 1:
+        kept.append(len(times) - 1)
+    return np.array(kept)
 
 
 def balanced(reset, probe, balance_limit=BALANCE):
@@ -166,8 +199,8 @@ def state_at(time, out, moment, threshold):
 def bracket(probes, rising):
     """Bounds of one trip from probes (level, flipped).
 
-    A rising trip lies above every level that did not flip cmp high and at or below every level that
-    did. A falling trip lies at or above every level that flipped cmp low and below every level that
+    A rising trip lies above every level that did not flip out high and at or below every level that
+    did. A falling trip lies at or above every level that flipped out low and below every level that
     did not. Returns (below, above), either None where no probe bounds it.
     """
     flipped = [level for level, result in probes if result]
@@ -252,8 +285,8 @@ def deck(header, netlist, vdd):
         "Xbias vbp vbn vcp vdd vss lasdemod_bias",
         "Xshifter rf chain_env rg vdd vbp vcp vdd vss lasdemod_shifter",
         "Xref chain_env chain_ref vdd vdd vss lasdemod_ref",
-        "Xslicer env ref trim3 trim2 trim1 trim0 cmp vbp vbn vdd vss lasdemod_slicer",
-        "Xbuf cmp out vdd vss lasdemod_buf",
+        "Xslicer env ref trim3 trim2 trim1 trim0 decision vbp vbn vdd vss lasdemod_slicer",
+        "Xbuf decision out vdd vss lasdemod_buf",
         "Xload load out vdd vss sg13g2_inv_1",
         "",
         "* Each slicer input has a link from the chain and a tester path (10k and a 1 pF cable).",
@@ -393,7 +426,7 @@ class Carrier(Search):
         self.tester.append(Segment(LEAD_IN - ONSET, envelope=1.0), ONSET)
         self.tester.append(Segment(SETTLE, envelope=BASELINE))
         self.write_envelope()
-        self.session.command("save v(out) v(cmp) v(env) v(ref)")
+        self.session.command("save v(out) v(decision) v(env) v(ref)")
         self.session.command("optran 1 1 1 100n 40u 0")
         self.session.command("delete all")
         self.session.command(f"stop when time > {self.tester.time:.6e}")
@@ -413,7 +446,13 @@ class Carrier(Search):
             self.session.command(f"alter @vtrim{bit}[pwl] = [ {trim.pwl(times, values)} ]")
 
     def write_envelope(self):
-        self.session.command(f"alter @venvelope[pwl] = [ {trim.pwl(*self.tester.points())} ]")
+        # Write only the envelope from the halt on, because ngspice refuses an alter of more than
+        # ALTER_WORDS words and the envelope behind the halt no longer acts.
+        times, values = self.tester.points(self.halted)
+        if 2 * len(times) + 4 > ALTER_WORDS:
+            raise TrimError(f"the envelope from {self.halted * 1e6:.3f} us has {len(times)} points, "
+                            f"more than one alter takes")
+        self.session.command(f"alter @venvelope[pwl] = [ {trim.pwl(times, values)} ]")
 
     def halt_at(self, moment):
         self.halted = moment

@@ -220,3 +220,65 @@ def test_pins_follow_each_code():
     points = trim_rf.pins([(0.0, 0b1000), (1e-6, 0b0111)], 1.2)
     assert points[3] == ([0.0, 1e-6, 1e-6 + 1e-9], [1.2, 1.2, 0.0])
     assert points[0] == ([0.0, 1e-6, 1e-6 + 1e-9], [0.0, 0.0, 1.2])
+
+
+# fewer envelope points
+
+def test_reduced_envelope_holds_y_as_the_full_one_does():
+    held = {}
+    for tolerance in (0.0, trim_rf.TOLERANCE):
+        tester = trim_rf.Tester(tolerance=tolerance)
+        tester.append(trim_rf.Segment(2e-6, envelope=1.0), 0.1e-6)
+        tester.append(trim_rf.Segment(0.6e-6, envelope=trim_rf.BASELINE))
+        for reset, probe in [(-20e-3, 0.0), (28e-3, 8e-3), (-30e-3, -10e-3)]:
+            segments, _ = trim_rf.balanced(reset, probe)
+            for segment in segments:
+                tester.append(segment)
+        time, env, ref = settle(*tester.points(), tester)
+        held[tolerance] = (len(tester.times), time, ref - env)
+    (full, time, y), (fewer, _, reduced_y) = held[0.0], held[trim_rf.TOLERANCE]
+    error = np.abs(reduced_y - y)[time > 2.7e-6].max()
+    print(f"{fewer} of {full} points, y moved by {error * 1e3:.3f} mV at most")
+    assert error < 0.05e-3
+    assert fewer < full
+
+
+def test_reduction_keeps_the_ends_of_a_straight_line_only():
+    times = np.linspace(0, 1e-6, 101)
+    kept = trim_rf.reduced(times, 0.9 - 0.2 * times / 1e-6, 1e-4)
+    assert list(kept) == [0, 100]
+
+
+def test_reduction_stays_within_tolerance_of_a_ramp():
+    times = np.linspace(0, 2e-6, 201)
+    values = 0.8 + 0.15 * (1 - np.exp(-times / 185e-9))
+    kept = trim_rf.reduced(times, values, 1e-4)
+    rebuilt = np.interp(times, times[kept], values[kept])
+    print(f"{len(kept)} of {len(times)} points, worst error {np.abs(rebuilt - values).max():.2e}")
+    assert kept[0] == 0 and kept[-1] == len(times) - 1
+    assert np.abs(rebuilt - values).max() <= 1e-4
+    assert len(kept) < len(times) / 5
+
+
+def test_reduction_keeps_an_edge_and_drops_repeated_points():
+    times = np.array([0.0, 1e-6, 1e-6, 1e-6 + 5e-9, 2e-6, 3e-6])
+    values = np.array([1.0, 1.0, 1.0, 0.8, 0.8, 0.8])
+    kept = trim_rf.reduced(times, values, 1e-4)
+    assert list(zip(times[kept], values[kept])) == [(0.0, 1.0), (1e-6, 1.0), (1e-6 + 5e-9, 0.8), (3e-6, 0.8)]
+
+
+def test_each_probe_fits_one_alter():
+    tester = trim_rf.Tester()
+    tester.append(trim_rf.Segment(trim_rf.LEAD_IN - trim_rf.ONSET, envelope=1.0), trim_rf.ONSET)
+    tester.append(trim_rf.Segment(trim_rf.SETTLE, envelope=trim_rf.BASELINE))
+    for reset, probe in [(-20e-3, 0.0), (-14e-3, 6e-3), (28e-3, 8e-3), (-30e-3, -10e-3)]:
+        halt = tester.time
+        segments, _ = trim_rf.balanced(reset, probe)
+        start = halt + 2 * trim_rf.EDGE
+        for segment in segments:
+            tester.append(segment, start)
+            start = None
+        times, values = tester.points(halt)
+        assert times[0] <= halt < times[1]
+        assert 2 * len(times) + 4 <= trim_rf.ALTER_WORDS
+    print(f"{len(tester.times)} points over {tester.time * 1e6:.1f} us, at most {len(times)} a probe")

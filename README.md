@@ -213,6 +213,7 @@ status, so a missed row (see signoff/pending) makes it return an error after the
 | `make range` | runs the chain at 600 mV at every corner in both ranges and with pseudo-random data at the slow corner, and writes doc/range.md |
 | `make step` | runs chain_fast at typical with 20 and 10 ps steps and writes doc/step.md |
 | `make crossings` | runs the block benches at the crossings of the ranges and writes doc/crossings.md |
+| `make trim-rf` | trims three mismatch samples at typical through rf and out, beside the pin trim of the same draw, and writes doc/trim_rf.md (outside CI; `TRIM_RF_FLAGS=--schematic` runs the schematic netlists) |
 
 The error counter finds one common latency, then requires both chips of every counted bit to
 hold below 0.3 or above 0.7 of vdd through the middle half of the chip, as a decoder that samples
