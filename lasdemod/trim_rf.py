@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from lasdemod import raw, trim
+from lasdemod import model, raw, trim
 from lasdemod.trim import BITS, NO_CORRECTION, Miss, Threshold, TrimError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -260,12 +260,21 @@ def threshold(up_probes, down_probes):
     return Threshold(up, down, 0.0)
 
 
-def deck(header, netlist, vdd):
+def drawn_port(text):
+    """True if the netlist's level shifter is extracted, which its parasitic capacitors show."""
+    body = text.lower().split(".subckt lasdemod_shifter", 1)[1].split(".ends", 1)[0]
+    return any(line.startswith("c") for line in body.splitlines())
+
+
+def deck(header, netlist, vdd, drawn=True):
+    # The fixture is tuned for the drawn port, so a schematic shifter takes its own port.
+    port = [] if drawn else [f".param cport={model.SCHEMATIC_PORT}"]
     lines = [
         "* lasdemod trim through rf and out",
         f".include {header}",
         f".include {netlist}",
         f".include {ANTENNA}",
+        *port,
         f".param amp={AMPLITUDE}",
         f".options {trim.SOLVER}",
         "",
@@ -337,7 +346,7 @@ class Chain(trim.Bench):
                      "lasdemod_buf"):
             if f".subckt {cell}" not in text:
                 raise TrimError(f"{netlist} holds no {cell}")
-        (folder / "trim_rf.sp").write_text(deck(header, netlist, vdd))
+        (folder / "trim_rf.sp").write_text(deck(header, netlist, vdd, drawn_port(text)))
         trim.spiceinit(folder)
         self.session = trim.Session(folder, "trim_rf.sp", timeout=3600)
         self.runs = 0

@@ -282,3 +282,14 @@ def test_each_probe_fits_one_alter():
         assert times[0] <= halt < times[1]
         assert 2 * len(times) + 4 <= trim_rf.ALTER_WORDS
     print(f"{len(tester.times)} points over {tester.time * 1e6:.1f} us, at most {len(times)} a probe")
+
+
+# fixture
+
+def test_schematic_shifter_takes_its_own_port():
+    schematic = ".subckt lasdemod_shifter rf env\nXC1 v1 rf cap_cmim w=20u l=20u\n.ends\n"
+    extracted = ".subckt lasdemod_shifter rf env\nX0 p1 vss vss vss sg13_lv_pmos\nC0 rf vss 1f\n.ends\n"
+    assert not trim_rf.drawn_port(schematic)
+    assert trim_rf.drawn_port(extracted)
+    assert f"cport={trim_rf.model.SCHEMATIC_PORT}" in trim_rf.deck("h", "n", 1.2, drawn=False)
+    assert "cport" not in trim_rf.deck("h", "n", 1.2, drawn=True)
