@@ -438,7 +438,7 @@ class Carrier(Search):
         self.session.command("save v(out) v(decision) v(env) v(ref)")
         self.session.command("optran 1 1 1 100n 40u 0")
         self.session.command("delete all")
-        self.session.command(f"stop when time > {self.tester.time:.6e}")
+        self.stop_at(self.tester.time)
 
         # Gmin stepping warns of a singular matrix on the reference line before source stepping
         # finds the operating point, so that warning alone is let through and the halt is checked.
@@ -463,7 +463,14 @@ class Carrier(Search):
                             f"more than one alter takes")
         self.session.command(f"alter @venvelope[pwl] = [ {trim.pwl(times, values)} ]")
 
+    def stop_at(self, moment):
+        # Write the halt with 10 digits and keep the value written, because at 6 digits a halt
+        # after 10 us rounds down by up to 5 ps and ngspice then stops short of the segment's end.
+        self.stop = float(f"{moment:.9e}")
+        self.session.command(f"stop when time > {self.stop:.9e}")
+
     def halt_at(self, moment):
+        moment = min(moment, self.stop)
         self.halted = moment
         self.writes += 1
         self.session.command(f"write rf.raw v(out) v(env) v(ref)")
@@ -471,8 +478,8 @@ class Carrier(Search):
         self.time = plot["time"].real
         self.out = plot["v(out)"].real
         if self.time[-1] < moment:
-            raise TrimError(f"the transient halted at {self.time[-1] * 1e6:.3f} us, "
-                            f"before {moment * 1e6:.3f} us")
+            raise TrimError(f"the transient halted at {self.time[-1] * 1e6:.6f} us, "
+                            f"before {moment * 1e6:.6f} us")
         self.halted = self.time[-1]
 
     def run(self, segments, code=None):
@@ -490,7 +497,7 @@ class Carrier(Search):
             start = None
         self.write_envelope()
         self.session.command("delete all")
-        self.session.command(f"stop when time > {self.tester.time:.6e}")
+        self.stop_at(self.tester.time)
         self.session.command("resume")
         self.halt_at(self.tester.time)
         return starts
