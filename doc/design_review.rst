@@ -474,7 +474,11 @@ what they still miss stays in signoff/pending.
      - major
      - The procedure also works through rf and out (make trim-rf, three samples, outside CI).
      - make trim-rf.
-     - Open, not built. Listed as trim_through_pins.
+     - Built, not yet shown. make trim-rf runs the pin trim and a search through rf and out
+       in one session on one mismatch draw. On the schematic at typical (commit 9960e49) sample
+       2 chose code 0111 both ways, samples 1 and 3 stopped on a halt fault that is fixed but
+       not rerun, and sample 3 was heading for a lower code than the pins chose
+       (doc/trim_rf.md). Listed as trim_through_pins.
    * - 47
      - A current-limited inverter as the port stage gives a slow port edge, and the buffer's
        crowbar then lifts supply_constant over 2 uA.
@@ -527,5 +531,6 @@ what they still miss stays in signoff/pending.
      - The README's CPU table from a clean-clone run.
      - Open. Measured against the allocation in the clean-clone run of commit c7a0ec8: chain runs
        259 (130), model bench and its fault 24.4 (18), port 5.7 (6), stress 24.0 (10), the two
-       trims 15.7 (12), bias and its fault 17.9 (10), in CPU minutes. make trim-rf is not built.
-       Listed as ci_cpu and trim_through_pins.
+       trims 15.7 (12), bias and its fault 17.9 (10), in CPU minutes. make trim-rf is built
+       outside CI and took 25 to 39 CPU minutes a sample on the schematic. Listed as ci_cpu and
+       trim_through_pins.

@@ -501,8 +501,13 @@ cascodes is the next attempt.
 ## Trim through rf
 
 **ngspice alter refused the envelope.** The tester's envelope had 552 points, written every 10 ns
-through the lead-in and every ramp, and alter stopped with "too many args". Points within 1e-4 of
-a straight line are now dropped.
+through the lead-in and every ramp, and alter stopped with "too many args". ngspice 45's alter
+takes at most 1000 words (498 points). The envelope is now written only from the halt on, with
+points within 3e-5 of a straight line dropped, which moves y by 0.007 mV in the tester's model.
+
+**A halt 5 ps short.** The stop time was written with six digits, which after 10 us rounds down by
+up to 5 ps, so ngspice halted short of the probe's end and the procedure stopped two of three
+samples. It is written with ten digits and checked against the value written.
 
 **The clamps' release biased the tester's reading.** Below the amplitude that set the clamps, env
 drifts up by 20 to 25 mV/us, which read every offset about 4 mV low. The release is part of the
@@ -514,4 +519,5 @@ so resets last 300 ns.
 
 **Detuned schematic runs.** benches/antenna.spice tunes the fixture for the drawn port (73 fF),
 so a schematic run reached only about 37 % of each asked level and 153 mV at rf in chain_fast.
-Schematic chain runs pass cport=45f.
+Schematic chain runs pass cport=45f, and the trim through rf sets it when the shifter netlist
+has no parasitic capacitors.
