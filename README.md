@@ -21,7 +21,7 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 
 The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
 configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
-The extracted column comes from `bash .ci/run` on a clean clone of commit CIRUN (CI=true, empty
+The extracted column comes from `bash .ci/run` on a clean clone of commit 66a01c9 (CI=true, empty
 HOME). The schematic column comes from `signoff sim signoff/lasdemod.toml BENCH --schematic --at
 cport=45f` at each corner on the circuits of that commit, with the antenna fixture tuned for the
 schematic port (45 fF); rows left empty there were not rerun on the schematic after the slicer
@@ -30,29 +30,29 @@ changed. Both use trapezoidal integration at 20 ps.
 | Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
 | demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
-| slow_errors: errors, 1 Mb/s (0) | | SLOWERR | SLOWSTATUS |
+| slow_errors: errors, 1 Mb/s (0) | | 0 / 0 / 0 | met |
 | startup: first_bit_us at slow (1.5) | 1.436 | 1.461 | met |
-| trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | TRIMMED | met |
+| trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | -1.75 to +3.0 (chain and slicer configurations) | met |
 | supply_current: uA at typical (2.0) | 1.465 | 1.588 | met |
-| port_capacitance: fF (80) | | PORTCAP | met |
+| port_capacitance: fF (80) | | 73.3 / 74.3 / 72.1 | met |
 | bias_startup: us (1.0) | 0.51 / 0.84 / 0.85 | same (bias not drawn) | met |
 | bias_loop: dB (-3) | -8.10 / -7.97 / -7.87 | same | met |
 | bias_restart: us (1.0) | 0.821 / 0.941 / 0.739 | same | met |
-| model_shift: model against transistors, % (10) | | MODELSHIFT | met |
-| model_min_shift: smallest compared transistor shift, mV (100) | | MODELMIN | met |
-| model_clamp_shift: smallest model shift, mV (100) | | MODELCLAMP | met |
+| model_shift: model against transistors, % (10) | | 2.50 / 3.09 / 2.06 | met |
+| model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.1 | met |
+| model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.4 | met |
 | margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.2 / 24.3 / 22.9 | met |
-| margin_slow: mV (12) | | SLOWMARGIN | met |
-| sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | SENSERR | met |
+| margin_slow: mV (12) | | 33.5 / 40.9 / 19.3 | met |
+| sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
 | constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.731 | met |
 | startup_settled: us at slow (1.5) | 1.035 | 1.059 | met |
-| device_stress: V at fast (1.5) | | STRESS | met |
+| device_stress: V at fast (1.5) | | 1.391 | met |
 | slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 37.0 | 68.4 | missed extracted, pending |
-| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | SPREAD | missed, pending |
-| port_edge: ns at slow (3) | 3.48 | EDGE | missed, pending |
+| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | 106.5 / 108.1 / 111.3 | missed, pending |
+| port_edge: ns at slow (3) | 3.48 | 7.71 | missed, pending |
 
-chain_fast gives min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and MINCHIP ns extracted,
-with a latency of LATENCY ns extracted. The slicer's delay at 20 mV comes from the slicer block
+chain_fast gives min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.9 / 89.4 / 84.7 ns extracted,
+with a latency of 56.3 / 60.8 / 58.5 ns extracted. The slicer's delay at 20 mV comes from the slicer block
 bench on the schematic (commit 59dc7d9) and from the slicer bench of signoff/lasdemod_slicer.toml
 extracted, in the same CI run. The port capacitance is the larger of the AC figure at the idle
 operating point and the figure from the carrier's fundamental 0.2 us after onset. The model rows
@@ -64,7 +64,7 @@ above 80 ns at every corner. It still misses its own delay, spread and port-edge
 drawn, because a and b carry about 30 fF against 14 fF of devices, while cmp is 4.8 fF in all
 (doc/capacitance.md, make capacitance). The bias, reference and buffer are schematics.
 
-The analog configurations end in SHIFTERVERDICT (shifter) and SLICERVERDICT (slicer) in the same
+The analog configurations end in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
 run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS
 matched (6020 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault
 caught. Both circuit faults are caught in the chain configuration. On the drawn slicer the

@@ -37,7 +37,7 @@ several microseconds to settle before the first bit counts.
 
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The extracted figures, with the level shifter and the slicer on
-their drawn layouts, come from `bash .ci/run` on a clean clone of commit CIRUN. The schematic
+their drawn layouts, come from `bash .ci/run` on a clean clone of commit 66a01c9. The schematic
 figures come from `signoff sim signoff/lasdemod.toml BENCH --schematic --at cport=45f` on the
 circuits of that commit, with the antenna fixture tuned for the schematic port; chain_slow, the
 port and stress benches were not rerun on the schematic after the slicer changed, so those cells
@@ -47,20 +47,20 @@ above 0.7 of vdd through its middle half counts as an error.
 | Parameter | Condition | Schematic, typ / slow / fast | Extracted, typ / slow / fast | Limit | Unit |
 |---|---|---|---|---|---|
 | Bit errors, 5 Mb/s | 400 mV, 50 %, 12 bits | 0 / 0 / 0 | 0 / 0 / 0 | 0 | bits |
-| Bit errors, 1 Mb/s | 400 mV, 50 %, 5 bits | | SLOWERR | 0 | bits |
-| Bit errors, 1 Mb/s | 200 mV, 50 %, 5 bits | | SENSERR | stretch | bits |
+| Bit errors, 1 Mb/s | 400 mV, 50 %, 5 bits | | 0 / 0 / 0 | 0 | bits |
+| Bit errors, 1 Mb/s | 200 mV, 50 %, 5 bits | | 0 / 0 / 0 | stretch | bits |
 | Decision margin, 5 Mb/s | middle half of each chip | 27.8 / 29.9 / 21.9 | 27.2 / 24.3 / 22.9 | 20 min | mV |
-| Decision margin, 1 Mb/s | middle half of each chip | | SLOWMARGIN | 12 min | mV |
+| Decision margin, 1 Mb/s | middle half of each chip | | 33.5 / 40.9 / 19.3 | 12 min | mV |
 | Shortest chip at out, 5 Mb/s | 12 bits | 92.9 / 91.8 / 91.5 | 86.9 / 89.4 / 84.7 | 80 min | ns |
 | Slicer delay at 20 mV, slower edge | slicer bench | 34.8 / 37.0 / 36.3 | 65.0 / 68.4 / 68.0 | 40 / 50 max at slow | ns |
 | First correct bit after carrier onset | supply ramp, slow corner | 1.436 | 1.461 | 1.5 max | us |
 | First correct bit after carrier onset | settled supply, slow corner | 1.035 | 1.059 | 1.5 max | us |
 | Supply current | bench pattern, typical | 1.465 | 1.588 | 2.0 max | uA |
 | Supply current | constant data, typical | 1.550 | 1.731 | 2.0 max | uA |
-| Antenna-port capacitance | 2.4 GHz, 5 Mb/s range | | PORTCAP | 80 max | fF |
-| Slicer offset after trim | 30 mismatch samples | -2.25 to +2.5 | TRIMMED | +-4 | mV |
-| Clamp shift, model against transistors | 400 and 600 mV, 1.5 and 2.5 us | | MODELSHIFT | 10 max | % |
-| Largest device terminal voltage | 600 mV carrier, fast corner | | STRESS | 1.5 max | V |
+| Antenna-port capacitance | 2.4 GHz, 5 Mb/s range | | 73.3 / 74.3 / 72.1 | 80 max | fF |
+| Slicer offset after trim | 30 mismatch samples | -2.25 to +2.5 | -1.75 to +3.0 (chain and slicer configurations) | +-4 | mV |
+| Clamp shift, model against transistors | 400 and 600 mV, 1.5 and 2.5 us | | 2.50 / 3.09 / 2.06 | 10 max | % |
+| Largest device terminal voltage | 600 mV carrier, fast corner | | 1.391 | 1.5 max | V |
 | Bias restart from a forced zero | steady supply | 0.821 / 0.941 / 0.739 | same (bias not drawn) | 1.0 max | us |
 
 The slicer's delay on the schematic comes from the slicer block bench (commit 59dc7d9), and the
