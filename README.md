@@ -64,7 +64,7 @@ above 80 ns at every corner. It still misses its own delay, spread and port-edge
 drawn, because a and b carry about 30 fF against 14 fF of devices, while cmp is 4.8 fF in all
 (doc/capacitance.md, make capacitance). The bias, reference and buffer are schematics.
 
-The analog configurations end in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
+The chain configuration ends in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
 run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS
 matched (6020 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault
 caught. Both circuit faults are caught in the chain configuration. On the drawn slicer the
