@@ -6,6 +6,10 @@ import sys
 FAST_PATTERN = "101100101110"
 SLOW_PATTERN = "01101"
 CONSTANT_PATTERN = "111111111111"
+
+# The first counted bit is a 0 after a 0, so its high chip follows a single low chip while ref
+# is still leaving the lead-in's level.
+LONE_LOW_PATTERN = "100001011100"
 PRBS_SEED = 0b1001011
 
 
@@ -26,6 +30,7 @@ EDGE_SHARE = 0.05
 # The chain benches start from a settled operating point, so their carrier starts at 100 ns.
 BENCHES = {
     "chain_fast": dict(onset=100, lead_in=2000, bit=200, pattern=FAST_PATTERN),
+    "chain_fast_lone_low": dict(onset=100, lead_in=2000, bit=200, pattern=LONE_LOW_PATTERN),
     "chain_constant": dict(onset=100, lead_in=2000, bit=200, pattern=CONSTANT_PATTERN),
     "chain_slow": dict(onset=100, lead_in=2000, bit=1000, pattern=SLOW_PATTERN),
     "chain_fast_prbs": dict(onset=100, lead_in=2000, bit=200, pattern=prbs7(PRBS_SEED, 12)),
