@@ -253,7 +253,6 @@ port_part = [
     pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
     pmos("hsrc", "hold", "b", "0.3u", "0.13u", **FLIP),
     nmos("vss", "decision", "hold", "0.15u", "0.13u"),
-    ptap(),
 ]
 
 cascode_part = [
@@ -284,7 +283,7 @@ quad_upper = [pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_d
 # The fold sinks go ABBA between dummies. Every sink keeps its drain where the extractor names the
 # drain, so that its large gate-source capacitance is read on vss and not on a or b.
 sinks = SinkRow(["vss", "a", "b", "b", "a", "vss"])
-core_lower = [ntap(), *quad_lower, ptap(), sinks, ptap()]
+core_lower = [*quad_lower, ntap(), ptap(), sinks, ptap()]
 
 # Each trim switch has its gate contact beside the drain, which lets its source pass up to the DAC.
 trim_switches = [device for bit in (3, 2, 1, 0) for device in (
@@ -330,7 +329,7 @@ mirror_pmos = cascode_part[4]
 cmp_drain = [pin[1] for pin in mirror_pmos.stripe_pins() if pin[0] == "cmp"][0]
 shift_row(port_part, cmp_drain - 0.15 - port_part[1].x)
 space(trim_row)
-shift_row(trim_row, 1.0)
+shift_row(trim_row, 1.3)
 
 # set the core right of both parts, the two quad rows one above the other
 space(core_lower)
@@ -338,9 +337,11 @@ space(core_upper)
 # Shift the upper quad row by half a micron, which parts the drains of a and b that face each other
 # across the core channel. Both halves of each pair move alike, so the centroids still coincide.
 shift_row(core_upper, quad_lower[0].x - quad_upper[0].x + 0.5)
-part_right = max(device.x + device.width for device in port_part + cascode_part)
-shift_row(core_lower + core_upper, part_right + 1.2 - min(device.x for device in core_lower + core_upper))
+shift = max(max(device.x + device.width for device in port_part) + 1.0 - core_lower[0].x,
+            max(device.x + device.width for device in cascode_part) + 0.8 - core_upper[0].x)
+shift_row(core_lower + core_upper, shift)
 
+core = core_lower + core_upper
 port_row = core_lower + port_part
 cascode_row = core_upper + cascode_part
 rows = [port_row, cascode_row, trim_row]
@@ -408,13 +409,21 @@ for index, channel in enumerate(channels):
         previous = net
         y += PITCH
     if index < len(rows):
-        low_gates = any(device.gate is not None and not device.gate_up for device in rows[index])
+        parts = [device for device in rows[index] if device not in core]
+        low_gates = any(device.gate is not None and not device.gate_up for device in parts)
         for device in rows[index]:
             device.y = y + (0.3 if low_gates else 0.0)
-        y += max(device.height for device in rows[index]) + 0.95
+        y += max(device.height for device in parts) + 0.95
         if low_gates:
             y += 0.6
 channel_top = y
+
+# hang the core devices on the tracks of a and b, which leaves their stubs short
+# Only a and b run in the core channel where the core stands, so its devices may reach into it.
+for device in core_lower:
+    device.y = channels[1]["y"]["a"] - 0.5 - device.height
+for device in core_upper:
+    device.y = channels[1]["y"]["b"] + 0.5
 
 # list the pins of every track, now that the rows have their heights
 for index, channel in enumerate(channels):
@@ -459,12 +468,13 @@ DAC_ORDER = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "d0", "b",
 trunks = {}
 
 
-def add_trunk(net, x, y_top):
-    trunks.setdefault(net, []).append((x, y_top))
+def add_trunk(net, x, ends=(), line=None):
+    """A Metal3 trunk at x over ends, to every track of its net or only to the one at the height line."""
+    trunks.setdefault(net, []).append((x, tuple(ends), line))
 
 
-def column(x0, y0, drains, w, l, pitch, drain_x):
-    """Units of one gate net (vbp) between two dummies tied to vdd. Returns the column's top."""
+def column(x0, y0, drains, w, l, pitch, drain_x, lines):
+    """Units of one gate net (vbp) between two dummies tied to vdd. Returns the column's extent."""
     cell, active, stripes, fingers = variant("pmos", w=w, l=l, ng=1)
     height = active.height()
     length = active.width()
@@ -488,7 +498,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
             contact_x += 1.0
         stack(gate_x, middle)
     box("metal3", gate_x - 0.15, places[1], gate_x + 0.15, places[-2] + height)
-    add_trunk("vbp", gate_x, places[-2] + height)
+    add_trunk("vbp", gate_x, (places[1], places[-2] + height), lines["vbp"])
 
     # tie each dummy's gate, source and drain to vdd by a strap on its outer side
     for place, side in ((places[0], -1), (places[-1], 1)):
@@ -520,62 +530,85 @@ def column(x0, y0, drains, w, l, pitch, drain_x):
         middle = place + height + (pitch - height) / 2 if place != places[-2] else place - (pitch - height) / 2
         stack(source_x, middle)
     box("metal3", source_x - 0.15, places[0], source_x + 0.15, places[-1] + height)
-    add_trunk("vdd", source_x, places[-1] + height)
+    add_trunk("vdd", source_x, (places[0], places[-1] + height), lines["vdd"])
 
     # run the drains to their trunks
+    ends = {}
     for place, net in zip(places[1:-1], drains):
         x = drain_x[net]
         box("metal1", drain_left, place + height / 2 - 0.15, x + 0.15, place + height / 2 + 0.15)
         stack(x, place + height / 2)
+        ends.setdefault(net, []).append(place + height / 2)
     for net, x in drain_x.items():
-        add_trunk(net, x, places[-2] + height)
-    return places[-1] + height + 2.4
+        add_trunk(net, x, ends[net])
+    return places[0] - 2.2, places[-1] + height + 2.4
 
 
-# put the DAC drains right above the trim switches, and the tail column left of the DAC
-dac_y = channel_top + 2.2
-dac_x = trim_switches[0].x - 18.5
-dac_drain_x = {"b": dac_x + 17.3, **{f"d{bit}": dac_x + 18.5 + PITCH * bit for bit in range(4)}}
-dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
-tail_x = dac_x - 8.0
-tail_top = column(tail_x, dac_y, ["tail"] * 6, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
+# set the DAC column left of the port trunks, with DB level with the core channel's track of b
+# Then b reaches the DAC by one line under the trunks instead of a trunk over the whole block.
+device_left = min(device.x for row in rows for device in row)
+left_nets_count = 8
+b_x = device_left - 0.8
+left_edge = device_left - 1.6
+dac_right = left_edge - PITCH * (left_nets_count - 1) - 0.8
+dac_drain_x = {"b": b_x, **{f"d{bit}": dac_right - PITCH * (3 - bit) for bit in range(4)}}
+dac_x = dac_drain_x["d0"] - 1.2 - 17.3
+b_y = channels[1]["y"]["b"]
+dac_y = b_y - 0.15 - 0.9 * (DAC_ORDER.index("b") + 1)
+dac_lines = {"vdd": dac_y - 2.6, "vbp": dac_y - 3.3}
+dac_bottom, dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x, dac_lines)
+trunks["b"].clear()
+box("metal3", b_x - 0.15, b_y - 0.25, b_x + 0.15, b_y + 0.25)
+for index, (net, y_track, xs) in enumerate(tracks):
+    if net == "b" and y_track == b_y:
+        tracks[index] = (net, y_track, xs + [b_x])
+
+# put the tail column above the quad
+tail_lines = {"vdd": channel_top + 0.5, "vbp": channel_top + 1.2}
+tail_x = quad_upper[1].x - 4.0
+tail_bottom, tail_top = column(tail_x, channel_top + 2.2, ["tail"] * 6, "1u", "4u", 1.6,
+                               {"tail": tail_x + 5.3}, tail_lines)
 block_top = max(dac_top, tail_top)
 
-# join the columns' vdd and vbp to the left trunks by lines under the columns
-# These lines are the highest tracks of the two nets, so the column trunks stop there.
-tracks.append(("vdd", channel_top + 0.5, []))
-tracks.append(("vbp", channel_top + 1.2, []))
+# join the columns' vdd and vbp to the left trunks by lines beside the columns
+for lines in (dac_lines, tail_lines):
+    for net, y_line in lines.items():
+        tracks.append((net, y_line, []))
 
-# join decision's two tracks at the hold inverter's PMOS, and end it at the cell's lower edge there
+# join decision's two tracks at the hold inverter's PMOS, and label it below them
 decision_x = port_part[6].gate_pin()[1]
-add_trunk("decision", decision_x, None)
+add_trunk("decision", decision_x)
+
+# give env, ref and vbn trunks on the right, which keeps their tracks out of the port row's channel
+right_edge = max(device.x + device.width for row in rows for device in row)
+RIGHT = ["vbn", "env", "ref"]
+for index, net in enumerate(RIGHT):
+    add_trunk(net, right_edge + 1.0 + PITCH * index)
 
 # give a trunk on the left to every other port and every static net on more than one track
 # vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-nearest = ["vdd", "vbp", "env", "vss", "ref", "vbn"]
+nearest = ["vdd", "vbp", "vss"]
 left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
-             if net not in THIN and net != "decision"
+             if net not in THIN and net != "decision" and net not in RIGHT
              and (net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks))]
 for net in ("cmp", "mirror", "hold", "hsrc"):
     assert track_count[net] == 1 and net not in left_nets, net
-left_edge = min(min(device.x for row in rows for device in row) - 1.0, tail_x - 0.45)
+assert len(left_nets) <= left_nets_count, left_nets
 for index, net in enumerate(left_nets):
-    add_trunk(net, left_edge - PITCH * index, None)
+    add_trunk(net, left_edge - PITCH * index)
 
 
-def reaches(net, x, y_top, y_track):
-    """Whether the trunk at x meets the track at y_track."""
-    if y_top is None or net not in left_nets:
-        return True
-    return y_track == max(y for name, y, _ in tracks if name == net)
+def reaches(line, y_track):
+    """Whether a trunk meets the track at y_track."""
+    return line is None or abs(y_track - line) < 1e-6
 
 
 # run the tracks from their pins to every trunk that they meet
 for net, y_track, xs in tracks:
-    places = [x for x, y_top in trunks.get(net, []) if reaches(net, x, y_top, y_track)]
+    places = [x for x, ends, line in trunks.get(net, []) if reaches(line, y_track)]
     ends = xs + places
     half = 0.1 if net in THIN else 0.15
     box("metal2", min(ends) - 0.15, y_track - half, max(ends) + 0.15, y_track + half)
@@ -590,15 +623,15 @@ for net, y_track, xs in tracks:
 
 # run the trunks, and label the ports at the lower end of their left trunks
 for net, places in trunks.items():
-    for x, y_top in places:
-        heights = [y_track for name, y_track, _ in tracks if name == net and reaches(net, x, y_top, y_track)]
+    for x, ends, line in places:
+        heights = [y_track for name, y_track, _ in tracks if name == net and reaches(line, y_track)] + list(ends)
         low = min(heights)
-        high = max(heights) if y_top is None else y_top
-        if y_top is None and net in PORTS:
-            low = -0.45 if net == "decision" else low - 0.6
+        high = max(heights)
+        if not ends and net in PORTS:
+            low -= 0.6
         half = 0.1 if net in THIN else 0.15
         box("metal3", x - half, low - 0.15, x + half, max(high, low + 0.6))
-        if y_top is None and net in PORTS:
+        if not ends and net in PORTS:
             box("metal3_pin", x - 0.15, low - 0.15, x + 0.15, low + 0.45)
             top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.15))
 
@@ -615,8 +648,9 @@ for row in rows:
         box("nwell", run[0].x - 0.31, min(device.y for device in run) - 0.31,
             run[-1].x + run[-1].width + 0.31, max(device.y + device.height for device in run) + 0.31)
 
-# cover the columns with one n-well
-box("nwell", tail_x - 1.0, channel_top - 0.2, dac_x + 17.9, block_top)
+# cover each column with an n-well
+box("nwell", dac_x - 1.0, dac_bottom + 0.1, dac_x + 17.9, dac_top)
+box("nwell", tail_x - 1.0, tail_bottom + 0.1, tail_x + 6.0, tail_top)
 
 # write the cell
 layout.write(output)
