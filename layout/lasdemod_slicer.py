@@ -190,7 +190,6 @@ class SinkRow:
 
     def __init__(self, drains):
         self.drains = drains
-        self.pin_x = [0.3] * len(drains)
         self.cell = variant("nmos", w="2.8u", l="4u", ng=1)[0]
         self.width = 2 * self.MARGIN + len(drains) * self.UNIT + (len(drains) - 1) * self.GAP
         self.height = self.LENGTH
@@ -204,7 +203,8 @@ class SinkRow:
         return self.unit_x(len(self.drains) // 2) - self.GAP / 2
 
     def top_pins(self):
-        return [(net, self.unit_x(index) + self.pin_x[index], self.y + self.height)
+        """Each drain at the unit's left end, nearest the quad."""
+        return [(net, self.unit_x(index) + 0.3, self.y + self.height)
                 for index, net in enumerate(self.drains) if net != "vss"]
 
     def bottom_pins(self):
@@ -238,10 +238,10 @@ class SinkRow:
 
 
 # list the rows, bottom up
-# The core channel runs under the cascode row. Every device on a or b faces it: the sinks, the
-# lower quad row, and the hysteresis switches from below, the cascodes, the upper quad row and the
-# trim switches from above. Their other terminals are sent to the far side of each row, so the core
-# channel holds only the tracks of the port row and cascode row besides a and b.
+# a and b run in one channel between the port row and the cascode row. The port stage and cascodes
+# keep their places for cmp and mirror, and the core stands right of them: the lower quad row and the
+# fold sinks below the channel, the upper quad row and the trim switches above it. Every terminal on
+# a or b faces the channel, and the other terminals of the core are sent to the far side.
 port_part = [
     ptap(),
     nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
@@ -313,7 +313,6 @@ def space(devices, gap=0.8):
             x += 1.0 - gap
         device.x = x
         x += device.width + gap
-    return x - gap
 
 
 def shift_row(row, shift):
@@ -328,6 +327,7 @@ space(port_part)
 mirror_pmos = cascode_part[4]
 cmp_drain = [pin[1] for pin in mirror_pmos.stripe_pins() if pin[0] == "cmp"][0]
 shift_row(port_part, cmp_drain - 0.15 - port_part[1].x)
+# Move the trim row 1.3 um right, which keeps its stubs off those of the trim switches below.
 space(trim_row)
 shift_row(trim_row, 1.3)
 
@@ -364,7 +364,8 @@ for index in range(len(rows) + 1):
     channels.append({"below": below, "above": above})
 
 # Keep swinging nets off neighbouring tracks. The lowest channel puts both supplies between
-# decision and hold, and the core channel leaves a spare track between decision and cmp.
+# decision and hold and the core's own nets below decision, and the core channel leaves a spare
+# track between decision and cmp.
 ORDER = {0: ["tail", "env", "ref", "vbn", "decision", "vss", "vdd", "hold"],
          1: ["decision", "cmp", "a", "b", "hsrc", "vdd", "vss", "mirror"]}
 THIN = {"a", "b"}
@@ -437,13 +438,13 @@ for row in rows:
     for device in row:
         device.draw()
 
-# check that no two stubs of different nets overlap
+# check that no two stubs of different nets meet
 for channel in channels:
     spans = [(net, x, sorted((channel["y"][net], y_pin))) for net, x, y_pin in channel["below"] + channel["above"]]
     for index, (net, x, (low, high)) in enumerate(spans):
         for other, x_other, (low_other, high_other) in spans[index + 1:]:
             if net != other and abs(x - x_other) < 0.5 and low < high_other + 0.3 and low_other < high + 0.3:
-                print(f"stubs of {net} and {other} meet near x = {x:.2f}, {x_other:.2f}")
+                raise RuntimeError(f"stubs of {net} and {other} meet at x = {x:.2f} and {x_other:.2f}")
 
 # run every pin to its track
 # Where a pin from below meets one from above on the same track, they share one via, joined in Metal1.
@@ -547,10 +548,10 @@ def column(x0, y0, drains, w, l, pitch, drain_x, lines):
 # set the DAC column left of the port trunks, with DB level with the core channel's track of b
 # Then b reaches the DAC by one line under the trunks instead of a trunk over the whole block.
 device_left = min(device.x for row in rows for device in row)
-left_nets_count = 8
+left_trunk_room = 8
 b_x = device_left - 0.8
 left_edge = device_left - 1.6
-dac_right = left_edge - PITCH * (left_nets_count - 1) - 0.8
+dac_right = left_edge - PITCH * (left_trunk_room - 1) - 0.8
 dac_drain_x = {"b": b_x, **{f"d{bit}": dac_right - PITCH * (3 - bit) for bit in range(4)}}
 dac_x = dac_drain_x["d0"] - 1.2 - 17.3
 b_y = channels[1]["y"]["b"]
@@ -596,7 +597,7 @@ left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks
              and (net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks))]
 for net in ("cmp", "mirror", "hold", "hsrc"):
     assert track_count[net] == 1 and net not in left_nets, net
-assert len(left_nets) <= left_nets_count, left_nets
+assert len(left_nets) <= left_trunk_room, left_nets
 for index, net in enumerate(left_nets):
     add_trunk(net, left_edge - PITCH * index)
 
@@ -654,7 +655,7 @@ box("nwell", tail_x - 1.0, tail_bottom + 0.1, tail_x + 6.0, tail_top)
 
 # write the cell
 layout.write(output)
-for net in ("a", "b"):
-    xs = [x for name, y_track, pins in tracks if name == net for x in pins]
-    print(f"{net}: track from {min(xs):.2f} to {max(xs):.2f} um")
-print(f"layout: {output}, {len(left_nets)} port and shared trunks, top at {block_top:.2f} um")
+spans = {net: max(x for name, _, xs in tracks if name == net for x in xs)
+         - min(x for name, _, xs in tracks if name == net for x in xs) for net in THIN}
+print(f"layout: {output}, {len(left_nets)} port and shared trunks, tracks of a and b "
+      f"{spans['a']:.1f} and {spans['b']:.1f} um long, top at {block_top:.2f} um")
