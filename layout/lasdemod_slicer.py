@@ -104,8 +104,8 @@ class Device:
     def stripe_pins(self):
         """(net, x, y, up) at the channel end of every source or drain stripe, or of a tap's metal."""
         if self.kind in ("ntap1", "ptap1"):
-            return [(self.nets[0], self.x + self.active.center().x, self.y + (0.9 if self.sd_up else 0.1),
-                     self.sd_up)]
+            return [(self.nets[0], self.x + self.active.center().x,
+                     self.y + (self.height - 0.1 if self.sd_up else 0.1), self.sd_up)]
         pins = []
         for index, (left, bottom, right, top_edge) in enumerate(self.stripes):
             net = self.nets[index % len(self.nets)]
@@ -159,8 +159,8 @@ def ntap(**options):
     return Device("ntap1", ["vdd"], w="1u", l="1u", **options)
 
 
-def ptap(**options):
-    return Device("ptap1", ["vss"], w="1u", l="1u", **options)
+def ptap(l="1u", **options):
+    return Device("ptap1", ["vss"], w="1u", l=l, **options)
 
 
 def pmos(left, gate, right, w, l, ng=1, **options):
@@ -242,8 +242,11 @@ class SinkRow:
 # keep their places for cmp and mirror, and the core stands right of them: the lower quad row and the
 # fold sinks below the channel, the upper quad row and the trim switches above it. Every terminal on
 # a or b faces the channel, and the other terminals of the core are sent to the far side.
+# Short p-taps, n-taps left out of the row heights, and the cascode row's supplies sent up keep the
+# core channel low, which shortens the stubs of cmp most of all. An n-tap may not be shorter than
+# 1 um for its buried layer, and it only rises into empty space above its row.
 port_part = [
-    ptap(),
+    ptap("0.5u"),
     nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
     nmos("hold", "cmp", "hold", "0.3u", "0.13u"),
     pmos("hold", "cmp", "hold", "0.3u", "0.13u"),
@@ -256,14 +259,14 @@ port_part = [
 ]
 
 cascode_part = [
-    ptap(),
+    ptap("0.5u", sd_up=True),
     nmos("b", "vcn", "mirror", "0.5u", "0.5u"),
-    pmos("vdd", "mirror", "mirror", "0.5u", "1u", **LOW_GATE),
-    ntap(),
-    pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
+    pmos("vdd", "mirror", "mirror", "0.5u", "1u", away={"vdd"}, **LOW_GATE),
+    ntap(sd_up=True),
+    pmos("vdd", "mirror", "cmp", "0.5u", "1u", away={"vdd"}, **LOW_GATE),
     nmos("a", "vcn", "cmp", "0.5u", "0.5u"),
-    pmos("vdd", "vbp", "hsrc", "0.5u", "8u"),
-    ntap(),
+    ntap(sd_up=True),
+    pmos("vdd", "vbp", "hsrc", "0.5u", "8u", away={"vdd"}),
 ]
 
 
@@ -295,7 +298,7 @@ trim_row = [
     ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
     ptap(),
-    nmos("vss", "vcn", "vcn", "0.15u", "16u", **LOW_GATE),
+    nmos("vss", "vcn", "vcn", "0.15u", "16u", away={"vss"}, **LOW_GATE),
     ptap(),
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
@@ -327,9 +330,9 @@ space(port_part)
 mirror_pmos = cascode_part[4]
 cmp_drain = [pin[1] for pin in mirror_pmos.stripe_pins() if pin[0] == "cmp"][0]
 shift_row(port_part, cmp_drain - 0.15 - port_part[1].x)
-# Move the trim row 1.3 um right, which keeps its stubs off those of the trim switches below.
+# Move the trim row 3.4 um right, which keeps its stubs off those of the rows below.
 space(trim_row)
-shift_row(trim_row, 1.3)
+shift_row(trim_row, 3.4)
 
 # set the core right of both parts, the two quad rows one above the other
 space(core_lower)
@@ -338,7 +341,7 @@ space(core_upper)
 # across the core channel. Both halves of each pair move alike, so the centroids still coincide.
 shift_row(core_upper, quad_lower[0].x - quad_upper[0].x + 0.5)
 shift = max(max(device.x + device.width for device in port_part) + 1.0 - core_lower[0].x,
-            max(device.x + device.width for device in cascode_part) + 0.8 - core_upper[0].x)
+            max(device.x + device.width for device in cascode_part) + 1.3 - core_upper[0].x)
 shift_row(core_lower + core_upper, shift)
 
 core = core_lower + core_upper
@@ -367,7 +370,7 @@ for index in range(len(rows) + 1):
 # decision and hold and the core's own nets below decision, and the core channel leaves a spare
 # track between decision and cmp.
 ORDER = {0: ["tail", "env", "ref", "vbn", "decision", "vss", "vdd", "hold"],
-         1: ["decision", "cmp", "a", "b", "hsrc", "vdd", "vss", "mirror"]}
+         1: ["decision", "cmp", "a", "b", "hsrc", "mirror"]}
 THIN = {"a", "b"}
 
 
@@ -410,7 +413,7 @@ for index, channel in enumerate(channels):
         previous = net
         y += PITCH
     if index < len(rows):
-        parts = [device for device in rows[index] if device not in core]
+        parts = [device for device in rows[index] if device not in core and device.kind != "ntap1"]
         low_gates = any(device.gate is not None and not device.gate_up for device in parts)
         for device in rows[index]:
             device.y = y + (0.3 if low_gates else 0.0)
@@ -632,6 +635,12 @@ for net, places in trunks.items():
             low -= 0.6
         half = 0.1 if net in THIN else 0.15
         box("metal3", x - half, low - 0.15, x + half, max(high, low + 0.6))
+
+        # fill between a column's pad and a track's pad that nearly meet on the trunk
+        for y_end in ends:
+            for y_track in heights[:len(heights) - len(ends)]:
+                if 0 < abs(y_track - y_end) < 0.8:
+                    box("metal2", x - 0.15, min(y_track, y_end), x + 0.15, max(y_track, y_end))
         if not ends and net in PORTS:
             box("metal3_pin", x - 0.15, low - 0.15, x + 0.15, low + 0.45)
             top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.15))
