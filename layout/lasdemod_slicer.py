@@ -590,7 +590,7 @@ for index, net in enumerate(RIGHT):
     add_trunk(net, right_edge + 1.0 + PITCH * index)
 
 # give a trunk on the left to every other port and every static net on more than one track
-# vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
+# vdd and vbp go nearest, for the lines beside the columns, then vss.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
@@ -625,7 +625,7 @@ for net, y_track, xs in tracks:
     for x in places:
         via2(x, y_track)
 
-# run the trunks, and label the ports at the lower end of their left trunks
+# run the trunks, and label each port at the lower end of its own trunk
 for net, places in trunks.items():
     for x, ends, line in places:
         heights = [y_track for name, y_track, _ in tracks if name == net and reaches(line, y_track)] + list(ends)
