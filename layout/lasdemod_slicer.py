@@ -298,7 +298,7 @@ trim_row = [
     ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
     ptap(),
-    nmos("vss", "vcn", "vcn", "0.15u", "16u", away={"vss"}, **LOW_GATE),
+    nmos("vss", "vcn", "vcn", "0.15u", "24u", away={"vss"}, **LOW_GATE),
     ptap(),
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
