@@ -1,6 +1,6 @@
 # Capacitance per net
 
-Each drawn block's nets at the typical corner, from `python3 -m lasdemod.capacitance` (make capacitance, commit 3082fa1). Device capacitance is the sum of each device terminal's capacitance at the block's operating point (the model's intrinsic, overlap and junction capacitances, terminals that share a net counted once), on the schematic and on the extracted netlist, which carries the drawn junction areas. The wire columns are the extracted capacitors. The slicer sits at env = ref = 0.2 V and code 1000, the shifter at rf = 0 V in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out. The drawn columns take each device's drain and source as the extractor names them, so a device drawn with its ends the other way round moves its gate-source capacitance onto the drain's net.
+Each drawn block's nets at the typical corner, from `python3 -m lasdemod.capacitance` (make capacitance, commit 308cb09). Device capacitance is the sum of each device terminal's capacitance at the block's operating point (the model's intrinsic, overlap and junction capacitances, terminals that share a net counted once), on the schematic and on the extracted netlist, which carries the drawn junction areas. The wire columns are the extracted capacitors. The slicer sits at env = ref = 0.2 V and code 1000, the shifter at rf = 0 V in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out. The drawn columns take each device's drain and source as the extractor names them, so a device drawn with its ends the other way round moves its gate-source capacitance onto the drain's net.
 
 ## lasdemod_slicer
 
