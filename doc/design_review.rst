@@ -534,9 +534,3 @@ what they still miss stays in signoff/pending.
        trims 15.7 (12), bias and its fault 17.9 (10), in CPU minutes. make trim-rf is built
        outside CI and took 25 to 39 CPU minutes a sample on the schematic. Listed as ci_cpu and
        trim_through_pins.
-   * - 52
-     - ff with wcs passives, 1.3 V, 70 C, pattern 100001011100: one bit lost.
-     - major
-     - Slicer redrawn, a and b in one channel.
-     - Row crossing_errors in signoff/lasdemod_crossing.toml.
-     - Met, 0 errors.

@@ -77,14 +77,12 @@ def variant(kind, **params):
 class Device:
     """A transistor or tap in a row, with the net of each stripe and of its gate."""
 
-    def __init__(self, kind, nets, gate=None, sd_up=False, gate_up=True, away=(), gate_shift=0.0, **params):
+    def __init__(self, kind, nets, gate=None, sd_up=False, gate_up=True, **params):
         self.kind = kind
         self.nets = nets
         self.gate = gate
         self.sd_up = sd_up
         self.gate_up = gate_up
-        self.away = set(away)
-        self.gate_shift = gate_shift
         self.cell, self.active, self.stripes, self.fingers = variant(kind, **params)
         self.x = 0.0
         self.y = 0.0
@@ -102,16 +100,12 @@ class Device:
         return self.kind in ("pmos", "ntap1")
 
     def stripe_pins(self):
-        """(net, x, y, up) at the channel end of every source or drain stripe, or of a tap's metal."""
+        """(net, x, y) at the channel end of every source or drain stripe, or of a tap's metal."""
         if self.kind in ("ntap1", "ptap1"):
-            return [(self.nets[0], self.x + self.active.center().x,
-                     self.y + (self.height - 0.1 if self.sd_up else 0.1), self.sd_up)]
-        pins = []
-        for index, (left, bottom, right, top_edge) in enumerate(self.stripes):
-            net = self.nets[index % len(self.nets)]
-            up = self.sd_up != (net in self.away)
-            pins.append((net, self.x + (left + right) / 2, self.y + self.height if up else self.y, up))
-        return pins
+            return [(self.nets[0], self.x + self.active.center().x, self.y + (0.9 if self.sd_up else 0.1))]
+        y = self.y + self.height if self.sd_up else self.y
+        return [(self.nets[index % len(self.nets)], self.x + (left + right) / 2, y)
+                for index, (left, bottom, right, top_edge) in enumerate(self.stripes)]
 
     def gate_pin(self):
         if self.gate is None:
@@ -119,19 +113,7 @@ class Device:
         left = self.fingers[0][0]
         right = self.fingers[-1][2]
         y = self.y + self.height + 0.3 if self.gate_up else self.y - 0.3
-        return (self.gate, self.x + (left + right) / 2 + self.gate_shift, y)
-
-    def top_pins(self):
-        pins = [pin[:3] for pin in self.stripe_pins() if pin[3]]
-        if self.gate is not None and self.gate_up:
-            pins.append(self.gate_pin())
-        return pins
-
-    def bottom_pins(self):
-        pins = [pin[:3] for pin in self.stripe_pins() if not pin[3]]
-        if self.gate is not None and not self.gate_up:
-            pins.append(self.gate_pin())
-        return pins
+        return (self.gate, self.x + (left + right) / 2, y)
 
     def draw(self):
         if self.sd_up and self.kind not in ("ntap1", "ptap1"):
@@ -145,7 +127,7 @@ class Device:
         # join the fingers beyond the active area and contact them
         left = self.x + self.fingers[0][0]
         right = self.x + self.fingers[-1][2]
-        middle = (left + right) / 2 + self.gate_shift
+        middle = (left + right) / 2
         side = 1 if self.gate_up else -1
         edge = self.y + self.height if self.gate_up else self.y
         for finger in self.fingers:
@@ -159,8 +141,8 @@ def ntap(**options):
     return Device("ntap1", ["vdd"], w="1u", l="1u", **options)
 
 
-def ptap(l="1u", **options):
-    return Device("ptap1", ["vss"], w="1u", l=l, **options)
+def ptap(**options):
+    return Device("ptap1", ["vss"], w="1u", l="1u", **options)
 
 
 def pmos(left, gate, right, w, l, ng=1, **options):
@@ -174,79 +156,13 @@ def nmos(left, gate, right, w, l, ng=1, **options):
 FLIP = {"sd_up": True, "gate_up": False}
 LOW_GATE = {"gate_up": False}
 
-
-class SinkRow:
-    """The fold sinks ABBA between two dummies, each turned so that its drain is a stripe along its top."""
-
-    UNIT = 2.8
-    LENGTH = 4.68
-    GAP = 0.6
-    MARGIN = 0.6
-    kind = "sinks"
-    p_type = False
-    gate = None
-    gate_up = True
-    sd_up = True
-
-    def __init__(self, drains):
-        self.drains = drains
-        self.cell = variant("nmos", w="2.8u", l="4u", ng=1)[0]
-        self.width = 2 * self.MARGIN + len(drains) * self.UNIT + (len(drains) - 1) * self.GAP
-        self.height = self.LENGTH
-        self.x = 0.0
-        self.y = 0.0
-
-    def unit_x(self, index):
-        return self.x + self.MARGIN + index * (self.UNIT + self.GAP)
-
-    def gate_x(self):
-        return self.unit_x(len(self.drains) // 2) - self.GAP / 2
-
-    def top_pins(self):
-        """Each drain at the unit's left end, nearest the quad."""
-        return [(net, self.unit_x(index) + 0.3, self.y + self.height)
-                for index, net in enumerate(self.drains) if net != "vss"]
-
-    def bottom_pins(self):
-        pins = [("vss", self.unit_x(index) + self.UNIT / 2, self.y) for index in range(len(self.drains))]
-        return pins + [("vbn", self.gate_x(), self.y)]
-
-    def draw(self):
-        # place the units, sources down and drains up
-        for index in range(len(self.drains)):
-            left = self.unit_x(index)
-            top.insert(pya.DCellInstArray(self.cell.cell_index(),
-                                          pya.DTrans(pya.DTrans.R90, pya.DVector(left + self.UNIT, self.y))))
-
-        # join the gates of the four sinks in one poly sheet, contacted in the middle gap
-        for index in range(1, len(self.drains) - 2):
-            box("poly", self.unit_x(index) + self.UNIT, self.y + 0.34, self.unit_x(index + 1), self.y + 4.34)
-        middle = self.gate_x()
-        for y_contact in (0.7, 1.7, 2.7, 3.7):
-            contact(middle, self.y + y_contact)
-        box("metal1", middle - 0.1, self.y, middle + 0.1, self.y + 3.85)
-
-        # tie each dummy's gate and drain to its source by a strap on its outer side
-        for index, side in ((0, -1), (len(self.drains) - 1, 1)):
-            edge = self.unit_x(index) if side < 0 else self.unit_x(index) + self.UNIT
-            mid_y = self.y + self.height / 2
-            box("poly", edge, mid_y - 0.2, edge + side * 0.56, mid_y + 0.2)
-            contact(edge + side * 0.4, mid_y)
-            box("metal1", edge + side * 0.27, self.y + 0.07, edge + side * 0.53, self.y + 4.61)
-            for low, high in ((0.07, 0.23), (4.45, 4.61)):
-                box("metal1", edge - side * 0.3, self.y + low, edge + side * 0.53, self.y + high)
-
-
 # list the rows, bottom up
-# a and b run in one channel between the port row and the cascode row. The port stage and cascodes
-# keep their places for cmp and mirror, and the core stands right of them: the lower quad row and the
-# fold sinks below the channel, the upper quad row and the trim switches above it. Every terminal on
-# a or b faces the channel, and the other terminals of the core are sent to the far side.
-# Short p-taps, n-taps left out of the row heights, and the cascode row's supplies sent up keep the
-# core channel low, which shortens the stubs of cmp most of all. An n-tap may not be shorter than
-# 1 um for its buried layer, and it only rises into empty space above its row.
-port_part = [
-    ptap("0.5u"),
+# The port stage, hold inverter, kick pair and hysteresis switches sit in the lowest row. Its gates
+# meet the cascodes and mirror of the row above in one channel, so cmp and mirror stay in that
+# channel. The hysteresis switches are drawn upside down, which brings their gates down to decision
+# and hold.
+port_row = [
+    ptap(),
     nmos("vss", "cmp", "decision", "0.15u", "0.13u"),
     nmos("hold", "cmp", "hold", "0.3u", "0.13u"),
     pmos("hold", "cmp", "hold", "0.3u", "0.13u"),
@@ -256,66 +172,83 @@ port_part = [
     pmos("hsrc", "decision", "a", "0.3u", "0.13u", **FLIP),
     pmos("hsrc", "hold", "b", "0.3u", "0.13u", **FLIP),
     nmos("vss", "decision", "hold", "0.15u", "0.13u"),
+    ptap(),
 ]
 
-cascode_part = [
-    ptap("0.5u", sd_up=True),
+cascode_row = [
+    ptap(),
     nmos("b", "vcn", "mirror", "0.5u", "0.5u"),
-    pmos("vdd", "mirror", "mirror", "0.5u", "1u", away={"vdd"}, **LOW_GATE),
-    ntap(sd_up=True),
-    pmos("vdd", "mirror", "cmp", "0.5u", "1u", away={"vdd"}, **LOW_GATE),
+    pmos("vdd", "mirror", "mirror", "0.5u", "1u", **LOW_GATE),
+    ntap(),
+    pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
     nmos("a", "vcn", "cmp", "0.5u", "0.5u"),
-    ntap(sd_up=True),
-    pmos("vdd", "vbp", "hsrc", "0.5u", "8u", away={"vdd"}),
+    pmos("vdd", "vbp", "hsrc", "0.5u", "8u"),
+    ntap(),
 ]
 
-
-# draw the input quad with M1 (env) and M2 (ref) on the diagonals, drains in the middle
-# The sources go to the far side of each quad row, and the dummies tie all their terminals there.
-def pair_half(gate, drain, **options):
-    return pmos("tail", gate, drain, "4u", "0.15u", 2, away={"tail"}, **options)
-
-
-def pair_dummy(**options):
-    return pmos("vdd", "vdd", "vdd", "4u", "0.15u", 2, away={"vdd"}, **options)
-
-
-quad_lower = [pair_dummy(**FLIP), pair_half("env", "a", **FLIP), pair_half("ref", "b", **FLIP), pair_dummy(**FLIP)]
-quad_upper = [pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy()]
-
-# The fold sinks go ABBA between dummies. Every sink keeps its drain where the extractor names the
-# drain, so that its large gate-source capacitance is read on vss and not on a or b.
-sinks = SinkRow(["vss", "a", "b", "b", "a", "vss"])
-core_lower = [*quad_lower, ntap(), ptap(), sinks, ptap()]
-
-# Each trim switch has its gate contact beside the drain, which lets its source pass up to the DAC.
-trim_switches = [device for bit in (3, 2, 1, 0) for device in (
-    pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u", away={f"d{bit}"}, gate_shift=0.45),
-    pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u", away={f"d{bit}"}, gate_shift=0.45))]
-core_upper = [ntap(sd_up=True), *quad_upper, *trim_switches, ntap(sd_up=True)]
-
-trim_row = [
+# The fold sinks go ABBA between dummies, with the trim inverters' NMOS and the vcn diode at the left.
+# Every sink keeps its drain on the right, where the extractor names the drain, so that its large
+# gate-source capacitance is read on vss and not on a or b.
+fold_row = [
     ptap(),
     *[nmos("vss", f"trim{bit}", f"bar{bit}", "0.15u", "0.13u") for bit in range(4)],
     ptap(),
-    nmos("vss", "vcn", "vcn", "0.15u", "24u", away={"vss"}, **LOW_GATE),
+    nmos("vss", "vcn", "vcn", "0.15u", "16u", **LOW_GATE),
     ptap(),
+    nmos("vss", "vss", "vss", "2.8u", "4u"),
+    nmos("vss", "vbn", "a", "2.8u", "4u"),
+    nmos("vss", "vbn", "b", "2.8u", "4u"),
+    nmos("vss", "vbn", "b", "2.8u", "4u"),
+    nmos("vss", "vbn", "a", "2.8u", "4u"),
+    nmos("vss", "vss", "vss", "2.8u", "4u"),
+    ptap(),
+]
+
+switch_row = [
     ntap(),
     *[pmos("vdd", f"trim{bit}", f"bar{bit}", "0.3u", "0.13u") for bit in range(4)],
+    ntap(),
+    *[device for bit in (3, 2, 1, 0) for device in (
+        pmos(f"d{bit}", f"bar{bit}", "a", "0.3u", "0.13u"),
+        pmos(f"d{bit}", f"trim{bit}", "b", "0.3u", "0.13u"))],
     ntap(),
     pmos("vdd", "vbp", "vcn", "1u", "4u"),
     ntap(),
 ]
 
 
-def space(devices, gap=0.8):
-    """Set the devices side by side from x = 0, wider where the well type changes."""
+# draw the input quad with M1 (env) and M2 (ref) on the diagonals, drains in the middle
+def pair_half(gate, drain):
+    return pmos("tail", gate, drain, "4u", "0.15u", 2)
+
+
+def pair_dummy():
+    return pmos("vdd", "vdd", "vdd", "4u", "0.15u", 2)
+
+
+quad_lower = [ntap(), pair_dummy(), pair_half("env", "a"), pair_half("ref", "b"), pair_dummy(), ntap()]
+quad_upper = [ntap(), pair_dummy(), pair_half("ref", "b"), pair_half("env", "a"), pair_dummy(), ntap()]
+rows = [port_row, cascode_row, fold_row, switch_row, quad_lower, quad_upper]
+
+# space the devices along each row, wider where the well type changes
+for row in rows:
     x = 0.0
-    for index, device in enumerate(devices):
-        if index and device.p_type != devices[index - 1].p_type:
+    gap = 0.7 if row is switch_row else 0.8
+    for index, device in enumerate(row):
+        if index and device.p_type != row[index - 1].p_type:
             x += 1.0 - gap
+        elif index and device.width > 4 and row[index - 1].width > 4:
+            x += 0.3 - gap
         device.x = x
         x += device.width + gap
+
+# centre the fold and switch rows under the quad drains
+core_x = sum(pin[1] for device in quad_lower for pin in device.stripe_pins() if pin[0] in "ab") / 2
+for row in (fold_row, switch_row):
+    pins = [pin[1] for device in row for pin in device.stripe_pins() if pin[0] in ("a", "b")]
+    shift = round((core_x - sum(pins) / len(pins)) / 0.01) * 0.01
+    for device in row:
+        device.x += shift
 
 
 def shift_row(row, shift):
@@ -324,40 +257,43 @@ def shift_row(row, shift):
         device.x += shift
 
 
-# space the parts, and start the cmp gates below the mirror's cmp drain
-space(cascode_part)
-space(port_part)
-mirror_pmos = cascode_part[4]
-cmp_drain = [pin[1] for pin in mirror_pmos.stripe_pins() if pin[0] == "cmp"][0]
-shift_row(port_part, cmp_drain - 0.15 - port_part[1].x)
-# Move the trim row 3.4 um right, which keeps its stubs off those of the rows below.
-space(trim_row)
-shift_row(trim_row, 3.4)
+# centre the cascodes under the quad, and start the cmp gates below the mirror's cmp drain
+cascodes = [device for device in cascode_row if device.gate == "vcn"]
+shift_row(cascode_row, core_x - (cascodes[0].x + cascodes[1].x + cascodes[1].width) / 2)
+cmp_drain = [pin[1] for pin in cascode_row[4].stripe_pins() if pin[0] == "cmp"][0]
+shift_row(port_row, cmp_drain - 0.15 - port_row[1].x)
 
-# set the core right of both parts, the two quad rows one above the other
-space(core_lower)
-space(core_upper)
-# Shift the upper quad row by half a micron, which parts the drains of a and b that face each other
-# across the core channel. Both halves of each pair move alike, so the centroids still coincide.
-shift_row(core_upper, quad_lower[0].x - quad_upper[0].x + 0.5)
-shift = max(max(device.x + device.width for device in port_part) + 1.0 - core_lower[0].x,
-            max(device.x + device.width for device in cascode_part) + 1.3 - core_upper[0].x)
-shift_row(core_lower + core_upper, shift)
 
-core = core_lower + core_upper
-port_row = core_lower + port_part
-cascode_row = core_upper + cascode_part
-rows = [port_row, cascode_row, trim_row]
+# join the upper quad's drains straight to the straps of a and b, which leaves its channel free of them
+def direct(device, pin):
+    return device in quad_upper and pin[0] in ("a", "b")
+
+
+# Set each strap 1.1 um outside its drain, off the lower row's drain of the other net.
+strap_x = {pin[0]: pin[1] + (1.1 if pin[1] > core_x else -1.1)
+           for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)}
 
 
 # collect the pins of each channel
 # Channel k lies under row k. Pins from the row below come first, then those from the row above.
 def pins_below(row):
-    return [pin for device in row for pin in device.top_pins()]
+    pins = []
+    for device in row:
+        if device.gate is not None and device.gate_up:
+            pins.append(device.gate_pin())
+        if device.sd_up:
+            pins += device.stripe_pins()
+    return pins
 
 
 def pins_above(row):
-    return [pin for device in row for pin in device.bottom_pins()]
+    pins = []
+    for device in row:
+        if not device.sd_up:
+            pins += [pin for pin in device.stripe_pins() if not direct(device, pin)]
+        if device.gate is not None and not device.gate_up:
+            pins.append(device.gate_pin())
+    return pins
 
 
 channels = []
@@ -367,11 +303,8 @@ for index in range(len(rows) + 1):
     channels.append({"below": below, "above": above})
 
 # Keep swinging nets off neighbouring tracks. The lowest channel puts both supplies between
-# decision and hold and the core's own nets below decision, and the core channel leaves a spare
-# track between decision and cmp.
-ORDER = {0: ["tail", "env", "ref", "vbn", "decision", "vss", "vdd", "hold"],
-         1: ["decision", "cmp", "a", "b", "hsrc", "mirror"]}
-THIN = {"a", "b"}
+# decision and hold, and the next one leaves a spare track between decision and cmp.
+ORDER = {0: ["decision", "vss", "vdd", "hold"], 1: ["decision", "cmp", "a", "b", "hsrc", "vdd", "vss", "mirror"]}
 
 
 def arrange(nets):
@@ -413,21 +346,12 @@ for index, channel in enumerate(channels):
         previous = net
         y += PITCH
     if index < len(rows):
-        parts = [device for device in rows[index] if device not in core and device.kind != "ntap1"]
-        low_gates = any(device.gate is not None and not device.gate_up for device in parts)
         for device in rows[index]:
-            device.y = y + (0.3 if low_gates else 0.0)
-        y += max(device.height for device in parts) + 0.95
-        if low_gates:
+            device.y = y + (0.3 if any(not device.gate_up for device in rows[index]) else 0.0)
+        y += max(device.height for device in rows[index]) + 0.95
+        if any(device.gate is not None and not device.gate_up for device in rows[index]):
             y += 0.6
 channel_top = y
-
-# hang the core devices on the tracks of a and b, which leaves their stubs short
-# Only a and b run in the core channel where the core stands, so its devices may reach into it.
-for device in core_lower:
-    device.y = channels[1]["y"]["a"] - 0.5 - device.height
-for device in core_upper:
-    device.y = channels[1]["y"]["b"] + 0.5
 
 # list the pins of every track, now that the rows have their heights
 for index, channel in enumerate(channels):
@@ -441,14 +365,6 @@ for row in rows:
     for device in row:
         device.draw()
 
-# check that no two stubs of different nets meet
-for channel in channels:
-    spans = [(net, x, sorted((channel["y"][net], y_pin))) for net, x, y_pin in channel["below"] + channel["above"]]
-    for index, (net, x, (low, high)) in enumerate(spans):
-        for other, x_other, (low_other, high_other) in spans[index + 1:]:
-            if net != other and abs(x - x_other) < 0.5 and low < high_other + 0.3 and low_other < high + 0.3:
-                raise RuntimeError(f"stubs of {net} and {other} meet at x = {x:.2f} and {x_other:.2f}")
-
 # run every pin to its track
 # Where a pin from below meets one from above on the same track, they share one via, joined in Metal1.
 for channel in channels:
@@ -457,7 +373,7 @@ for channel in channels:
         y_track = channel["y"][net]
         reach = 0.1 if (net, x, y_pin) in channel["above"] else -0.1
         box("metal1", x - STUB / 2, y_track, x + STUB / 2, y_pin + reach)
-        near = [x_via for x_via, y_via in vias if y_via == y_track and abs(x_via - x) < 0.6]
+        near = [x_via for x_via, y_via in vias if y_via == y_track and abs(x_via - x) < 0.45]
         if near:
             box("metal1", min(x, near[0]) - PAD / 2, y_track - PAD / 2, max(x, near[0]) + PAD / 2, y_track + PAD / 2)
         else:
@@ -472,13 +388,12 @@ DAC_ORDER = ["d3", "d2", "d3", "d1", "d3", "d2", "d3", "d0", "b",
 trunks = {}
 
 
-def add_trunk(net, x, ends=(), line=None):
-    """A Metal3 trunk at x over ends, to every track of its net or only to the one at the height line."""
-    trunks.setdefault(net, []).append((x, tuple(ends), line))
+def add_trunk(net, x, y_top):
+    trunks.setdefault(net, []).append((x, y_top))
 
 
-def column(x0, y0, drains, w, l, pitch, drain_x, lines):
-    """Units of one gate net (vbp) between two dummies tied to vdd. Returns the column's extent."""
+def column(x0, y0, drains, w, l, pitch, drain_x):
+    """Units of one gate net (vbp) between two dummies tied to vdd. Returns the column's top."""
     cell, active, stripes, fingers = variant("pmos", w=w, l=l, ng=1)
     height = active.height()
     length = active.width()
@@ -502,7 +417,7 @@ def column(x0, y0, drains, w, l, pitch, drain_x, lines):
             contact_x += 1.0
         stack(gate_x, middle)
     box("metal3", gate_x - 0.15, places[1], gate_x + 0.15, places[-2] + height)
-    add_trunk("vbp", gate_x, (places[1], places[-2] + height), lines["vbp"])
+    add_trunk("vbp", gate_x, places[-2] + height)
 
     # tie each dummy's gate, source and drain to vdd by a strap on its outer side
     for place, side in ((places[0], -1), (places[-1], 1)):
@@ -534,87 +449,74 @@ def column(x0, y0, drains, w, l, pitch, drain_x, lines):
         middle = place + height + (pitch - height) / 2 if place != places[-2] else place - (pitch - height) / 2
         stack(source_x, middle)
     box("metal3", source_x - 0.15, places[0], source_x + 0.15, places[-1] + height)
-    add_trunk("vdd", source_x, (places[0], places[-1] + height), lines["vdd"])
+    add_trunk("vdd", source_x, places[-1] + height)
 
     # run the drains to their trunks
-    ends = {}
     for place, net in zip(places[1:-1], drains):
         x = drain_x[net]
         box("metal1", drain_left, place + height / 2 - 0.15, x + 0.15, place + height / 2 + 0.15)
         stack(x, place + height / 2)
-        ends.setdefault(net, []).append(place + height / 2)
     for net, x in drain_x.items():
-        add_trunk(net, x, ends[net])
-    return places[0] - 2.2, places[-1] + height + 2.4
+        add_trunk(net, x, places[-2] + height)
+    return places[-1] + height + 2.4
 
 
-# set the DAC column left of the port trunks, with DB level with the core channel's track of b
-# Then b reaches the DAC by one line under the trunks instead of a trunk over the whole block.
-device_left = min(device.x for row in rows for device in row)
-left_trunk_room = 8
-b_x = device_left - 0.8
-left_edge = device_left - 1.6
-dac_right = left_edge - PITCH * (left_trunk_room - 1) - 0.8
-dac_drain_x = {"b": b_x, **{f"d{bit}": dac_right - PITCH * (3 - bit) for bit in range(4)}}
-dac_x = dac_drain_x["d0"] - 1.2 - 17.3
-b_y = channels[1]["y"]["b"]
-dac_y = b_y - 0.15 - 0.9 * (DAC_ORDER.index("b") + 1)
-dac_lines = {"vdd": dac_y - 2.6, "vbp": dac_y - 3.3}
-dac_bottom, dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x, dac_lines)
-trunks["b"].clear()
-box("metal3", b_x - 0.15, b_y - 0.25, b_x + 0.15, b_y + 0.25)
-for index, (net, y_track, xs) in enumerate(tracks):
-    if net == "b" and y_track == b_y:
-        tracks[index] = (net, y_track, xs + [b_x])
-
-# put the tail column above the quad
-tail_lines = {"vdd": channel_top + 0.5, "vbp": channel_top + 1.2}
-tail_x = quad_upper[1].x - 4.0
-tail_bottom, tail_top = column(tail_x, channel_top + 2.2, ["tail"] * 6, "1u", "4u", 1.6,
-                               {"tail": tail_x + 5.3}, tail_lines)
+# put the DAC drains right above the core, b first and the bit nets past a gap
+dac_y = channel_top + 2.2
+dac_x = max(strap_x.values()) + 1.2 - 17.3
+dac_drain_x = {"b": dac_x + 17.3, **{f"d{bit}": dac_x + 18.5 + PITCH * bit for bit in range(4)}}
+dac_top = column(dac_x, dac_y, DAC_ORDER, "0.3u", "16u", 0.9, dac_drain_x)
+tail_x = dac_drain_x["d3"] + 1.5
+tail_top = column(tail_x, dac_y, ["tail"] * 6, "1u", "4u", 1.6, {"tail": tail_x + 5.3})
 block_top = max(dac_top, tail_top)
 
-# join the columns' vdd and vbp to the left trunks by lines beside the columns
-for lines in (dac_lines, tail_lines):
-    for net, y_line in lines.items():
-        tracks.append((net, y_line, []))
+# join the columns' vdd and vbp to the left trunks by lines under the columns
+# These lines are the highest tracks of the two nets, so the column trunks stop there.
+tracks.append(("vdd", channel_top + 0.5, []))
+tracks.append(("vbp", channel_top + 1.2, []))
 
-# join decision's two tracks at the hold inverter's PMOS, and label it below them
-decision_x = port_part[6].gate_pin()[1]
-add_trunk("decision", decision_x)
+# join each of a and b by one strap through its own tracks, up to the upper quad's drain
+for net, x in strap_x.items():
+    add_trunk(net, x, None)
+# The two drain vias sit at different heights, so that the line of one passes the other's drain.
+for net, x, y_pin in [pin for device in quad_upper for pin in device.stripe_pins() if direct(device, pin)]:
+    y_via = y_pin + (0.5 if net == "a" else 1.3)
+    via1(x, y_via)
+    box("metal2", x - 0.15, y_via - 0.25, x + 0.15, y_via + 0.25)
+    tracks.append((net, y_via, [x]))
 
-# give env, ref and vbn trunks on the right, which keeps their tracks out of the port row's channel
-right_edge = max(device.x + device.width for row in rows for device in row)
-RIGHT = ["vbn", "env", "ref"]
-for index, net in enumerate(RIGHT):
-    add_trunk(net, right_edge + 1.0 + PITCH * index)
+# join decision's two tracks at the hold inverter's PMOS, and end it at the cell's lower edge there
+decision_x = port_row[6].gate_pin()[1]
+add_trunk("decision", decision_x, None)
 
 # give a trunk on the left to every other port and every static net on more than one track
-# vdd and vbp go nearest, for the lines beside the columns, then vss.
+# vdd and vbp go nearest, for their lines under the columns, then env and ref with vss between them.
 track_count = {}
 for net, y_track, xs in tracks:
     track_count[net] = track_count.get(net, 0) + 1
-nearest = ["vdd", "vbp", "vss"]
+nearest = ["vdd", "vbp", "env", "vss", "ref", "vbn", "vcn"]
 left_nets = [net for net in dict.fromkeys(nearest + [net for net, _, _ in tracks] + PORTS)
-             if net not in THIN and net != "decision" and net not in RIGHT
+             if net not in strap_x and net != "decision"
              and (net in PORTS or net in nearest or (track_count.get(net, 0) > 1 and net not in trunks))]
 for net in ("cmp", "mirror", "hold", "hsrc"):
     assert track_count[net] == 1 and net not in left_nets, net
-assert len(left_nets) <= left_trunk_room, left_nets
+left_edge = min(min(device.x for row in rows for device in row) - 1.0, dac_x - 0.45)
 for index, net in enumerate(left_nets):
-    add_trunk(net, left_edge - PITCH * index)
+    add_trunk(net, left_edge - PITCH * index, None)
 
 
-def reaches(line, y_track):
-    """Whether a trunk meets the track at y_track."""
-    return line is None or abs(y_track - line) < 1e-6
+def reaches(net, x, y_top, y_track):
+    """Whether the trunk at x meets the track at y_track."""
+    if y_top is None or (net not in left_nets and net not in strap_x):
+        return True
+    return y_track == max(y for name, y, _ in tracks if name == net)
 
 
 # run the tracks from their pins to every trunk that they meet
 for net, y_track, xs in tracks:
-    places = [x for x, ends, line in trunks.get(net, []) if reaches(line, y_track)]
+    places = [x for x, y_top in trunks.get(net, []) if reaches(net, x, y_top, y_track)]
     ends = xs + places
-    half = 0.1 if net in THIN else 0.15
+    half = 0.1 if net in strap_x else 0.15
     box("metal2", min(ends) - 0.15, y_track - half, max(ends) + 0.15, y_track + half)
 
     # fill between close pads on a narrow track, which would leave a notch
@@ -625,28 +527,22 @@ for net, y_track, xs in tracks:
     for x in places:
         via2(x, y_track)
 
-# run the trunks, and label each port at the lower end of its own trunk
+# run the trunks, and label the ports at the lower end of their left trunks
 for net, places in trunks.items():
-    for x, ends, line in places:
-        heights = [y_track for name, y_track, _ in tracks if name == net and reaches(line, y_track)] + list(ends)
+    for x, y_top in places:
+        heights = [y_track for name, y_track, _ in tracks if name == net and reaches(net, x, y_top, y_track)]
         low = min(heights)
-        high = max(heights)
-        if not ends and net in PORTS:
+        high = max(heights) if y_top is None else y_top
+        if y_top is None and net in PORTS:
             low -= 0.6
-        half = 0.1 if net in THIN else 0.15
+        half = 0.1 if net in strap_x else 0.15
         box("metal3", x - half, low - 0.15, x + half, max(high, low + 0.6))
-
-        # fill between a column's pad and a track's pad that nearly meet on the trunk
-        for y_end in ends:
-            for y_track in heights[:len(heights) - len(ends)]:
-                if 0 < abs(y_track - y_end) < 0.8:
-                    box("metal2", x - 0.15, min(y_track, y_end), x + 0.15, max(y_track, y_end))
-        if not ends and net in PORTS:
+        if y_top is None and net in PORTS:
             box("metal3_pin", x - 0.15, low - 0.15, x + 0.15, low + 0.45)
             top.shapes(layer["metal3_text"]).insert(pya.DText(net, x, low + 0.15))
 
-# cover each run of PMOS and n-taps in a row with one n-well
-for row in rows:
+# cover each run of PMOS and n-taps in the two lower rows with one n-well
+for row in (port_row, cascode_row):
     runs = []
     for index, device in enumerate(row):
         if device.p_type:
@@ -658,13 +554,10 @@ for row in rows:
         box("nwell", run[0].x - 0.31, min(device.y for device in run) - 0.31,
             run[-1].x + run[-1].width + 0.31, max(device.y + device.height for device in run) + 0.31)
 
-# cover each column with an n-well
-box("nwell", dac_x - 1.0, dac_bottom + 0.1, dac_x + 17.9, dac_top)
-box("nwell", tail_x - 1.0, tail_bottom + 0.1, tail_x + 6.0, tail_top)
+# cover the switch row, the quad and the columns with one n-well
+right_edge = max(device.x + device.width for row in rows for device in row)
+box("nwell", min(left_edge + 0.5, dac_x - 1.0), switch_row[0].y - 1.2, max(right_edge + 1.0, tail_x + 6.0), block_top)
 
 # write the cell
 layout.write(output)
-spans = {net: max(x for name, _, xs in tracks if name == net for x in xs)
-         - min(x for name, _, xs in tracks if name == net for x in xs) for net in THIN}
-print(f"layout: {output}, {len(left_nets)} port and shared trunks, tracks of a and b "
-      f"{spans['a']:.1f} and {spans['b']:.1f} um long, top at {block_top:.2f} um")
+print(f"layout: {output}, {len(left_nets)} port and shared trunks, top at {block_top:.2f} um")

@@ -21,11 +21,10 @@ XMS2A b vbn vss vss sg13_lv_nmos w=2.8u l=4u
 XMS2B b vbn vss vss sg13_lv_nmos w=2.8u l=4u
 
 * cascode bias
-* One unit into a long diode sets vcn, which holds a and b at 0.08 to 0.19 V over the corners.
-* Below that the fold sinks leave saturation when cold, and their drain voltages then move
-* the trimmed offset with temperature. Higher would cost the pair its low end of the window.
+* One unit into a long diode sets vcn, which holds a and b near 0.1 V, low enough for the
+* pair at -0.25 V and high enough to keep the fold sinks saturated.
 XMCP vcn vbp vdd vdd sg13_lv_pmos w=1u l=4u
-XMCN vcn vcn vss vss sg13_lv_nmos w=0.15u l=24u    ; 16u left the sinks at 68 mV, cold
+XMCN vcn vcn vss vss sg13_lv_nmos w=0.15u l=16u
 
 * cascodes and mirror
 XMC1 cmp vcn a vss sg13_lv_nmos w=0.5u l=0.5u

@@ -1,38 +1,38 @@
 # Capacitance per net
 
-Each drawn block's nets at the typical corner, from `python3 -m lasdemod.capacitance` (make capacitance, commit 308cb09). Device capacitance is the sum of each device terminal's capacitance at the block's operating point (the model's intrinsic, overlap and junction capacitances, terminals that share a net counted once), on the schematic and on the extracted netlist, which carries the drawn junction areas. The wire columns are the extracted capacitors. The slicer sits at env = ref = 0.2 V and code 1000, the shifter at rf = 0 V in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out. The drawn columns take each device's drain and source as the extractor names them, so a device drawn with its ends the other way round moves its gate-source capacitance onto the drain's net.
+Each drawn block's nets at the typical corner, from `python3 -m lasdemod.capacitance` (make capacitance, commit 3102a03). Device capacitance is the sum of each device terminal's capacitance at the block's operating point (the model's intrinsic, overlap and junction capacitances, terminals that share a net counted once), on the schematic and on the extracted netlist, which carries the drawn junction areas. The wire columns are the extracted capacitors. The slicer sits at env = ref = 0.2 V and code 1000, the shifter at rf = 0 V in the fast range. Designed capacitors (cap_cmim) and resistor bodies are left out. The drawn columns take each device's drain and source as the extractor names them, so a device drawn with its ends the other way round moves its gate-source capacitance onto the drain's net.
 
 ## lasdemod_slicer
 
 | Net | Schematic devices, fF | Drawn devices, fF | Wire to ground, fF | Wire to other nets, fF | Extracted total, fF | Budget, fF | Largest coupling |
 |---|---|---|---|---|---|---|---|
-| a | 12.9 | 12.0 | 2.3 | 6.1 | 20.4 | 12 | b 2.4, tail 0.9 |
-| b | 12.4 | 11.5 | 3.2 | 6.8 | 21.5 | 12 | a 2.4, tail 0.9 |
-| cmp | 2.0 | 1.6 | 1.5 | 1.2 | 4.3 | 8 | a 0.6, vdd 0.3 |
-| hold | 1.8 | 3.4 | 0.8 | 2.9 | 7.1 | 6 | vdd 2.4, decision 0.3 |
-| mirror | 6.3 | 5.7 | 0.6 | 0.9 | 7.3 | 6 | vdd 0.5, b 0.3 |
-| bar0 | 0.3 | 0.6 | 6.5 | 8.7 | 15.8 |  | bar1 5.9, d0 1.1 |
-| bar1 | 0.3 | 0.6 | 1.3 | 13.9 | 15.8 |  | bar0 5.9, bar2 5.6 |
-| bar2 | 0.3 | 0.6 | 1.5 | 13.4 | 15.5 |  | bar3 5.6, bar1 5.6 |
-| bar3 | 0.3 | 0.6 | 1.4 | 13.9 | 15.9 |  | vdd 6.8, bar2 5.6 |
-| d0 | 0.7 | 0.6 | 1.5 | 20.7 | 22.9 |  | trim0 8.6, trim1 7.9 |
-| d1 | 1.0 | 0.8 | 1.3 | 21.6 | 23.8 |  | trim1 7.9, trim2 7.3 |
-| d2 | 1.4 | 1.2 | 1.5 | 21.6 | 24.3 |  | trim2 7.3, trim3 6.6 |
-| d3 | 2.4 | 2.0 | 3.2 | 14.9 | 20.2 |  | trim3 6.6, d2 3.7 |
-| hsrc | 0.9 | 0.7 | 0.7 | 1.9 | 3.4 |  | b 0.8, a 0.7 |
-| tail | 16.9 | 13.2 | 3.9 | 10.1 | 27.2 |  | env 2.5, ref 2.2 |
-| vcn | 22.1 | 21.7 | 13.4 | 3.6 | 38.7 |  | vdd 1.0, trim0 0.8 |
-| decision (port) | 1.0 | 0.9 | 3.5 | 1.3 | 5.7 |  | vdd 0.7, hold 0.3 |
-| env (port) | 8.2 | 6.4 | 3.6 | 10.1 | 20.1 |  | ref 5.3, tail 2.5 |
-| ref (port) | 8.2 | 6.4 | 3.2 | 11.0 | 20.6 |  | env 5.3, tail 2.2 |
-| trim0 (port) | 0.3 | 0.7 | 3.1 | 24.3 | 28.1 |  | trim1 8.8, d0 8.6 |
-| trim1 (port) | 0.3 | 0.7 | 1.9 | 34.9 | 37.4 |  | trim2 9.2, trim0 8.8 |
-| trim2 (port) | 0.3 | 0.7 | 1.9 | 34.5 | 37.0 |  | trim3 9.7, trim1 9.2 |
-| trim3 (port) | 0.3 | 0.6 | 6.8 | 25.7 | 33.1 |  | trim2 9.7, d2 6.6 |
-| vbn (port) | 160.1 | 156.6 | 7.3 | 2.9 | 166.8 |  | ref 2.1, a 0.4 |
-| vbp (port) | 590.0 | 584.8 | 13.5 | 54.3 | 652.6 |  | vdd 47.5, trim0 3.4 |
+| a | 14.6 | 13.7 | 5.5 | 11.0 | 30.2 | 12 | vdd 2.8, tail 1.6 |
+| b | 13.6 | 12.7 | 4.5 | 11.9 | 29.0 | 12 | vdd 4.4, a 1.3 |
+| cmp | 2.0 | 1.6 | 1.7 | 1.5 | 4.8 | 8 | a 0.7, vdd 0.5 |
+| hold | 1.8 | 4.0 | 1.1 | 2.0 | 7.1 | 6 | vdd 1.5, decision 0.3 |
+| mirror | 6.2 | 5.7 | 0.5 | 1.4 | 7.6 | 6 | vdd 1.0, b 0.1 |
+| bar0 | 0.3 | 0.6 | 2.1 | 39.2 | 41.9 |  | bar1 19.2, vbp 8.1 |
+| bar1 | 0.3 | 0.6 | 1.7 | 40.8 | 43.1 |  | bar2 19.3, bar0 19.2 |
+| bar2 | 0.3 | 0.6 | 1.7 | 40.9 | 43.2 |  | bar3 19.4, bar1 19.3 |
+| bar3 | 0.3 | 0.6 | 3.1 | 31.8 | 35.5 |  | bar2 19.4, trim3 7.6 |
+| d0 | 0.7 | 0.6 | 0.4 | 10.2 | 11.1 |  | d1 6.5, b 1.2 |
+| d1 | 1.0 | 0.8 | 0.4 | 16.2 | 17.5 |  | d2 7.2, d0 6.5 |
+| d2 | 1.4 | 1.2 | 0.6 | 18.7 | 20.4 |  | d3 9.3, d1 7.2 |
+| d3 | 2.4 | 2.0 | 1.2 | 14.9 | 18.1 |  | d2 9.3, vdd 3.2 |
+| hsrc | 0.9 | 0.7 | 0.7 | 2.2 | 3.7 |  | b 0.8, a 0.7 |
+| tail | 16.9 | 13.1 | 0.6 | 11.6 | 25.3 |  | vdd 5.7, vbp 2.4 |
+| vcn | 15.4 | 14.9 | 9.3 | 17.1 | 41.4 |  | vbp 8.3, bar0 3.8 |
+| decision (port) | 1.0 | 0.9 | 3.7 | 1.2 | 5.8 |  | vdd 0.6, hold 0.3 |
+| env (port) | 8.2 | 6.4 | 0.3 | 13.0 | 19.7 |  | vdd 6.5, ref 4.9 |
+| ref (port) | 8.2 | 6.4 | 0.5 | 22.1 | 29.0 |  | vdd 16.8, env 4.9 |
+| trim0 (port) | 0.3 | 0.7 | 1.2 | 17.9 | 19.8 |  | trim1 12.3, vdd 2.4 |
+| trim1 (port) | 0.3 | 0.7 | 0.8 | 26.3 | 27.8 |  | trim0 12.3, trim2 12.3 |
+| trim2 (port) | 0.3 | 0.7 | 0.9 | 26.3 | 27.9 |  | trim3 12.3, trim1 12.3 |
+| trim3 (port) | 0.3 | 0.6 | 3.2 | 21.6 | 25.5 |  | trim2 12.3, bar3 7.6 |
+| vbn (port) | 162.4 | 158.8 | 17.8 | 7.3 | 183.9 |  | bar0 5.8, b 0.5 |
+| vbp (port) | 590.0 | 584.8 | 4.7 | 72.9 | 662.3 |  | vdd 50.8, vcn 8.3 |
 
-Over budget: a 20.4 fF against 12 fF, b 21.5 fF against 12 fF, hold 7.1 fF against 6 fF, mirror 7.3 fF against 6 fF.
+Over budget: a 30.2 fF against 12 fF, b 29.0 fF against 12 fF, hold 7.1 fF against 6 fF, mirror 7.6 fF against 6 fF.
 
 ## lasdemod_shifter
 

@@ -493,36 +493,10 @@ stripe the drain and a long device's gate-source capacitance then lands on the n
 source. Moving the trim inverters into the port row (hold 10.7 fF) and a two-finger kick (hold
 7.9 fF) made things worse and were reverted.
 
-**Drawn delay.** The second layout doubled the delay (68.4 ns at the slow corner against 37.0 on
-the schematic). a and b carried about 30 fF against 14 fF of devices, because their straps crossed
-the cascode, fold and switch rows to reach the quad. Removing one net's extracted wire capacitors
-at a time from a delay-only copy of the slicer bench (slow corner, 20 mV, scratch decks not kept)
-showed where the time goes: 68.0 ns with every capacitor, 57.9 ns without those on a and b (about
-33 fF), 42.6 ns without those on cmp (3.3 fF) and 35.5 ns without both, against 36.7 ns on the
-schematic. cmp, which swings rail to rail on the input current, costs about 7 ns for each
-femtofarad, and a and b about 0.4 ns.
-
-**Bit lost at the crossing of ff transistors and wcs passives.** At ff, 1.3 V and 70 C with wcs
-passives, chain_fast on 100001011100 lost the third bit (min_chip_ns 44.9, `signoff sim
-signoff/lasdemod_crossing.toml chain_fast` on the second layout). Its first counted carrier-high
-chip follows a single low chip, so ref, which sits at env's carrier level through the lead-in and
-moves slowest with wcs passives, stood only about 15 mV from env, and the drawn slicer's delay at
-that overdrive took most of the chip. The same run with the schematic slicer decoded (82.5 ns),
-as it did with 4 and 8 fF of estimated wire on a and b (79.8 and 77.1 ns). With the extracted
-capacitors of cmp removed it gave 67.6 ns, and with those of a and b removed 74.2 ns. The third
-layout puts everything on a and b into one channel, which takes their wire from about 16 to
-8 to 10 fF and brings cmp to 4.3 fF. The crossing now decodes with min_chip_ns 61.4 (same command, commit 440a458), and the
-crossing row stays in its own configuration.
-
-**Trimmed offset moved with temperature.** On the third layout, sample 25 of the slicer
-configuration's trim chose code 1001 with +0.25 mV at typical but read +4.25 mV at 0 C and 1.1 V
-and -2.25 mV at 70 C and 1.3 V, so trimmed_offset failed (`signoff run
-signoff/lasdemod_slicer.toml`). No code holds that sample within 4 mV at all three points. At the
-operating point a and b sat at 68 and 78 mV at 0 C against a saturation voltage of about 103 mV
-in the fold sinks, so the sinks' currents followed their drain voltages and the offset followed
-temperature. A longer vcn diode (XMCN 24 um, was 16) lifts a and b by 20 to 40 mV, and the same
-run then gave -2.0 to +2.0 mV over the 30 samples, with 32 um giving -2.0 to +2.25. It costs the
-fast corner's window at -0.25 V, where the slicer no longer switches (listed as slicer_window).
+**Drawn delay.** The second layout still doubles the delay (68.4 ns at the slow corner against
+37.0 on the schematic) because a and b carry about 30 fF against 14 fF of devices: their straps
+cross the cascode, fold and switch rows to reach the quad. A floorplan with the quad beside the
+cascodes is the next attempt.
 
 ## Trim through rf
 
