@@ -534,3 +534,9 @@ what they still miss stays in signoff/pending.
        trims 15.7 (12), bias and its fault 17.9 (10), in CPU minutes. make trim-rf is built
        outside CI and took 25 to 39 CPU minutes a sample on the schematic. Listed as ci_cpu and
        trim_through_pins.
+   * - 52
+     - ff with wcs passives, 1.3 V, 70 C, pattern 100001011100: one bit lost.
+     - major
+     - Cut the drawn slicer's delay (a, b and cmp wiring).
+     - Row crossing_errors in signoff/lasdemod_crossing.toml.
+     - Open, 1 error. Listed as crossing_errors.

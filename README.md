@@ -50,6 +50,11 @@ changed. Both use trapezoidal integration at 20 ps.
 | slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 37.0 | 68.4 | missed extracted, pending |
 | slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | 106.5 / 108.1 / 111.3 | missed, pending |
 | port_edge: ns at slow (3) | 3.48 | 7.71 | missed, pending |
+| crossing_errors: errors, 5 Mb/s, ff with wcs passives, 1.3 V, 70 C, pattern 100001011100 (0) | | 1 | missed, pending |
+
+crossing_errors comes from signoff/lasdemod_crossing.toml, whose only corner is that crossing
+(`signoff sim signoff/lasdemod_crossing.toml chain_fast`, commit 679352f, extracted). Its third bit
+is lost, with min_chip_ns 44.9, and doc/failures.md gives the cause and the attempt made on it.
 
 chain_fast gives min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.9 / 89.4 / 84.7 ns extracted,
 with a latency of 56.3 / 60.8 / 58.5 ns extracted. The slicer's delay at 20 mV comes from the slicer block
@@ -292,7 +297,7 @@ minutes for 60 samples), and the model's fault reruns only the model's own bench
 | benches/ | signoff benches (chain_fast, chain_slow, chain_constant, startup, startup_settled, port, bias, and the pseudo-random chain decks), the antenna fixture, and block benches under benches/blocks/ |
 | lasdemod/ | raw-file reader, Manchester error counter, clamp-shift extractor, chain figures, trim procedure, device-stress measurement, stimulus writer, block and recorded-run runners, plots |
 | tests/ | pytest cases for the measurement code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the chain, the two drawn blocks, the crossing of ff transistors with wcs passives, and the trim through rf), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, recorded runs, plots |
 
 ## Still pending

@@ -121,6 +121,11 @@ chip swing falls to 14 mV, so the 5 Mb/s range misses bits there (make range, do
 bias block takes 2.11 us to start at ss, 1.1 V and 70 C on a fast supply ramp, and restarts from
 a forced zero in up to 1.48 us at the crossings (make crossings, doc/crossings.md).
 
+At ff transistors with worst-case passives, 1.3 V and 70 C, the 5 Mb/s range loses a bit when the
+first bits after an unmodulated lead-in put a single low chip before a high one (1 error on
+100001011100 after 2 us of carrier, signoff/lasdemod_crossing.toml), because ref is still near the
+carrier's level and the drawn slicer decides that chip too late.
+
 ## Layout
 
 The level shifter occupies 6386 um2 and the slicer 6020 um2. The reference, bias and buffer are

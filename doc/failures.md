@@ -493,10 +493,37 @@ stripe the drain and a long device's gate-source capacitance then lands on the n
 source. Moving the trim inverters into the port row (hold 10.7 fF) and a two-finger kick (hold
 7.9 fF) made things worse and were reverted.
 
-**Drawn delay.** The second layout still doubles the delay (68.4 ns at the slow corner against
-37.0 on the schematic) because a and b carry about 30 fF against 14 fF of devices: their straps
-cross the cascode, fold and switch rows to reach the quad. A floorplan with the quad beside the
-cascodes is the next attempt.
+**Drawn delay.** The drawn slicer doubles the delay (68.4 ns at the slow corner against 37.0 on
+the schematic). Removing one net's extracted wire capacitors at a time from a delay-only copy of
+the slicer bench (slow corner, 20 mV, scratch decks not kept) showed where the time goes: 68.0 ns
+with every capacitor, 57.9 ns without those on a and b (about 33 fF), 42.6 ns without those on cmp
+(3.3 fF) and 35.5 ns without both, against 36.7 ns on the schematic. cmp, which swings rail to
+rail on the input current, costs about 7 ns for each femtofarad, and a and b about 0.4 ns.
+
+**Bit lost at the crossing of ff transistors and wcs passives.** At ff, 1.3 V and 70 C with wcs
+passives, chain_fast on 100001011100 loses the third bit (min_chip_ns 44.9, `signoff sim
+signoff/lasdemod_crossing.toml chain_fast`, commit 679352f). Its first counted carrier-high chip
+follows a single low chip, so ref, which sits at env's carrier level through the lead-in and
+moves slowest with wcs passives, stands only about 15 mV from env, and the drawn slicer's delay
+at that overdrive takes most of the chip. The same run decodes with the schematic slicer (82.5 ns),
+with 4 and 8 fF of estimated wire on a and b (79.8 and 77.1 ns), with the extracted capacitors of
+cmp removed (67.6 ns) and with those of a and b removed (74.2 ns).
+
+A third layout (commit 440a458) put everything on a and b into one channel, which took their wire
+from about 16 to 8 to 10 fF and cmp to 4.3 fF. The crossing then decoded with min_chip_ns 61.4 and
+the slicer's delay at 20 mV fell to 62.7 ns at the slow corner. Its trim failed trimmed_offset on
+one sample, which chose code 1001 with +0.25 mV at typical but read +4.25 mV at 0 C and 1.1 V and
+-2.25 mV at 70 C and 1.3 V (`signoff run signoff/lasdemod_slicer.toml`), and no code holds that
+sample within 4 mV at all three points. At the operating point a and b sat at 68 and 78 mV at
+0 C, against about 103 mV of saturation voltage in the fold sinks, so the sinks' currents followed
+their drain voltages and the offset followed temperature. A 24 um vcn diode (commit 308cb09, was
+16 um) lifted a and b by 20 to 40 mV, and the same run then gave -2.0 to +2.0 mV over the 30
+samples. In the clean-clone run of commit d71e79f, however, device_stress read 1.881 V at the fast
+corner against 1.5 V, on the drain of the shifter's XI1 (l = 40 um) at the start of the stress
+window. In that run's waveform the drain falls to -1.9 V at 0.8 us, while vbp and vcp settle
+after the supply ramp, and climbs back above 0 V only at 1.1 us. The cause of the change was not
+found in this revision. Both commits were reverted, so the drawn slicer is the second layout again, and the
+crossing row stays open.
 
 ## Trim through rf
 
