@@ -521,8 +521,11 @@ their drain voltages and the offset followed temperature. A 24 um vcn diode (com
 samples. In the clean-clone run of commit d71e79f, however, device_stress read 1.881 V at the fast
 corner against 1.5 V, on the drain of the shifter's XI1 (l = 40 um) at the start of the stress
 window. In that run's waveform the drain falls to -1.9 V at 0.8 us, while vbp and vcp settle
-after the supply ramp, and climbs back above 0 V only at 1.1 us. The cause of the change was not
-found in this revision. Both commits were reverted, so the drawn slicer is the second layout again, and the
+after the supply ramp, and climbs back above 0 V only at 1.1 us. The third layout alone does the
+same: `signoff sim signoff/lasdemod.toml stress --corner fast` gave 1.879 V on commit 3082fa1 (vcn
+diode 16 um) against 1.391 V on commit 4f3443a, so the vcn diode is not the cause. The layout
+changes no shifter device, but it carries about 67 fF of wire on vbp against 78 fF before, which
+may change that start-up transient. This was not checked further. Both commits were reverted, so the drawn slicer is the second layout again, and the
 crossing row stays open.
 
 ## Trim through rf
