@@ -304,8 +304,9 @@ minutes for 60 samples), and the model's fault reruns only the model's own bench
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
 that the drawn slicer misses are open, and the chain part of the model misses the chain's margin
-by more than 20 % at several points (doc/model.md). make check takes 345 CPU minutes here, over
-the 180 that a 2-core CI machine needs (section CI time). make
+by more than 20 % at several points (doc/model.md). make check took 345 CPU minutes in the clean-clone run of commit
+c7a0ec8, over the 180 that a 2-core CI machine needs (section CI time), and the crossing
+configuration adds about 21 CPU minutes. make
 range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.
