@@ -52,22 +52,23 @@ changed. Both use trapezoidal integration at 20 ps.
 | port_edge: ns at slow (3) | 3.48 | 7.71 | missed, pending |
 | crossing_errors: errors, 5 Mb/s, ff with wcs passives, 1.3 V, 70 C, pattern 100001011100 (0) | | 1 | missed, pending |
 
+The redesigned slicer decides every chip on the extracted core, with the shortest chip at out above
+80 ns at every corner on the bench pattern (101100101110). It still misses its own delay, spread and
+port-edge budgets once drawn, because a and b carry about 30 fF against 14 fF of devices, while cmp
+is 4.8 fF in all (doc/capacitance.md, make capacitance). The bias, reference and buffer are
+schematics.
+
+chain_fast gives, on that pattern, min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.9 /
+89.4 / 84.7 ns extracted, with a latency of 56.3 / 60.8 / 58.5 ns extracted. The slicer's delay at
+20 mV comes from the slicer block bench on the schematic (commit 59dc7d9) and from the slicer bench
+of signoff/lasdemod_slicer.toml extracted, in the same CI run. The port capacitance is the larger of
+the AC figure at the idle operating point and the figure from the carrier's fundamental 0.2 us after
+onset. The model rows are on the drawn shifter, with the bias and reference as schematics, and the
+section Clamp model gives their figures.
+
 crossing_errors comes from signoff/lasdemod_crossing.toml, whose only corner is that crossing
 (`signoff sim signoff/lasdemod_crossing.toml chain_fast`, commit 679352f, extracted). Its third bit
 is lost, with min_chip_ns 44.9, and doc/failures.md gives the cause and the attempt made on it.
-
-chain_fast gives min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.9 / 89.4 / 84.7 ns extracted,
-with a latency of 56.3 / 60.8 / 58.5 ns extracted. The slicer's delay at 20 mV comes from the slicer block
-bench on the schematic (commit 59dc7d9) and from the slicer bench of signoff/lasdemod_slicer.toml
-extracted, in the same CI run. The port capacitance is the larger of the AC figure at the idle
-operating point and the figure from the carrier's fundamental 0.2 us after onset. The model rows
-are on the drawn shifter, with the bias and reference as schematics, and the section Clamp model
-gives their figures.
-
-The redesigned slicer decides every chip on the extracted core, with the shortest chip at out
-above 80 ns at every corner. It still misses its own delay, spread and port-edge budgets once
-drawn, because a and b carry about 30 fF against 14 fF of devices, while cmp is 4.8 fF in all
-(doc/capacitance.md, make capacitance). The bias, reference and buffer are schematics.
 
 The chain configuration ends in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
 run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS

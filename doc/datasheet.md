@@ -41,7 +41,8 @@ their drawn layouts, come from `bash .ci/run` on a clean clone of commit 66a01c9
 figures come from `signoff sim signoff/lasdemod.toml BENCH --schematic --at cport=45f` on the
 circuits of that commit, with the antenna fixture tuned for the schematic port; chain_slow, the
 port and stress benches were not rerun on the schematic after the slicer changed, so those cells
-are empty. Bit errors are counted from the third bit, and a chip that does not hold below 0.3 or
+are empty. Bit errors are counted from the third bit of the bench patterns (101100101110 at 5 Mb/s,
+01101 at 1 Mb/s), after 2 us of unmodulated carrier, and a chip that does not hold below 0.3 or
 above 0.7 of vdd through its middle half counts as an error.
 
 | Parameter | Condition | Schematic, typ / slow / fast | Extracted, typ / slow / fast | Limit | Unit |
@@ -51,7 +52,7 @@ above 0.7 of vdd through its middle half counts as an error.
 | Bit errors, 1 Mb/s | 200 mV, 50 %, 5 bits | | 0 / 0 / 0 | stretch | bits |
 | Decision margin, 5 Mb/s | middle half of each chip | 27.8 / 29.9 / 21.9 | 27.2 / 24.3 / 22.9 | 20 min | mV |
 | Decision margin, 1 Mb/s | middle half of each chip | | 33.5 / 40.9 / 19.3 | 12 min | mV |
-| Shortest chip at out, 5 Mb/s | 12 bits | 92.9 / 91.8 / 91.5 | 86.9 / 89.4 / 84.7 | 80 min | ns |
+| Shortest chip at out, 5 Mb/s | bench pattern | 92.9 / 91.8 / 91.5 | 86.9 / 89.4 / 84.7 | 80 min | ns |
 | Slicer delay at 20 mV, slower edge | slicer bench | 34.8 / 37.0 / 36.3 | 65.0 / 68.4 / 68.0 | 40 / 50 max at slow | ns |
 | First correct bit after carrier onset | supply ramp, slow corner | 1.436 | 1.461 | 1.5 max | us |
 | First correct bit after carrier onset | settled supply, slow corner | 1.035 | 1.059 | 1.5 max | us |
