@@ -2,26 +2,28 @@ lasdemod bias start-up, restart and loop gain
 .include spice/lasdemod_bias.spice
 .options reltol=1e-4 method=gear
 
-* Mirror load of the chain: 20 PMOS units, 10 of them cascoded. Nothing in the chain
-* mirrors vbn yet, so its only load is the NMOS unit brought out to an ammeter beside
-* one cascoded PMOS unit. The block has its own supply pin (core) for its current.
+* The load of the top level: the other four blocks wired as in spice/lasdemod.spice, with rf
+* to vss through 50 ohm, range high, trim code 1000 and out driving one sg13g2_inv_1. Their
+* mirror gates and wiring (the drawn level shifter and slicer where they are extracted) hang on
+* vbp, vbn and vcp. One cascoded PMOS unit and one NMOS unit are brought out to ammeters. The
+* bias block has its own supply pin (core) for its current.
 .subckt bias_rig vdd core iop ion vbp vbn
 Xbias vbp vbn vcp core 0 lasdemod_bias
-XPA pa vbp vdd vdd sg13_lv_pmos w=1u l=4u m=9
-XCA 0 vcp pa vdd sg13_lv_pmos w=1u l=1u m=9
+Rrf rf 0 50
+Xshifter rf env rg vdd vbp vcp vdd 0 lasdemod_shifter
+Xref env ref vdd vdd 0 lasdemod_ref
+Xslicer env ref vdd 0 0 0 decision vbp vbn vdd 0 lasdemod_slicer
+Xbuf decision out vdd 0 lasdemod_buf
+Xload load out vdd 0 sg13g2_inv_1
 XPP pp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 XCP iop vcp pp vdd sg13_lv_pmos w=1u l=1u
-XPB 0 vbp vdd vdd sg13_lv_pmos w=1u l=4u m=10
 XNP ion vbn 0 0 sg13_lv_nmos w=1u l=4u
-XWP vbp 0 cparasitic c=50f
-XWN vbn 0 cparasitic c=30f
-XWC vcp 0 cparasitic c=30f
 .ends
 
-* supply ramps of 0.1 us, 1 us and 100 us
-Vdd1 vdd1 0 dc {vdd} pwl(0 0 0.1u {vdd})
-Vdd2 vdd2 0 dc {vdd} pwl(0 0 1u {vdd})
-Vdd3 vdd3 0 dc {vdd} pwl(0 0 100u {vdd})
+* supply ramps of 0.1 us, 1 us and 100 us, from an operating point with every supply at 0 V
+Vdd1 vdd1 0 dc 0 pwl(0 0 0.1u {vdd})
+Vdd2 vdd2 0 dc 0 pwl(0 0 1u {vdd})
+Vdd3 vdd3 0 dc 0 pwl(0 0 100u {vdd})
 Vb3 vdd3 core3 0
 X1 vdd1 vdd1 iop1 ion1 vbp1 vbn1 bias_rig
 X2 vdd2 vdd2 iop2 ion2 vbp2 vbn2 bias_rig
@@ -34,8 +36,8 @@ Vn2 ion2 0 0.3
 Vn3 ion3 0 0.3
 
 * supply dips to 0 V and to 0.5 V for 1 us, 0.1 us edges
-Vdd5 vdd5 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0 21u 0 21.1u {vdd})
-Vdd6 vdd6 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0.5 21u 0.5 21.1u {vdd})
+Vdd5 vdd5 0 dc 0 pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0 21u 0 21.1u {vdd})
+Vdd6 vdd6 0 dc 0 pwl(0 0 1u {vdd} 20u {vdd} 20.1u 0.5 21u 0.5 21.1u {vdd})
 X5 vdd5 vdd5 iop5 ion5 vbp5 vbn5 bias_rig
 X6 vdd6 vdd6 iop6 ion6 vbp6 vbn6 bias_rig
 Vp5 iop5 0 0
@@ -49,23 +51,26 @@ Vhold hold 0 pwl(0 0 40u 0 40.01u 1 42u 1 42.01u 0)
 Bzn vbn1 0 i = v(hold) * v(vbn1) / 1k
 Bzp vbp1 vdd1 i = v(hold) * (v(vbp1) - v(vdd1)) / 1k
 
-* open loop at the gate of MN2, same mirror load
-* XREP puts MN2's gate capacitance back on vbn, which the break would otherwise remove.
+* open loop at the gate of MN2, with the top level's load but the level shifter
+* XREP puts MN2's gate capacitance back on vbn, which the break would otherwise remove. The
+* shifter's gates sit on vbp and vcp, which the loop does not contain, and its capacitor-coupled
+* nodes have no firm DC level: with the shifter in this rig ngspice found no operating point in
+* some runs. env is held at 0.2 V by a source instead.
 Vdd4 vdd4 0 {vdd}
 Xopen vbp4 vbn4 vcp4 loop4 vdd4 0 lasdemod_bias_core
 Vbreak loop4 vbn4 dc 0 ac 1
-XPA4 pa4 vbp4 vdd4 vdd4 sg13_lv_pmos w=1u l=4u m=10
-XCA4 0 vcp4 pa4 vdd4 sg13_lv_pmos w=1u l=1u m=10
-XPB4 0 vbp4 vdd4 vdd4 sg13_lv_pmos w=1u l=4u m=10
-XNA4 vdd4 vbn4 0 0 sg13_lv_nmos w=1u l=4u
 XREP vdd4 vbn4 0 0 sg13_lv_nmos w=1u l=4u m=8
-XWP4 vbp4 0 cparasitic c=50f
-XWN4 vbn4 0 cparasitic c=30f
-XWC4 vcp4 0 cparasitic c=30f
+Venv4 env4 0 0.2
+Xref4 env4 ref4 vdd4 vdd4 0 lasdemod_ref
+Xslicer4 env4 ref4 vdd4 0 0 0 decision4 vbp4 vbn4 vdd4 0 lasdemod_slicer
+Xbuf4 decision4 out4 vdd4 0 lasdemod_buf
+Xload4 load4 out4 vdd4 0 sg13g2_inv_1
 
 .control
 save vdd1 vdd2 vdd3 vdd5 vdd6 hold i(vp1) i(vp2) i(vp3) i(vp5) i(vp6) i(vn1) i(vn2) i(vn3) i(vn5) i(vn6) i(vb3) vbn4 loop4
-tran 2n 105u
+* 10 ns largest step: with the top level as load a 2 ns step costs about four times the CPU
+* time, and at typical it moved start_us by 2 % (1.918 against 1.953 us).
+tran 2n 105u 0 10n
 
 * start after each ramp, from the supply's crossing of 1.0 V
 * Rig 1 is judged before its forced zero, against its currents just before the force.

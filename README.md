@@ -35,9 +35,9 @@ changed. Both use trapezoidal integration at 20 ps.
 | trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | -1.75 to +3.0 (chain and slicer configurations) | met |
 | supply_current: uA at typical (2.0) | 1.465 | 1.588 | met |
 | port_capacitance: fF (80) | | 73.3 / 74.3 / 72.1 | met |
-| bias_startup: us (1.0) | 0.51 / 0.84 / 0.85 | same (bias not drawn) | met |
-| bias_loop: dB (-3) | -8.10 / -7.97 / -7.87 | same | met |
-| bias_restart: us (1.0) | 0.821 / 0.941 / 0.739 | same | met |
+| bias_startup: us (1.0) | | 1.964 / 0.783 / 1.422 | missed, pending |
+| bias_loop: dB (-3) | | -8.10 / -7.97 / -7.87 | met |
+| bias_restart: us (1.0) | | 2.477 / 1.183 / 1.720 | missed, pending |
 | model_shift: model against transistors, % (10) | | 2.50 / 3.09 / 2.06 | met |
 | model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.1 | met |
 | model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.4 | met |
