@@ -1,5 +1,10 @@
 lasdemod bias start-up, restart and loop gain
 .include spice/lasdemod_bias.spice
+.include spice/lasdemod_shifter.spice
+.include spice/lasdemod_ref.spice
+.include spice/lasdemod_slicer.spice
+.include spice/lasdemod_buf.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options reltol=1e-4 method=gear
 
 * The load of the top level: the other four blocks wired as in spice/lasdemod.spice, with rf
@@ -47,9 +52,12 @@ Vn6 ion6 0 0.3
 
 * rig 1 forced to zero at its steady supply from 40 to 42 us
 * The clamps are conductances scaled by hold, so they carry exactly nothing once hold is 0.
+* The pin vbn is a line of its own, so the core's node (vbnc in lasdemod_bias) is forced too,
+* reached by its flattened name.
 Vhold hold 0 pwl(0 0 40u 0 40.01u 1 42u 1 42.01u 0)
 Bzn vbn1 0 i = v(hold) * v(vbn1) / 1k
 Bzp vbp1 vdd1 i = v(hold) * (v(vbp1) - v(vdd1)) / 1k
+Bzc x1.xbias.vbnc 0 i = v(hold) * v(x1.xbias.vbnc) / 1k
 
 * open loop at the gate of MN2, with the top level's load but the level shifter
 * XREP puts MN2's gate capacitance back on vbn, which the break would otherwise remove. The
@@ -57,12 +65,12 @@ Bzp vbp1 vdd1 i = v(hold) * (v(vbp1) - v(vdd1)) / 1k
 * nodes have no firm DC level: with the shifter in this rig ngspice found no operating point in
 * some runs. env is held at 0.2 V by a source instead.
 Vdd4 vdd4 0 {vdd}
-Xopen vbp4 vbn4 vcp4 loop4 vdd4 0 lasdemod_bias_core
+Xopen vbp4 vbn4 vcp4 vbo4 loop4 vdd4 0 lasdemod_bias_core
 Vbreak loop4 vbn4 dc 0 ac 1
 XREP vdd4 vbn4 0 0 sg13_lv_nmos w=1u l=4u m=8
 Venv4 env4 0 0.2
 Xref4 env4 ref4 vdd4 vdd4 0 lasdemod_ref
-Xslicer4 env4 ref4 vdd4 0 0 0 decision4 vbp4 vbn4 vdd4 0 lasdemod_slicer
+Xslicer4 env4 ref4 vdd4 0 0 0 decision4 vbp4 vbo4 vdd4 0 lasdemod_slicer
 Xbuf4 decision4 out4 vdd4 0 lasdemod_buf
 Xload4 load4 out4 vdd4 0 sg13g2_inv_1
 

@@ -2,7 +2,7 @@
 
 * The loop is closed at the gate of MN2 (port loop). Only the loop-gain testbench
 * opens it. Every other user instantiates lasdemod_bias below.
-.subckt lasdemod_bias_core vbp vbn vcp loop vdd vss
+.subckt lasdemod_bias_core vbp vbn vcp vbo loop vdd vss
 
 * core
 XMN1 vbn vbn vss vss sg13_lv_nmos w=1u l=4u           ; 50 nA, a unit
@@ -12,17 +12,28 @@ XMP1 pc pc vdd vdd sg13_lv_pmos w=1u l=4u m=2         ; drives only pc, so the v
 XMP2 nc pc vdd vdd sg13_lv_pmos w=1u l=4u
 XMNC nc nc vbn vss sg13_lv_nmos w=1u l=2u             ; lifts nc one drop above vbn for MNOC
 
+* vbn line
+* The slicer's fold sinks (45 um2 of gate) hang on a line of their own, vbo, so that they
+* stay out of the core's loop, whose node vbn settles with C/gm. While the clamp holds
+* (arm high) MTIE ties the line to vbn, which the feeder drives; then the line's own diode
+* holds it at the same density.
+XMPN vbo pc vdd vdd sg13_lv_pmos w=1u l=4u            ; one unit from pc
+XMNN vbo vbo vss vss sg13_lv_nmos w=1u l=4u           ; a unit, the density of MN1
+XMTIE vbo arm vbn vss sg13_lv_nmos w=0.5u l=0.13u
+
 * vbp line
-XMNO no vbn vss vss sg13_lv_nmos w=1u l=4u            ; one unit feeds the line
-XMNOC vbp nc no vss sg13_lv_nmos w=1u l=2u           ; without it DIBL moves the unit by 10 % over a ramp
-XMPO vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
+* The top level hangs about 260 um2 of gate on vbp, on which one unit's diode has a time
+* constant of about 1.4 us at typical.
+XMNO no vbn vss vss sg13_lv_nmos w=1u l=4u m=4       ; four units feed the line, for four times the gm
+XMNOC vbp nc no vss sg13_lv_nmos w=1u l=2u m=4      ; without it DIBL moves the unit by 10 % over a ramp
+XMPO vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u m=4
 
 * vbp kick
 * MK pulls the line down only while the units carry less than about 80 % of their
 * final current (MNS sinks 0.7 of what MPS sources at its high drain voltage).
 XMPS sense vbp vdd vdd sg13_lv_pmos w=1u l=4u        ; one unit
 XMNS sense vbn vss vss sg13_lv_nmos w=0.7u l=4u      ; a wider MNS leaves MK partly on at the fast corner
-XMK vss sense vbp vdd sg13_lv_pmos w=0.5u l=2u        ; shortest start at the slow corner
+XMK vss sense vbp vdd sg13_lv_pmos w=0.5u l=2u        ; wider starts sooner at slow, narrower undershoots less at typical
 
 * cascode bias
 XMN3 vcp vbn vss vss sg13_lv_nmos w=0.5u l=4u         ; half a unit
@@ -36,10 +47,12 @@ XMSO start en feed vdd sg13_lv_pmos w=0.3u l=0.13u     ; small gate, so a fast r
 XMSW feed vss vdd vdd sg13_lv_pmos w=0.15u l=50u      ; 110 nA at typical while on, its channel charge comes from vdd
 XMSM start start vbn vss sg13_lv_nmos w=1u l=2u
 XMS pc start vbn vss sg13_lv_nmos w=1u l=2u
-XMSD start vbn vss vss sg13_lv_nmos w=2u l=1u         ; takes the whole of MSW once the core runs
+XMSD start vbn vss vss sg13_lv_nmos w=1.9u l=1u       ; takes the whole of MSW once the core runs; narrower keeps
+*                                                       the feeder on longer, quicker at slow but overshooting at typical
 XMPE en pc vdd vdd sg13_lv_pmos w=1u l=4u             ; conducts only while en charges
 XMSE en start vss vss sg13_lv_nmos w=0.5u l=0.5u
-XCE en vss cap_cmim w=2.5u l=2.5u                     ; holds en low through a 0.1 us ramp and sets how long the clamp holds vbp
+XCE en vss cap_cmim w=5u l=5u                         ; holds en low through a 0.1 us ramp and sets how long the clamp holds vbp:
+*                                                       shorter starts later at typical, longer at fast
 
 * re-arm
 * MPR sources a fixed current that half a unit in MND takes only while the core runs above
@@ -51,9 +64,9 @@ XMSR en weak vss vss sg13_lv_nmos w=1u l=4u           ; twice MWD
 
 * restart clamp
 * While en is low, vbp is tied to a replica of its own diode and sink at four units of
-* current, so the line settles in a fraction of its own time constant and the kick's
-* undershoot is taken out. Both halves switch on one sharp edge, because a diode left on
-* alone lifts vbp. Nothing conducts once en is high.
+* current beside the line's four, so the line settles in about half its own time constant
+* and the kick's undershoot is taken out. Both halves switch on one sharp edge, because a
+* diode left on alone lifts vbp. Nothing conducts once en is high.
 XMAP arm en vdd vdd sg13_lv_pmos w=0.15u l=0.13u      ; minimum size, longer inverters leak several nA at the fast corner
 XMAN arm en vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMRP ready arm vdd vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -66,6 +79,7 @@ XMCP vbp vbp head vdd sg13_lv_pmos w=1u l=4u m=5      ; one unit more than the s
 * wire loads inside the block
 XWP vbp vss cparasitic c=20f
 XWN vbn vss cparasitic c=10f
+XWO vbo vss cparasitic c=10f
 XWC vcp vss cparasitic c=10f
 XWPC pc vss cparasitic c=5f
 XWE en vss cparasitic c=2f
@@ -75,5 +89,5 @@ XWR ready vss cparasitic c=2f
 .ends
 
 .subckt lasdemod_bias vbp vbn vcp vdd vss
-Xcore vbp vbn vcp vbn vdd vss lasdemod_bias_core
+Xcore vbp vbnc vcp vbn vbnc vdd vss lasdemod_bias_core
 .ends
