@@ -70,7 +70,7 @@ and the run that covers it in this project. The status column says what that run
      - major
      - Bias within 10 % 0.3 us after vdd reaches 1.0 V, start-up branch on until half current.
      - bias bench with every mirror gate loaded. startup bench prints bias_ready_us.
-     - Met on the bias bench: start_us at most 0.67 us over the three ramps and corners (clean-clone run of commit 8b9c7a7). The 0.3 us plan is missed at the slow corner.
+     - Met on the bias bench with the top level as load: start_us at most 0.863 us over the three ramps and corners (`signoff sim signoff/lasdemod.toml bias`, commit 93705c3). The 0.3 us plan is missed at every corner.
    * - 9
      - The onset step of env (about 0.6 V) leaves a negative margin at bit 3.
      - major
@@ -442,9 +442,10 @@ what they still miss stays in signoff/pending.
      - The bias bench forces the core to zero and prints restart_us (a 1 us row).
      - Met on the schematic bias. A re-arm compares a fixed long PMOS with half a unit and runs
        the feeder again, and while it runs a replica of vbp's diode and sink holds the line.
-       restart_us is 0.821, 0.941 and 0.739 us at typical, slow and fast against the 1 us row
-       bias_restart (`signoff sim signoff/lasdemod.toml bias`, commit fe347c4). At the six
-       crossings it takes 0.52 to 1.48 us (listed under crossing_bias_startup).
+       With the top level as load, restart_us is 0.741, 0.891 and 0.902 us at typical, slow and
+       fast against the 1 us row bias_restart (`signoff sim signoff/lasdemod.toml bias`, commit
+       93705c3). At the six crossings it takes 0.69 to 1.32 us (listed under
+       crossing_bias_startup).
    * - 44
      - CI is at the edge of a 2-core machine: 209 CPU minutes for commit 1a5c918, with the model
        bench and its fault still to come.
@@ -539,4 +540,10 @@ what they still miss stays in signoff/pending.
      - major
      - Cut the drawn slicer's delay (a, b and cmp wiring).
      - Row crossing_errors in signoff/lasdemod_crossing.toml.
-     - Open, 1 error. Listed as crossing_errors.
+     - Met since the bias's vbn line (commit 93705c3): 0 errors, min_chip_ns 52.2. The slicer's delay is unchanged.
+   * - 53
+     - Bias bench loaded vbp with a third of the top level's gate: start 1.96 us, restart 2.48 us.
+     - major
+     - Four-unit vbp line; fold sinks on a line.
+     - Bias bench, top level as load.
+     - Met: 0.86 and 0.90 us worst.

@@ -21,36 +21,38 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 
 The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
 configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
-The extracted column comes from `bash .ci/run` on a clean clone of commit 66a01c9 (CI=true, empty
+The extracted column comes from `bash .ci/run` on a clean clone of commit 93705c3 (CI=true, empty
 HOME). The schematic column comes from `signoff sim signoff/lasdemod.toml BENCH --schematic --at
-cport=45f` at each corner on the circuits of that commit, with the antenna fixture tuned for the
-schematic port (45 fF); rows left empty there were not rerun on the schematic after the slicer
-changed. Both use trapezoidal integration at 20 ps.
+cport=45f` at each corner on the circuits of commit 66a01c9, before the bias's vbp line went to
+four units and its vbn line was added, with the antenna fixture tuned for the schematic port (45
+fF); it was not rerun after those changes, and rows left empty there were not rerun on the
+schematic after the slicer changed. The bias rows' bench carries the drawn level shifter and
+slicer as its load. The chain rows use trapezoidal integration at 20 ps.
 
 | Row (limit) | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Status |
 |---|---|---|---|
 | demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | slow_errors: errors, 1 Mb/s (0) | | 0 / 0 / 0 | met |
-| startup: first_bit_us at slow (1.5) | 1.436 | 1.461 | met |
-| trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | -1.75 to +3.0 (chain and slicer configurations) | met |
-| supply_current: uA at typical (2.0) | 1.465 | 1.588 | met |
-| port_capacitance: fF (80) | | 73.3 / 74.3 / 72.1 | met |
-| bias_startup: us (1.0) | | 1.964 / 0.783 / 1.422 | missed, pending |
+| startup: first_bit_us at slow (1.5) | 1.436 | 1.460 | met |
+| trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | -2.0 to +1.5 (chain and slicer configurations) | met |
+| supply_current: uA at typical (2.0) | 1.465 | 1.790 | met |
+| port_capacitance: fF (80) | | 73.3 / 74.5 / 72.1 | met |
+| bias_startup: us (1.0) | | 0.863 / 0.739 / 0.849 | met |
 | bias_loop: dB (-3) | | -8.10 / -7.97 / -7.87 | met |
-| bias_restart: us (1.0) | | 2.477 / 1.183 / 1.720 | missed, pending |
-| model_shift: model against transistors, % (10) | | 2.50 / 3.09 / 2.06 | met |
+| bias_restart: us (1.0) | | 0.741 / 0.891 / 0.902 | met |
+| model_shift: model against transistors, % (10) | | 2.50 / 3.10 / 2.06 | met |
 | model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.1 | met |
-| model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.4 | met |
-| margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.2 / 24.3 / 22.9 | met |
-| margin_slow: mV (12) | | 33.5 / 40.9 / 19.3 | met |
+| model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.7 | met |
+| margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.2 / 24.4 / 22.9 | met |
+| margin_slow: mV (12) | | 33.8 / 41.0 / 19.6 | met |
 | sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
-| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.731 | met |
+| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.932 | met |
 | startup_settled: us at slow (1.5) | 1.035 | 1.059 | met |
-| device_stress: V at fast (1.5) | | 1.391 | met |
+| device_stress: V at fast (1.5) | | 1.322 | met |
 | slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 37.0 | 68.4 | missed extracted, pending |
-| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | 106.5 / 108.1 / 111.3 | missed, pending |
-| port_edge: ns at slow (3) | 3.48 | 7.71 | missed, pending |
-| crossing_errors: errors, 5 Mb/s, ff with wcs passives, 1.3 V, 70 C, pattern 100001011100 (0) | | 1 | missed, pending |
+| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | 104.8 / 106.9 / 105.9 | missed, pending |
+| port_edge: ns at slow (3) | 3.48 | 7.79 | missed, pending |
+| crossing_errors: errors, 5 Mb/s, ff with wcs passives, 1.3 V, 70 C, pattern 100001011100 (0) | | 0 | met |
 
 The redesigned slicer decides every chip on the extracted core, with the shortest chip at out above
 80 ns at every corner on the bench pattern (101100101110). It still misses its own delay, spread and
@@ -58,24 +60,26 @@ port-edge budgets once drawn, because a and b carry about 30 fF against 14 fF of
 is 4.8 fF in all (doc/capacitance.md, make capacitance). The bias, reference and buffer are
 schematics.
 
-chain_fast gives, on that pattern, min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.9 /
-89.4 / 84.7 ns extracted, with a latency of 56.3 / 60.8 / 58.5 ns extracted. The slicer's delay at
+chain_fast gives, on that pattern, min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 85.7 /
+89.1 / 85.0 ns extracted, with a latency of 56.5 / 61.0 / 57.0 ns extracted. The slicer's delay at
 20 mV comes from the slicer block bench on the schematic (commit 59dc7d9) and from the slicer bench
 of signoff/lasdemod_slicer.toml extracted, in the same CI run. The port capacitance is the larger of
 the AC figure at the idle operating point and the figure from the carrier's fundamental 0.2 us after
 onset. The model rows are on the drawn shifter, with the bias and reference as schematics, and the
 section Clamp model gives their figures.
 
-crossing_errors comes from signoff/lasdemod_crossing.toml, whose only corner is that crossing
-(`signoff sim signoff/lasdemod_crossing.toml chain_fast`, commit 679352f, extracted). Its third bit
-is lost, with min_chip_ns 44.9, and doc/failures.md gives the cause and the attempt made on it.
+crossing_errors comes from signoff/lasdemod_crossing.toml, whose only corner is that crossing. It
+decodes every bit, with min_chip_ns 52.2 and a margin of 14.5 mV, against 85.0 to 89.1 ns at the
+sign-off corners. With the bias before its vbn line (commit 679352f) the third bit was lost, with
+min_chip_ns 44.9; the slicer's slow decision at low overdrive, which doc/failures.md gives as the
+cause, is unchanged.
 
 The chain configuration ends in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
 run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS
 matched (6020 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault
 caught. Both circuit faults are caught in the chain configuration. On the drawn slicer the
-untrimmed offset is -1.48 mV mean and 4.38 mV sigma over the 30 samples, codes 0100 to 1100 serve
-them, and the trim reads 3.25 to 4.25 mV of half hysteresis.
+untrimmed offset is -1.18 mV mean and 4.50 mV sigma over the 30 samples, codes 0010 to 1100 serve
+them, and the trim reads 3.25 to 4.50 mV of half hysteresis.
 
 ## How it works
 
@@ -115,7 +119,10 @@ sharpening and output stages. The bias block's start-up feeder
 turns itself off once the core runs. A small fixed current, compared with half a unit of the core,
 turns the feeder on again whenever the core falls below about half of its running current. While
 the feeder runs, vbp is tied to a switched replica of its own diode and sink, so the mirror line
-settles with the core and the kick's undershoot is removed.
+settles with the core and the kick's undershoot is removed. The top level hangs about 260 um2 of
+gate on vbp, so its line carries four units (200 nA). The slicer's fold sinks hang on a line of
+their own, the pin vbn (one unit), which is tied to the core's node while the replica holds vbp,
+so that the core's loop node stays light.
 
 Only cap_cmim plates and PMOS devices touch the nodes that swing below ground (v1, sh, the
 switched plates, the rectifier and rg), and every such PMOS has its n-well at vss or vdd (for the

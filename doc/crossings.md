@@ -119,15 +119,17 @@ against passives, that the three sign-off corners miss.
 
 ### bias
 
-The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit fe347c4,
-after the start-up gained its restart clamp. restart_us is the restart from a forced zero at a steady
-supply, and dip_restart_us the restart after the two supply dips.
+The bias table was rerun alone (`python3 -m lasdemod.crossings --bench bias`) at commit 93705c3,
+where the bias bench carries the top level (the shifter, reference, slicer, buffer and output
+inverter, schematic in this runner) and the bias has its four-unit vbp line and its own vbn line.
+restart_us is the restart from a forced zero at a steady supply, and dip_restart_us the restart
+after the two supply dips.
 
 | Figure | ss_hot_low | ss_cold_high | ff_hot_low | ff_cold_high | ss_bcs_passives | ff_wcs_passives |
 |---|---|---|---|---|---|---|
-| start_us | 2.11346 / 2.10425 / 0 | 0.36963 / 0.438122 / 0 | 1.01865 / 1.10996 / 0 | 1.07173 / 0.933112 / 0 | 1.071 / 1.12299 / 0 | 0.825658 / 0.319224 / 0 |
-| iref_na | 47.8004 | 40.037 | 59.1329 | 52.6913 | 52.6705 | 45.2871 |
-| bias_na | 271.823 | 237.188 | 370.583 | 328.376 | 303.982 | 280.087 |
-| dip_restart_us | 1.74886 / 1.83286 | 0.565498 / 1.8355 | 0.896928 / 1.60693 | 0.750513 / 1.65851 | 1.26084 / 1.50484 | 0.160959 / 1.95296 |
-| restart_us | 1.4761 | 0.519713 | 0.84572 | 1.34972 | 0.8992 | 1.29107 |
-| loop_gain_db | -7.95083 | -11.3451 | -7.71274 | -8.20439 | -7.9151 | -8.18977 |
+| start_us | 1.34457 / 1.34064 / 0 | 0.846295 / 0.920338 / 0 | 0.830635 / 1.18727 / 0 | 1.2772 / 1.22811 / 0 | 0.735502 / 0.775368 / 0 | 1.38871 / 1.30225 / 0 |
+| iref_na | 47.8051 | 40.0378 | 59.3284 | 52.5735 | 52.6705 | 45.2085 |
+| bias_na | 464.8 | 399.22 | 611.286 | 539.218 | 518.398 | 460.784 |
+| dip_restart_us | 1.16022 / 1.19832 | 0.92627 / 1.10599 | 0.745991 / 1.10599 | 1.19201 / 1.22832 | 0.990531 / 1.01321 | 1.18124 / 1.35124 |
+| restart_us | 1.26338 | 0.737321 | 0.693257 | 1.19425 | 0.908122 | 1.31522 |
+| loop_gain_db | -7.95079 | -8.17606 | -7.71288 | -8.20416 | -7.91507 | -8.18951 |

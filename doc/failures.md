@@ -451,6 +451,47 @@ crossings is 0.52 to 1.48 us, and the 0.5 V dip now takes 1.8 us at typical.
 length. They are minimum size, the switches 0.3 um wide, and MPR was lengthened to 440 um, so
 bias_na stays at or below its earlier figure at every corner.
 
+## Bias under the top level's load
+
+**The bias bench carried a third of the load.** Its rig hung 20 PMOS units and 50 fF on vbp and
+nothing of the slicer's fold sinks on vbn, where the top level puts about 260 um2 of gate on vbp
+(I1, I2, Pm and Fa in the shifter, MT, the trim sources, DB, H and MCP in the slicer) and the fold
+sinks' 45 um2 on vbn. With the top level as the load (the drawn shifter and slicer, reference,
+buffer and output inverter), the bias started in 1.964, 0.783 and 1.422 us at typical, slow and
+fast and restarted from the forced zero in 2.477, 1.183 and 1.720 us, against 1.0 us (`signoff sim
+signoff/lasdemod.toml bias` at each corner, commit 7e4ce68). One 50 nA diode settled vbp with a
+time constant of about 1.4 us after the restart clamp let go some 11 mV short of the final level,
+and at the fast corner on the 1 us ramp the core's own node, loaded by the fold sinks, came back
+slowly once the feeder stopped. The bench now carries the top level, and the rig's ramped supplies
+start from 0 V.
+
+The attempts ran on scratch copies of the bench (both fast ramps and the forced zero, the rest of
+the top level as load, the final current taken at the end of an 8 or 14 us run) at the three corners;
+those decks are not kept. Each figure is the worst start or restart over the ramps.
+
+1. **A stronger restart clamp** (12 units against 4, with the uncascoded 5 to 4 diode ratio or a
+   cascoded sink at 1 to 1). Typical started in 0.69 us, but the slow corner took 1.19 to 2.08 us and
+   the fast corner's 1 us ramp 1.43 to 2.15 us: the clamp's release kicked vbn and nc through the
+   large sink.
+2. **A line of its own for the fold sinks** (vbo, one unit from pc into a unit diode). The core's
+   node got lighter and the fast corner's 1 us ramp mostly met (0.63 to 0.95 us), but the new line slewed
+   on its own 50 nA at the slow corner (1.40 us) until MTIE tied it to the core while the clamp
+   holds. The feeder's cut-off (MSD) then traded typical against slow: 2 um left typical at 1.59 us,
+   1 um overshot the core by 20 % at the fast corner (3.2 us).
+3. **More current in the vbp line**, 2, 3 and 4 units. Alone, 2 units gave 1.06, 1.00 and 1.42 us,
+   and the fast corner's 1 us ramp stayed slow. With the vbo line and 3 units the bench's start met
+   (0.80, 0.86 and 0.82 us) but the forced zero took 1.05 us at the slow corner, where the clamp's 5 to 4
+   ratio holds vbp about 4 mV high.
+
+**Fix.** Both lines together: vbp at four units (200 nA), the vbo line tied to the core while the
+clamp holds, MSD 1.9 um, MK 0.5 um and CE 5 by 5 um. CE's size sits between the typical corner,
+which starts later with a shorter clamp (1.01 us at 4 um), and the fast corner, which restarts
+later with a longer one (1.10 us at 6 um). The start is 0.863, 0.739 and 0.849 us and the restart
+0.741, 0.891 and 0.902 us at typical, slow and fast (`signoff sim signoff/lasdemod.toml bias`,
+commit 93705c3). The block draws 488.0 nA at typical instead of 290.9 nA, listed as bias_current.
+Because the pin vbn is now a line of its own, the bench forces the core's node as well in its
+forced-zero case.
+
 ## Slicer redesign
 
 **The new slicer's delay spread.** The folded cascode meets the delay at 20 mV (37.0 ns at the
@@ -527,6 +568,14 @@ diode 16 um) against 1.391 V on commit 4f3443a, so the vcn diode is not the caus
 changes no shifter device, but it carries about 67 fF of wire on vbp against 78 fF before, which
 may change that start-up transient. This was not checked further. Both commits were reverted, so the drawn slicer is the second layout again, and the
 crossing row stays open.
+
+**The crossing decoded after the bias change.** In the clean-clone run of commit 93705c3, where the
+bias's vbp line carries four units and the slicer's fold sinks hang on a line of their own (section
+Bias under the top level's load), the crossing gives 0 errors, min_chip_ns 52.2 and a margin of
+14.5 mV. At that corner an NMOS unit on the new line carries 58.5 nA against 55.6 nA on the old
+core node (scratch copy of the bias bench, 8 us after a 0.1 us ramp), and the PMOS unit on vbp
+51.3 against 51.8 nA. The slicer's delay at 20 mV is unchanged (68.4 ns at the slow corner), so
+the row holds with less room than at the sign-off corners.
 
 ## Trim through rf
 
