@@ -74,12 +74,14 @@ sign-off corners. With the bias before its vbn line (commit 679352f) the third b
 min_chip_ns 44.9; the slicer's slow decision at low overdrive, which doc/failures.md gives as the
 cause, is unchanged.
 
-The chain configuration ends in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter) and SIGNOFF OPEN (slicer) in the same
-run. The shifter is DRC clean and LVS matched (6386 um2), and the slicer is DRC clean and LVS
-matched (6020 um2), with all 30 extracted trim samples within +-4 mV and its planted layout fault
-caught. Both circuit faults are caught in the chain configuration. On the drawn slicer the
-untrimmed offset is -1.18 mV mean and 4.50 mV sigma over the 30 samples, codes 0010 to 1100 serve
-them, and the trim reads 3.25 to 4.50 mV of half hysteresis.
+The chain and crossing configurations end in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter)
+and SIGNOFF OPEN (slicer), in the clean-clone runs of commits 93705c3 (but for the crossing's stale
+pending row, since removed) and acc019a, whose figures are the same. The shifter is DRC clean and
+LVS matched (6386 um2), and the slicer is DRC clean and LVS matched (6020 um2), with all 30
+extracted trim samples within +-4 mV and its planted layout fault caught. Both circuit faults are
+caught in the chain configuration. On the drawn slicer the untrimmed offset is -1.18 mV mean and
+4.50 mV sigma over the 30 samples, codes 0010 to 1100 serve them, and the trim reads 3.25 to 4.50 mV
+of half hysteresis.
 
 ## How it works
 
@@ -257,45 +259,50 @@ every chip needs. min_chip_ns is the shortest time between two edges of out over
 
 ## CI time
 
-The table gives each bench's time in the clean-clone run of commit c7a0ec8 (`bash .ci/run`, CI=true,
-empty HOME, nothing else running), from `python3 -m lasdemod.cputime` on its three signoff folders.
+The table gives each bench's time in the clean-clone run of commit acc019a (`bash .ci/run`, CI=true,
+empty HOME, nothing else running), from `python3 -m lasdemod.cputime` on its four signoff folders.
 A run's time is the wall time from its command file to the last write of its log, which stands
 for its CPU time because every simulation runs on one thread with a core of its own. The whole run
-took 345 CPU minutes (user plus system, `/usr/bin/time -v`) and 57 minutes on 8 cores, with 207
+took 218 CPU minutes (user plus system, `/usr/bin/time -v`) and 45 minutes on 8 cores, with 247
 tests passed.
 
 | Configuration | Bench or step | Runs | CPU minutes |
 |---|---|---|---|
-| lasdemod | chain_slow | 6 | 165.1 |
-| lasdemod | chain_fast | 3 | 51.8 |
-| lasdemod | stress | 1 | 24.0 |
-| lasdemod | model | 3 | 23.2 |
-| lasdemod | chain_constant | 1 | 16.5 |
-| lasdemod | startup | 1 | 14.1 |
-| lasdemod | startup_settled | 1 | 11.4 |
-| lasdemod | fault startup_feeder_off | 4 | 10.6 |
-| lasdemod | bias | 3 | 7.3 |
-| lasdemod | trim | 30 | 7.3 |
-| lasdemod | port | 3 | 3.0 |
-| lasdemod | fault sources_short_channel | 5 | 0.7 |
-| lasdemod | model_clamps | 3 | 0.5 |
+| lasdemod | chain_slow | 6 | 94.3 |
+| lasdemod | chain_fast | 3 | 27.5 |
+| lasdemod | stress | 1 | 13.5 |
+| lasdemod | model | 3 | 13.3 |
+| lasdemod | fault startup_feeder_off | 6 | 11.3 |
+| lasdemod | chain_constant | 1 | 10.0 |
+| lasdemod | bias | 3 | 9.0 |
+| lasdemod | startup | 1 | 7.4 |
+| lasdemod | startup_settled | 1 | 7.2 |
+| lasdemod | trim | 30 | 4.3 |
+| lasdemod | port | 3 | 1.7 |
+| lasdemod | fault sources_short_channel | 5 | 0.4 |
+| lasdemod | model_clamps | 3 | 0.2 |
 | lasdemod | cells | 2 | 0.0 |
-| lasdemod_shifter | port | 3 | 2.7 |
-| lasdemod_shifter | drc | 1 | 0.4 |
+| lasdemod_crossing | chain_fast | 1 | 8.8 |
+| lasdemod_crossing | cells | 2 | 0.0 |
+| lasdemod_shifter | port | 3 | 1.3 |
+| lasdemod_shifter | drc | 1 | 0.2 |
 | lasdemod_shifter | cells | 2 | 0.0 |
-| lasdemod_slicer | trim | 30 | 8.4 |
-| lasdemod_slicer | drc | 1 | 0.4 |
+| lasdemod_slicer | slicer | 3 | 6.3 |
+| lasdemod_slicer | trim | 30 | 4.1 |
+| lasdemod_slicer | drc | 1 | 0.2 |
 | lasdemod_slicer | fault quad_drains_crossed | 2 | 0.1 |
-| lasdemod_slicer | cells | 1 | 0.0 |
-| all | | | 347.9 |
+| lasdemod_slicer | cells | 2 | 0.0 |
+| all | | | 221.0 |
 
 That is over the 180 CPU minutes that a 2-core CI machine needs, and ci_cpu stays open. The chain
-runs alone took 259 minutes, about 3.4 to 3.6 CPU minutes per microsecond of carrier on this
-machine, against 132 minutes for the same decks in a clean-clone run of commit 1a5c918 on the
-machine of that run. Their step, pattern and lead-in stay as they are. The other benches were cut
-to what their figures need: the port bench closes its carrier window 0.2 us after onset (5.7
-minutes for both configurations), the trim measures windows around predicted trip points (15.7
-minutes for 60 samples), and the model's fault reruns only the model's own bench (0.7 minutes).
+runs took 155 minutes, 146 without the crossing's. The same decks took 259 minutes in the
+clean-clone run of commit c7a0ec8 and 132 minutes in that of commit 1a5c918, on the machines of
+those runs, so the figure moves with the machine. Their step, pattern and lead-in stay as they
+are. The bias bench carries the top level as its load since commit 7e4ce68: with its fault it took
+20.3 minutes here, against 17.9 in the run of commit c7a0ec8, whose chain runs took 1.8 times as
+long as here. The other benches were cut to what
+their figures need: the port bench closes its carrier window 0.2 us after onset, the trim measures
+windows around predicted trip points, and the model's fault reruns only the model's own bench.
 
 ## Layout of the project
 
@@ -312,10 +319,9 @@ minutes for 60 samples), and the model's fault reruns only the model's own bench
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
 that the drawn slicer misses are open, and the chain part of the model misses the chain's margin
-by more than 20 % at several points (doc/model.md). make check took 345 CPU minutes in the clean-clone run of commit
-c7a0ec8, over the 180 that a 2-core CI machine needs (section CI time), and the crossing
-configuration adds about 21 CPU minutes. make
-range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
+by more than 20 % at several points (doc/model.md). make check took 218 CPU minutes in the
+clean-clone run of commit acc019a, over the 180 that a 2-core CI machine needs (section CI time).
+make range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.
 doc/datasheet.md gives the block's pins, operating conditions and characteristics.
