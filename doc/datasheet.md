@@ -35,16 +35,17 @@ several microseconds to settle before the first bit counts.
 
 ## Characteristics
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
-1.3 V, 70 C, best-case passives). The extracted figures, with the level shifter and the slicer on
-their drawn layouts, come from `bash .ci/run` on a clean clone of commit 93705c3. The schematic
-figures come from `signoff sim signoff/lasdemod.toml BENCH --schematic --at cport=45f` on the
-circuits of commit 66a01c9, before the bias's vbp line went to four units and its vbn line was
-added, with the antenna fixture tuned for the schematic port; they were not rerun after that.
-chain_slow, the port and stress benches were not rerun on the schematic after the slicer changed,
-and the bias bench carries the drawn blocks as its load, so those cells are empty. Bit errors are counted from the third bit of the bench patterns (101100101110 at 5 Mb/s,
-01101 at 1 Mb/s), after 2 us of unmodulated carrier, and a chip that does not hold below 0.3 or
-above 0.7 of vdd through its middle half counts as an error.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff, 1.3
+V, 70 C, best-case passives). The extracted figures, with the level shifter and the slicer on their
+drawn layouts, come from `bash .ci/run` on a clean clone of commit 93705c3. The schematic figures
+come from `signoff sim signoff/lasdemod.toml BENCH --schematic --at cport=45f` on the circuits of
+commit 66a01c9, before the bias's vbp line went to four units and its vbn line was added, with the
+antenna fixture tuned for the schematic port; they were not rerun after that. chain_slow, the port
+and stress benches were not rerun on the schematic after the slicer changed, and the bias bench
+carries the drawn blocks as its load, so those cells are empty. Bit errors are counted from the
+third bit of the bench patterns (101100101110 at 5 Mb/s, 01101 at 1 Mb/s), after 2 us of unmodulated
+carrier, and a chip that does not hold below 0.3 or above 0.7 of vdd through its middle half counts
+as an error.
 
 | Parameter | Condition | Schematic, typ / slow / fast | Extracted, typ / slow / fast | Limit | Unit |
 |---|---|---|---|---|---|
@@ -86,8 +87,8 @@ within +-4 mV at 0 C and 1.1 V and at 70 C and 1.3 V as well.
 On the drawn slicer the untrimmed offset is -1.18 mV mean and 4.50 mV sigma over the 30 mismatch
 samples, codes 0010 to 1100 served every sample, and the half hysteresis read by the procedure is
 3.25 to 4.50 mV (trim bench of `signoff run signoff/lasdemod_slicer.toml` in the clean-clone run of
-commit 93705c3, extracted). Codes 0000 and 1111 switch cleanly, with cmp crossing mid-supply exactly twice over the
-slicer block bench's triangle at every corner.
+commit 93705c3, extracted). Codes 0000 and 1111 switch cleanly, with cmp crossing mid-supply exactly
+twice over the slicer block bench's triangle at every corner.
 
 ![Untrimmed and trimmed offset of the 30 samples](trim_offsets.png)
 
