@@ -492,6 +492,22 @@ commit 93705c3). The block draws 488.0 nA at typical instead of 290.9 nA, listed
 Because the pin vbn is now a line of its own, the bench forces the core's node as well in its
 forced-zero case.
 
+The fix's sizes came from sweeps of the same few sizes (line units, MK, MSD and CE) over about 40
+combinations on the scratch decks, which is more than three tries of one kind; the chosen set meets
+both rows at the three corners with at least 10 % in hand, and the crossings stay listed under
+crossing_bias_startup.
+
+**The loop-gain rig found no operating point with the shifter.** With the level shifter in the
+open-loop rig, ngspice's operating point failed at the slow corner for one candidate and at
+typical for another (gmin and source stepping, then the transient fallback), because the shifter's
+capacitor-coupled nodes have no firm DC level. Its gates sit only on vbp and vcp, outside the
+core's loop, so that rig now carries the reference, slicer, buffer and output inverter with env
+held at 0.2 V.
+
+**The old bench started from a powered operating point.** Its ramped supplies had their full value
+as DC value, so ngspice took the operating point at full supply and each rig began its ramp with
+partly charged nodes. The ramped supplies now have 0 V as DC value, so every start is from 0 V.
+
 ## Slicer redesign
 
 **The new slicer's delay spread.** The folded cascode meets the delay at 20 mV (37.0 ns at the
