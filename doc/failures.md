@@ -492,8 +492,8 @@ commit 93705c3). The block draws 488.0 nA at typical instead of 290.9 nA, listed
 Because the pin vbn is now a line of its own, the bench forces the core's node as well in its
 forced-zero case.
 
-The fix's sizes came from sweeps of the same few sizes (line units, MK, MSD and CE) over about 40
-combinations on the scratch decks, which is more than three tries of one kind; the chosen set meets
+The fix's sizes came from sweeps of the same few sizes (line units, MK, MSD and CE) over more than a
+hundred combinations on the scratch decks, which is more than three tries of one kind; the chosen set meets
 both rows at the three corners with at least 10 % in hand, and the crossings stay listed under
 crossing_bias_startup.
 
