@@ -182,7 +182,7 @@ cascode_row = [
     ntap(),
     pmos("vdd", "mirror", "cmp", "0.5u", "1u", **LOW_GATE),
     nmos("a", "vcn", "cmp", "0.5u", "0.5u"),
-    pmos("vdd", "vbp", "hsrc", "0.5u", "8u"),
+    pmos("vdd", "vbp", "hsrc", "0.35u", "8u"),
     ntap(),
 ]
 

@@ -48,9 +48,11 @@ XKN hold cmp hold vss sg13_lv_nmos w=0.3u l=0.13u
 XKP hold cmp hold vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * hysteresis
-* XH is a quarter unit (about 12 nA), a fixed ratio to the tail and to the trim units.
+* XH is 0.7 of a quarter unit (about 9 nA), a fixed ratio to the tail and to the trim units.
+* A full quarter unit took about 1 mV more of the overdrive at 70 C, which the first chips after
+* the lead-in can't spare. Narrower would take the half hysteresis of some trim samples toward 2 mV.
 * decision and hold switch it fully into the branch that is already winning.
-XH hsrc vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+XH hsrc vbp vdd vdd sg13_lv_pmos w=0.35u l=8u
 XHA a decision hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 XHB b hold hsrc vdd sg13_lv_pmos w=0.3u l=0.13u
 
