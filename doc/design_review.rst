@@ -465,11 +465,10 @@ what they still miss stays in signoff/pending.
      - Hysteresis from a ratio of matched sources of at least 1 um2 each, scaled with the trim
        range.
      - The trim bench's hysteresis over the samples and a run at each end code.
-     - Met on the schematic. A quarter-unit source (0.5 by 8 um) is switched fully into the
-       winning branch, so the half hysteresis is 3.25 to 4.25 mV over the 30 trim samples and
-       3.4 to 5.5 mV at codes 0000 and 1111, where cmp crosses mid-supply exactly twice over
-       the triangle at every corner (slicer block bench and trim bench, schematic, commit
-       59dc7d9). The extracted trim bench prints the smallest and largest half hysteresis.
+     - Met. A source of 0.35 by 8 um is switched fully into the winning branch, so the half
+       hysteresis is 2.5 to 4.4 mV at codes 0000 and 1111, where cmp crosses mid-supply exactly
+       twice over the triangle at every corner (slicer block bench, schematic, commit 4eb34ff),
+       and 2.25 to 3.25 mV over the 30 extracted trim samples (clean-clone run of commit 4eb34ff).
    * - 46
      - The trim drives env and ref directly, which a tester cannot do.
      - major
@@ -488,11 +487,11 @@ what they still miss stays in signoff/pending.
        stage and buffer 100 nA on constant data.
      - chain_constant on the extracted slicer, slicer block bench (port edge).
      - Open. The port stage is a minimum unstarved inverter that cmp's kick carries through
-       its threshold. Its edge is 3.48 ns at the slow corner on the schematic and 7.71 ns
-       extracted, and the port stage and buffer draw 344 nA on toggling data at typical on the
-       schematic, 108 nA of it in the buffer (slicer block bench, commit 59dc7d9; slicer bench
-       in signoff/lasdemod_slicer.toml at commit 35489e0). Listed as port_edge and
-       port_buffer_current.
+       its threshold. Its edge is 3.59 ns at the slow corner on the schematic and 7.85 ns
+       extracted, and the port stage and buffer draw 324 nA on toggling data at typical on the
+       schematic, 100 nA of it in the buffer (slicer block bench, commit 4eb34ff; slicer bench
+       in signoff/lasdemod_slicer.toml, clean-clone run of commit 4eb34ff). Listed as port_edge
+       and port_buffer_current.
    * - 48
      - The 12 mV margin no longer covers a quarter-chip decision with a 35 to 45 ns slicer, because
        the spread of delays counts against one common latency.
@@ -501,8 +500,9 @@ what they still miss stays in signoff/pending.
        one trim code either side of 1000 (make range).
      - Row margin_fast, slicer block bench, make range.
      - Built. margin_fast is 20 mV, the slicer bench prints delay_spread_ns, and make range
-       runs chain_fast one code either side of 1000. The spread is 55.7 to 57.1 ns on the
-       schematic, against 25 ns, so the budget is missed (listed as slicer_spread).
+       runs chain_fast one code either side of 1000. The spread is 54.6 to 56.6 ns on the
+       schematic (commit 4eb34ff), against 25 ns, so the budget is missed (listed as
+       slicer_spread).
    * - 49
      - The slicer budgets cannot all be met with a cross-coupled load on a and b.
      - major
@@ -510,10 +510,10 @@ what they still miss stays in signoff/pending.
        cmp. Budgets on the delays and the untrimmed sigma.
      - Slicer block bench, trim bench.
      - Built. The slicer is a folded cascode with its fold sinks on vbn, gain at cmp and an
-       in-cell port stage. Its delay at 20 mV is 37.0 ns at the slow corner on the schematic
-       and 68.4 ns extracted, against 40 and 50 ns. The untrimmed sigma is 4.67 mV over the 30
-       schematic samples, and the LSB is 1.6 to 2.9 mV (trim bench and slicer block bench,
-       schematic, commit 59dc7d9).
+       in-cell port stage. Its delay at 20 mV is 36.8 ns at the slow corner on the schematic
+       (slicer block bench, commit 4eb34ff) and 67.6 ns extracted, against 40 and 50 ns. The
+       untrimmed sigma is 4.67 mV over the 30 schematic samples, and the LSB is 1.6 to 2.9 mV
+       (trim bench and slicer block bench, schematic, commit 59dc7d9).
    * - 50
      - Stage 1's clamp time constant is about 4 us, so a short model bench compared with a settled
        model fails at the slow corner by about 33 %.
@@ -538,9 +538,9 @@ what they still miss stays in signoff/pending.
    * - 52
      - ff with wcs passives, 1.3 V, 70 C, pattern 100001011100: one bit lost.
      - major
-     - Cut the drawn slicer's delay (a, b and cmp wiring).
+     - Narrower hysteresis source. More fold current would cost the supply limit.
      - Row crossing_errors in signoff/lasdemod_crossing.toml.
-     - Met since the bias's vbn line (commit 93705c3): 0 errors, min_chip_ns 52.2. The slicer's delay is unchanged.
+     - Met: 0 errors, min_chip_ns 56.9 (commit 4eb34ff). Listed as slicer_spread.
    * - 53
      - Bias bench loaded vbp with a third of the top level's gate: start 1.96 us, restart 2.48 us.
      - major

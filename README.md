@@ -21,7 +21,7 @@ passive. A static range pin selects 5 Mb/s or 1 Mb/s, and four static pins trim 
 
 The level shifter and the slicer are drawn (layout/, pictures in doc/) and the chain
 configuration simulates their extracted netlists. The reference, bias and buffer stay schematic.
-The extracted column comes from `bash .ci/run` on a clean clone of commit 93705c3 (CI=true, empty
+The extracted column comes from `bash .ci/run` on a clean clone of commit 4eb34ff (CI=true, empty
 HOME). The schematic column comes from `signoff sim signoff/lasdemod.toml BENCH --schematic --at
 cport=45f` at each corner on the circuits of commit 66a01c9, before the bias's vbp line went to
 four units and its vbn line was added, with the antenna fixture tuned for the schematic port (45
@@ -33,25 +33,25 @@ slicer as its load. The chain rows use trapezoidal integration at 20 ps.
 |---|---|---|---|
 | demod_typical and fast_errors: errors, 5 Mb/s (0) | 0 / 0 / 0 | 0 / 0 / 0 | met |
 | slow_errors: errors, 1 Mb/s (0) | | 0 / 0 / 0 | met |
-| startup: first_bit_us at slow (1.5) | 1.436 | 1.460 | met |
+| startup: first_bit_us at slow (1.5) | 1.436 | 1.459 | met |
 | trimmed_offset: mV, 30 samples (+-4) | -2.25 to +2.5 | -2.0 to +1.5 (chain and slicer configurations) | met |
-| supply_current: uA at typical (2.0) | 1.465 | 1.790 | met |
+| supply_current: uA at typical (2.0) | 1.465 | 1.788 | met |
 | port_capacitance: fF (80) | | 73.3 / 74.5 / 72.1 | met |
-| bias_startup: us (1.0) | | 0.863 / 0.739 / 0.849 | met |
+| bias_startup: us (1.0) | | 0.864 / 0.739 / 0.832 | met |
 | bias_loop: dB (-3) | | -8.10 / -7.97 / -7.87 | met |
-| bias_restart: us (1.0) | | 0.741 / 0.891 / 0.902 | met |
+| bias_restart: us (1.0) | | 0.741 / 0.892 / 0.887 | met |
 | model_shift: model against transistors, % (10) | | 2.50 / 3.10 / 2.06 | met |
 | model_min_shift: smallest compared transistor shift, mV (100) | | 170.4 / 105.0 / 247.1 | met |
 | model_clamp_shift: smallest model shift, mV (100) | | 171.5 / 110.9 / 245.7 | met |
-| margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.2 / 24.4 / 22.9 | met |
+| margin_fast: mV (20) | 27.8 / 29.9 / 21.9 | 27.1 / 24.4 / 22.9 | met |
 | margin_slow: mV (12) | | 33.8 / 41.0 / 19.6 | met |
 | sensitivity_200mv: errors, 1 Mb/s, 200 mV (stretch, 0) | | 0 / 0 / 0 | met |
-| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.932 | met |
+| constant_errors (0) and supply_constant uA (2.0) at typical | 0, 1.550 | 0, 1.929 | met |
 | startup_settled: us at slow (1.5) | 1.035 | 1.059 | met |
 | device_stress: V at fast (1.5) | | 1.322 | met |
-| slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 37.0 | 68.4 | missed extracted, pending |
-| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.7 / 57.1 / 57.0 | 104.8 / 106.9 / 105.9 | missed, pending |
-| port_edge: ns at slow (3) | 3.48 | 7.79 | missed, pending |
+| slicer_delay: ns at 20 mV, slow (40 schematic, 50 extracted) | 36.8 | 67.6 | missed extracted, pending |
+| slicer_spread: ns, every corner (25 schematic, 30 extracted) | 55.0 / 56.6 / 54.6 | 104.1 / 106.2 / 105.4 | missed, pending |
+| port_edge: ns at slow (3) | 3.59 | 7.85 | missed, pending |
 | crossing_errors: errors, 5 Mb/s, ff with wcs passives, 1.3 V, 70 C, pattern 100001011100 (0) | | 0 | met |
 
 The redesigned slicer decides every chip on the extracted core, with the shortest chip at out above
@@ -60,27 +60,27 @@ port-edge budgets once drawn, because a and b carry about 30 fF against 14 fF of
 is 4.8 fF in all (doc/capacitance.md, make capacitance). The bias, reference and buffer are
 schematics.
 
-chain_fast gives, on that pattern, min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 85.7 /
-89.1 / 85.0 ns extracted, with a latency of 56.5 / 61.0 / 57.0 ns extracted. The slicer's delay at
-20 mV comes from the slicer block bench on the schematic (commit 59dc7d9) and from the slicer bench
+chain_fast gives, on that pattern, min_chip_ns 92.9 / 91.8 / 91.5 ns on the schematic and 86.4 /
+89.6 / 85.9 ns extracted, with a latency of 55.3 / 59.8 / 55.5 ns extracted. The slicer's delay at
+20 mV comes from the slicer block bench on the schematic (commit 4eb34ff) and from the slicer bench
 of signoff/lasdemod_slicer.toml extracted, in the same CI run. The port capacitance is the larger of
 the AC figure at the idle operating point and the figure from the carrier's fundamental 0.2 us after
 onset. The model rows are on the drawn shifter, with the bias and reference as schematics, and the
 section Clamp model gives their figures.
 
 crossing_errors comes from signoff/lasdemod_crossing.toml, whose only corner is that crossing. It
-decodes every bit, with min_chip_ns 52.2 and a margin of 14.5 mV, against 85.0 to 89.1 ns at the
+decodes every bit, with min_chip_ns 56.9 and a margin of 14.4 mV, against 85.9 to 89.6 ns at the
 sign-off corners. With the bias before its vbn line (commit 679352f) the third bit was lost, with
-min_chip_ns 44.9; the slicer's slow decision at low overdrive, which doc/failures.md gives as the
-cause, is unchanged.
+min_chip_ns 44.9. The slicer's slow decision at low overdrive, which doc/failures.md gives as the
+cause, is only partly mended: the narrower hysteresis source gave back 4.7 ns, and 21 % more fold
+current, which gave 78.6 ns in a scratch run, takes constant data over the 2 uA supply limit.
 
 The chain and crossing configurations end in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter)
-and SIGNOFF OPEN (slicer), in the clean-clone runs of commits 93705c3 (but for the crossing's stale
-pending row, since removed) and acc019a, whose figures are the same. The shifter is DRC clean and
+and SIGNOFF OPEN (slicer), in the clean-clone run of commit 4eb34ff. The shifter is DRC clean and
 LVS matched (6386 um2), and the slicer is DRC clean and LVS matched (6020 um2), with all 30
 extracted trim samples within +-4 mV and its planted layout fault caught. Both circuit faults are
-caught in the chain configuration. On the drawn slicer the untrimmed offset is -1.18 mV mean and
-4.50 mV sigma over the 30 samples, codes 0010 to 1100 serve them, and the trim reads 3.25 to 4.50 mV
+caught in the chain configuration. On the drawn slicer the untrimmed offset is -1.19 mV mean and
+4.50 mV sigma over the 30 samples, codes 0010 to 1100 serve them, and the trim reads 2.25 to 3.25 mV
 of half hysteresis.
 
 ## How it works
@@ -114,7 +114,7 @@ The slicer is a folded cascode. A PMOS quad on env and ref folds into NMOS sinks
 line vbn, so the sinks' matched area loads no signal node, and NMOS cascodes with a PMOS mirror
 give the gain at one small node, cmp. cmp drives only a minimum port inverter, whose output is
 the slicer's pin decision, and the hold inverter. Two small gates between hold and cmp kick cmp
-through the port threshold once it starts to move. A quarter-unit source (0.5 by 8 um), switched
+through the port threshold once it starts to move. A source of 0.35 by 8 um (about 9 nA), switched
 fully by decision and hold into the branch that is winning, sets the hysteresis as a ratio of
 matched sources, and the trim DAC's units come from the same vbp line. The buffer keeps only the
 sharpening and output stages. The bias block's start-up feeder
@@ -183,8 +183,11 @@ doc/error_rate_slow.png plot the curves.
 
 These come from `python3 -m lasdemod.blocks BENCH --corner CORNER` on the schematic. The shifter
 figures were taken on the level shifter and reference of this revision before the blocks were
-merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the redesigned slicer
-(commit 59dc7d9), with each delay started 20 mV past the other trip point. On the extracted slicer
+merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the schematic of
+commit 4eb34ff (`python3 -m lasdemod.blocks slicer`), with each delay started 20 mV past the other
+trip point. At typical its 70 mV run stopped at decision's rising edge on ngspice's "timestep too
+small", and the same run alone, with the same trip points, gave 22.4 ns, from which the spread at
+typical is taken. On the extracted slicer
 (slicer bench of signoff/lasdemod_slicer.toml, commit 35489e0, the same geometry as the drawn cell)
 the delay at 20 mV is 65.0, 68.4 and 68.0 ns, the spread 106.2, 107.8 and 111.0 ns and the port
 edge 5.26, 7.71 and 6.69 ns at typical, slow and fast.
@@ -200,14 +203,14 @@ edge 5.26, 7.71 and 6.69 ns at typical, slow and fast.
 | rg 1.6 us after onset, slow range, V (-0.4) | -0.22 | -0.04 | -0.40 |
 | port capacitance of the shifter alone, fF (45) | 44.3 | 46.1 | 42.6 |
 | Rr Cr, fast / slow range, ns | 173 / 848 | 198 / 1010 | 151 / 702 |
-| slicer delay at 20 mV, rise / fall, ns (40 at slow) | 33.8 / 34.8 | 37.0 / 36.4 | 33.8 / 36.3 |
-| slicer delay spread, ns (25) | 55.7 | 57.1 | 57.0 |
-| slicer port edge, ns (3 at slow) | 2.28 | 3.48 | 3.12 |
-| slicer half hysteresis, code 1000 / 0000 / 1111, mV (2 to 6) | 4.14 / 4.30 / 4.20 | 3.29 / 3.37 / 3.42 | 5.25 / 5.51 / 5.48 |
-| slicer offset, code 1000, no mismatch, mV | 1.51 | 1.12 | 1.92 |
-| slicer tail headroom, inputs at -0.25 / +0.6 V, V | 0.030 / 0.280 | 0.111 / 0.119 | 0.003 / 0.455 |
-| slicer current, nA (700 at typical) | 635 | 500 | 841 |
-| port stage and buffer on toggling data, nA (100) | 344 | 169 | 876 |
+| slicer delay at 20 mV, rise / fall, ns (40 at slow) | 33.9 / 34.3 | 36.8 / 35.8 | 32.8 / 34.3 |
+| slicer delay spread, ns (25) | 55.0 | 56.6 | 54.6 |
+| slicer port edge, ns (3 at slow) | 2.47 | 3.59 | 3.01 |
+| slicer half hysteresis, code 1000 / 0000 / 1111, mV (2 to 6) | 3.18 / 3.24 / 3.28 | 2.44 / 2.54 / 2.52 | 4.11 / 4.28 / 4.43 |
+| slicer offset, code 1000, no mismatch, mV | 1.62 | 1.21 | 2.01 |
+| slicer tail headroom, inputs at -0.25 / +0.6 V, V | 0.032 / 0.280 | 0.113 / 0.119 | 0.004 / 0.456 |
+| slicer current, nA (700 at typical) | 641 | 503 | 878 |
+| port stage and buffer on toggling data, nA (100) | 324 | 167 | 892 |
 
 With a 600 mV carrier (`--param amp=0.6`) the shifts are 280 / 304 mV at the slow corner and
 411 / 429 mV at the fast corner, and S1 carries 0.71 and 0.029 nA. env runs into its floor near

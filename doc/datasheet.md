@@ -37,7 +37,7 @@ several microseconds to settle before the first bit counts.
 
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff, 1.3
 V, 70 C, best-case passives). The extracted figures, with the level shifter and the slicer on their
-drawn layouts, come from `bash .ci/run` on a clean clone of commit 93705c3. The schematic figures
+drawn layouts, come from `bash .ci/run` on a clean clone of commit 4eb34ff. The schematic figures
 come from `signoff sim signoff/lasdemod.toml BENCH --schematic --at cport=45f` on the circuits of
 commit 66a01c9, before the bias's vbp line went to four units and its vbn line was added, with the
 antenna fixture tuned for the schematic port; they were not rerun after that. chain_slow, the port
@@ -52,27 +52,27 @@ as an error.
 | Bit errors, 5 Mb/s | 400 mV, 50 %, 12 bits | 0 / 0 / 0 | 0 / 0 / 0 | 0 | bits |
 | Bit errors, 1 Mb/s | 400 mV, 50 %, 5 bits | | 0 / 0 / 0 | 0 | bits |
 | Bit errors, 1 Mb/s | 200 mV, 50 %, 5 bits | | 0 / 0 / 0 | stretch | bits |
-| Decision margin, 5 Mb/s | middle half of each chip | 27.8 / 29.9 / 21.9 | 27.2 / 24.4 / 22.9 | 20 min | mV |
+| Decision margin, 5 Mb/s | middle half of each chip | 27.8 / 29.9 / 21.9 | 27.1 / 24.4 / 22.9 | 20 min | mV |
 | Decision margin, 1 Mb/s | middle half of each chip | | 33.8 / 41.0 / 19.6 | 12 min | mV |
-| Shortest chip at out, 5 Mb/s | bench pattern | 92.9 / 91.8 / 91.5 | 85.7 / 89.1 / 85.0 | 80 min | ns |
-| Slicer delay at 20 mV, slower edge | slicer bench | 34.8 / 37.0 / 36.3 | 65.0 / 68.4 / 68.0 | 40 / 50 max at slow | ns |
-| First correct bit after carrier onset | supply ramp, slow corner | 1.436 | 1.460 | 1.5 max | us |
+| Shortest chip at out, 5 Mb/s | bench pattern | 92.9 / 91.8 / 91.5 | 86.4 / 89.6 / 85.9 | 80 min | ns |
+| Slicer delay at 20 mV, slower edge | slicer bench | 34.3 / 36.8 / 34.3 | 63.5 / 67.6 / 63.9 | 40 / 50 max at slow | ns |
+| First correct bit after carrier onset | supply ramp, slow corner | 1.436 | 1.459 | 1.5 max | us |
 | First correct bit after carrier onset | settled supply, slow corner | 1.035 | 1.059 | 1.5 max | us |
-| Supply current | bench pattern, typical | 1.465 | 1.790 | 2.0 max | uA |
-| Supply current | constant data, typical | 1.550 | 1.932 | 2.0 max | uA |
+| Supply current | bench pattern, typical | 1.465 | 1.788 | 2.0 max | uA |
+| Supply current | constant data, typical | 1.550 | 1.929 | 2.0 max | uA |
 | Antenna-port capacitance | 2.4 GHz, 5 Mb/s range | | 73.3 / 74.5 / 72.1 | 80 max | fF |
 | Slicer offset after trim | 30 mismatch samples | -2.25 to +2.5 | -2.0 to +1.5 (chain and slicer configurations) | +-4 | mV |
 | Clamp shift, model against transistors | 400 and 600 mV, 1.5 and 2.5 us | | 2.50 / 3.10 / 2.06 | 10 max | % |
 | Largest device terminal voltage | 600 mV carrier, fast corner | | 1.322 | 1.5 max | V |
-| Bias start-up, within 10 % | supply ramps of 0.1, 1 and 100 us, top level as load | | 0.863 / 0.739 / 0.849 | 1.0 max | us |
-| Bias restart from a forced zero | steady supply, top level as load | | 0.741 / 0.891 / 0.902 | 1.0 max | us |
+| Bias start-up, within 10 % | supply ramps of 0.1, 1 and 100 us, top level as load | | 0.864 / 0.739 / 0.832 | 1.0 max | us |
+| Bias restart from a forced zero | steady supply, top level as load | | 0.741 / 0.892 / 0.887 | 1.0 max | us |
 
-The slicer's delay on the schematic comes from the slicer block bench (commit 59dc7d9), and the
-schematic trim from the trim bench's 30 schematic samples on the same commit. The drawn slicer
-keeps every chain row, but its delay at 20 mV (68.4 ns at the slow corner) and its delay spread
-(105 to 107 ns) are over their budgets, because a and b carry about 30 fF drawn. With the fast
-range's quarter-chip decision that spread is what the 20 mV margin row covers. signoff/pending
-lists this and every other open row.
+The slicer's delay on the schematic comes from the slicer block bench (commit 4eb34ff), and the
+schematic trim from the trim bench's 30 schematic samples on commit 59dc7d9, before the hysteresis
+source was narrowed. The drawn slicer keeps every chain row, but its delay at 20 mV (67.6 ns at the
+slow corner) and its delay spread (104 to 106 ns) are over their budgets, because a and b carry
+about 30 fF drawn. With the fast range's quarter-chip decision that spread is what the 20 mV margin
+row covers. signoff/pending lists this and every other open row.
 
 ## Trimming the slicer
 
@@ -84,10 +84,10 @@ neighbour across zero. Take the one with the smaller offset. Approach every trip
 near mid-supply close to its threshold and a shorter approach reads the trip a step late. The code then holds the offset
 within +-4 mV at 0 C and 1.1 V and at 70 C and 1.3 V as well.
 
-On the drawn slicer the untrimmed offset is -1.18 mV mean and 4.50 mV sigma over the 30 mismatch
+On the drawn slicer the untrimmed offset is -1.19 mV mean and 4.50 mV sigma over the 30 mismatch
 samples, codes 0010 to 1100 served every sample, and the half hysteresis read by the procedure is
-3.25 to 4.50 mV (trim bench of `signoff run signoff/lasdemod_slicer.toml` in the clean-clone run of
-commit 93705c3, extracted). Codes 0000 and 1111 switch cleanly, with cmp crossing mid-supply exactly
+2.25 to 3.25 mV (trim bench of `signoff run signoff/lasdemod_slicer.toml` in the clean-clone run of
+commit 4eb34ff, extracted). Codes 0000 and 1111 switch cleanly, with cmp crossing mid-supply exactly
 twice over the slicer block bench's triangle at every corner.
 
 ![Untrimmed and trimmed offset of the 30 samples](trim_offsets.png)
@@ -102,8 +102,8 @@ reaches out.
 ![chain_fast at typical, extracted](chain_typical.png)
 
 The slicer's transfer on the schematic at the typical corner with code 1000, from the slow
-triangle of the slicer block bench (`make curves` on commit 3102a03). cmp and out switch at
-different levels of env - ref on the way down and up, which is the hysteresis.
+triangle of the slicer block bench (the transfer half of `make curves`, on commit 4eb34ff). cmp
+and out switch at different levels of env - ref on the way down and up, which is the hysteresis.
 
 ![slicer transfer, schematic](slicer_transfer.png)
 
@@ -128,9 +128,9 @@ transistors with wcs passives on a fast supply ramp) and restarts from a forced 
 
 At ff transistors with worst-case passives, 1.3 V and 70 C, the 5 Mb/s range decodes first bits
 after an unmodulated lead-in that put a single low chip before a high one with less room: the
-shortest chip at out is 52.2 ns on 100001011100 after 2 us of carrier, against 85.0 to 89.1 ns on
+shortest chip at out is 56.9 ns on 100001011100 after 2 us of carrier, against 85.9 to 89.6 ns on
 the bench pattern at the sign-off corners (signoff/lasdemod_crossing.toml, clean-clone run of commit
-93705c3), because ref is still near the carrier's level and the drawn slicer decides that chip
+4eb34ff), because ref is still near the carrier's level and the drawn slicer decides that chip
 late.
 
 ## Layout

@@ -593,6 +593,43 @@ core node (scratch copy of the bias bench, 8 us after a 0.1 us ramp), and the PM
 51.3 against 51.8 nA. The slicer's delay at 20 mV is unchanged (68.4 ns at the slow corner), so
 the row holds with less room than at the sign-off corners.
 
+**Room at the crossing, eleven tries.** Each try was a scratch copy of commit 25e3e29 with the
+extracted slicer, run with `signoff sim signoff/lasdemod_crossing.toml chain_fast` and chain_fast
+at the fast corner (where margin_fast is smallest). Before them the crossing gave min_chip_ns
+52.2 and a margin of 14.5 mV, and the fast corner 22.9 mV. At the crossing the first counted high
+chip is the worst (14.5 mV), while at the fast corner it is the second of two high chips, where
+ref has followed env for 200 ns.
+
+| Change | Crossing min_chip_ns | Crossing margin, mV | Fast margin, mV | Also seen |
+|---|---|---|---|---|
+| third layout again, vcn diode 24 um | 57.9 | 14.6 | 21.9 | device_stress 1.32 V now; at fast the slicer no longer decides with both inputs at -0.25 V |
+| the same, vcn diode 0.18 by 24 um | | | | decides there (41 mV offset), but one trim sample stopped ngspice on a timestep too small |
+| Cr 50 fF | 60.3 | 16.0 | 21.5 | typical 28.1 mV, slow 24.8 mV |
+| Cr 40 fF | 64.7 | 16.8 | 20.7 | |
+| hysteresis source 0.35 um | 56.9 | 14.4 | 22.9 | kept (commit 4eb34ff) |
+| 0.35 um and Cr 60 fF | 60.8 | 15.2 | 22.2 | |
+| 0.35 um and Cr 50 fF | 64.4 | 15.9 | 21.5 | |
+| third layout and Cr 50 fF | 65.7 | 16.1 | 20.3 | |
+| tail at seven units | 45.5, 1 error | 14.6 | 22.8 | typical min_chip_ns 82.1 |
+| tail at five units | 53.1 | 14.5 | 23.0 | the slicer bench stopped at slow on a timestep too small |
+| fold sinks 3.4 um (21 % more current) | 78.6 | 14.4 | 23.0 | supply 1.943 uA at typical on the bench pattern and 2.085 uA on constant data (limit 2.0); trim sample 29 read +5.75 mV at 0 C |
+
+A shorter Rr Cr moves ref off the lead-in level sooner but lets it follow env further through a
+double chip, so it buys the crossing's first chip with the fast corner's margin. The hysteresis
+source gives about 1 mV of overdrive back at no cost to any margin, and was kept. More tail current
+lost a bit, and less gained nothing, so the pair's gm alone does not set that delay. The fold
+current is the lever that works: 21 % more of it raises the crossing's shortest chip to 78.6 ns and
+cuts the slicer's spread to 90.5 ns at slow. It takes constant data over the 2 uA supply limit, and
+on one trim sample the code chosen at 27 C (+0.5 mV) read +5.75 mV at 0 C and -4.25 mV at 70 C. Why
+that sample drifts was not checked.
+
+**A block run stopped at an edge.** With the narrower hysteresis source, the schematic slicer block
+bench at typical stopped its 70 mV run at decision's rising edge (4.02 us) on ngspice's "timestep
+too small", with trouble at vdds, so that run printed no rise delay and no spread. The same run
+alone, from the same trip points, rises at 4.0224 us (22.4 ns), and the other two corners ran
+through. The same message stopped scratch runs of two of the tries above (the tail at five units
+at slow, and one trim sample with the 0.18 by 24 um vcn diode). Its cause was not found.
+
 ## Trim through rf
 
 **ngspice alter refused the envelope.** The tester's envelope had 552 points, written every 10 ns
