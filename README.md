@@ -262,50 +262,50 @@ every chip needs. min_chip_ns is the shortest time between two edges of out over
 
 ## CI time
 
-The table gives each bench's time in the clean-clone run of commit acc019a (`bash .ci/run`, CI=true,
+The table gives each bench's time in the clean-clone run of commit d9d424b (`bash .ci/run`, CI=true,
 empty HOME, nothing else running), from `python3 -m lasdemod.cputime` on its four signoff folders.
 A run's time is the wall time from its command file to the last write of its log, which stands
 for its CPU time because every simulation runs on one thread with a core of its own. The whole run
-took 218 CPU minutes (user plus system, `/usr/bin/time -v`) and 45 minutes on 8 cores, with 247
+took 247 CPU minutes (user plus system, `/usr/bin/time -v`) and 51 minutes on 8 cores, with 247
 tests passed.
 
 | Configuration | Bench or step | Runs | CPU minutes |
 |---|---|---|---|
-| lasdemod | chain_slow | 6 | 94.3 |
-| lasdemod | chain_fast | 3 | 27.5 |
-| lasdemod | stress | 1 | 13.5 |
-| lasdemod | model | 3 | 13.3 |
-| lasdemod | fault startup_feeder_off | 6 | 11.3 |
-| lasdemod | chain_constant | 1 | 10.0 |
+| lasdemod | chain_slow | 6 | 105.4 |
+| lasdemod | chain_fast | 3 | 32.5 |
+| lasdemod | stress | 1 | 16.0 |
+| lasdemod | fault startup_feeder_off | 6 | 14.5 |
+| lasdemod | model | 3 | 13.9 |
+| lasdemod | chain_constant | 1 | 11.4 |
 | lasdemod | bias | 3 | 9.0 |
-| lasdemod | startup | 1 | 7.4 |
-| lasdemod | startup_settled | 1 | 7.2 |
-| lasdemod | trim | 30 | 4.3 |
-| lasdemod | port | 3 | 1.7 |
+| lasdemod | startup | 1 | 9.0 |
+| lasdemod | startup_settled | 1 | 7.9 |
+| lasdemod | trim | 30 | 5.4 |
+| lasdemod | port | 3 | 2.0 |
 | lasdemod | fault sources_short_channel | 5 | 0.4 |
-| lasdemod | model_clamps | 3 | 0.2 |
+| lasdemod | model_clamps | 3 | 0.3 |
 | lasdemod | cells | 2 | 0.0 |
-| lasdemod_crossing | chain_fast | 1 | 8.8 |
+| lasdemod_crossing | chain_fast | 1 | 9.1 |
 | lasdemod_crossing | cells | 2 | 0.0 |
-| lasdemod_shifter | port | 3 | 1.3 |
+| lasdemod_shifter | port | 3 | 1.5 |
 | lasdemod_shifter | drc | 1 | 0.2 |
 | lasdemod_shifter | cells | 2 | 0.0 |
-| lasdemod_slicer | slicer | 3 | 6.3 |
-| lasdemod_slicer | trim | 30 | 4.1 |
+| lasdemod_slicer | slicer | 3 | 6.9 |
+| lasdemod_slicer | trim | 30 | 4.4 |
 | lasdemod_slicer | drc | 1 | 0.2 |
 | lasdemod_slicer | fault quad_drains_crossed | 2 | 0.1 |
 | lasdemod_slicer | cells | 2 | 0.0 |
-| all | | | 221.0 |
+| all | | | 250.0 |
 
 That is over the 180 CPU minutes that a 2-core CI machine needs, and ci_cpu stays open. The chain
-runs took 155 minutes, 146 without the crossing's. The same decks took 259 minutes in the
-clean-clone run of commit c7a0ec8 and 132 minutes in that of commit 1a5c918, on the machines of
-those runs, so the figure moves with the machine. Their step, pattern and lead-in stay as they
-are. The bias bench carries the top level as its load since commit 7e4ce68: with its fault it took
-20.3 minutes here, against 17.9 in the run of commit c7a0ec8, whose chain runs took 1.8 times as
-long as here. The other benches were cut to what
-their figures need: the port bench closes its carrier window 0.2 us after onset, the trim measures
-windows around predicted trip points, and the model's fault reruns only the model's own bench.
+runs took 158 minutes, 149 without the crossing's. The same decks took 155 minutes in the
+clean-clone run of commit acc019a, 259 in that of commit c7a0ec8 and 132 in that of commit
+1a5c918, on the machines of those runs, so the figure moves with the machine. Their step, pattern
+and lead-in stay as they are. The bias bench carries the top level as its load since commit
+7e4ce68: with its fault it took 23.5 minutes here, against 20.3 in the run of commit acc019a. The
+other benches were cut to what their figures need: the port bench closes its carrier window 0.2 us
+after onset, the trim measures windows around predicted trip points, and the model's fault reruns
+only the model's own bench.
 
 ## Layout of the project
 
@@ -322,8 +322,8 @@ windows around predicted trip points, and the model's fault reruns only the mode
 
 signoff/pending lists what is not met or not built, and `make check` prints it. The chain rows
 that the drawn slicer misses are open, and the chain part of the model misses the chain's margin
-by more than 20 % at several points (doc/model.md). make check took 218 CPU minutes in the
-clean-clone run of commit acc019a, over the 180 that a 2-core CI machine needs (section CI time).
+by more than 20 % at several points (doc/model.md). make check took 247 CPU minutes in the
+clean-clone run of commit d9d424b, over the 180 that a 2-core CI machine needs (section CI time).
 make range (doc/range.md), make step (doc/step.md) and make crossings (doc/crossings.md) have been run
 on the schematic, and their misses are listed. The design review table in doc/design_review.rst
 gives the state of every finding, and doc/failures.md the failures met while designing.
