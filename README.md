@@ -182,15 +182,14 @@ doc/error_rate_slow.png plot the curves.
 ## Block benches
 
 These come from `python3 -m lasdemod.blocks BENCH --corner CORNER` on the schematic. The shifter
-figures were taken on the level shifter and reference of this revision before the blocks were
-merged (commit e81e4dd, with the first-cut bias). The slicer figures were taken on the schematic of
-commit 4eb34ff (`python3 -m lasdemod.blocks slicer`), with each delay started 20 mV past the other
-trip point. At typical its 70 mV run stopped at decision's rising edge on ngspice's "timestep too
-small", and the same run alone, with the same trip points, gave 22.4 ns, from which the spread at
-typical is taken. On the extracted slicer
-(slicer bench of signoff/lasdemod_slicer.toml, commit 35489e0, the same geometry as the drawn cell)
-the delay at 20 mV is 65.0, 68.4 and 68.0 ns, the spread 106.2, 107.8 and 111.0 ns and the port
-edge 5.26, 7.71 and 6.69 ns at typical, slow and fast.
+figures were taken on the level shifter and reference of this revision before the blocks were merged
+(commit e81e4dd, with the first-cut bias). The slicer figures were taken on the schematic of commit
+4eb34ff (`python3 -m lasdemod.blocks slicer`), with each delay started 20 mV past the other trip
+point. At typical its 70 mV run stopped at decision's rising edge on ngspice's "timestep too small",
+and the same run alone, with the same trip points, gave 22.4 ns, from which the spread at typical is
+taken. On the extracted slicer (slicer bench of signoff/lasdemod_slicer.toml, clean-clone run of
+commit 4eb34ff) the delay at 20 mV is 63.5, 67.6 and 63.9 ns, the spread 104.1, 106.2 and 105.4 ns
+and the port edge 5.26, 7.85 and 6.66 ns at typical, slow and fast.
 
 | Figure (plan's estimate) | typical | slow | fast |
 |---|---|---|---|
