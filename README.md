@@ -73,7 +73,8 @@ decodes every bit, with min_chip_ns 56.9 and a margin of 14.4 mV, against 85.9 t
 sign-off corners. With the bias before its vbn line (commit 679352f) the third bit was lost, with
 min_chip_ns 44.9. The slicer's slow decision at low overdrive, which doc/failures.md gives as the
 cause, is only partly mended: the narrower hysteresis source gave back 4.7 ns, and 21 % more fold
-current, which gave 78.6 ns in a scratch run, takes constant data over the 2 uA supply limit.
+current, which gave 78.6 ns in an extracted scratch run, takes constant data over the 2 uA supply
+limit.
 
 The chain and crossing configurations end in SIGNOFF PASS, and the blocks in SIGNOFF PASS (shifter)
 and SIGNOFF OPEN (slicer), in the clean-clone run of commit 4eb34ff. The shifter is DRC clean and

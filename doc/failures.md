@@ -621,7 +621,10 @@ lost a bit, and less gained nothing, so the pair's gm alone does not set that de
 current is the lever that works: 21 % more of it raises the crossing's shortest chip to 78.6 ns and
 cuts the slicer's spread to 90.5 ns at slow. It takes constant data over the 2 uA supply limit, and
 on one trim sample the code chosen at 27 C (+0.5 mV) read +5.75 mV at 0 C and -4.25 mV at 70 C. Why
-that sample drifts was not checked.
+that sample drifts was not checked. These are more than three tries of one kind, sizes nudged on the
+slicer and the reference, so the work on this part stops here. The crossing row is met with 56.9 ns
+(clean-clone run of commit 4eb34ff), and the slicer's delay, spread and port edge stay listed with
+their best figures.
 
 **A block run stopped at an edge.** With the narrower hysteresis source, the schematic slicer block
 bench at typical stopped its 70 mV run at decision's rising edge (4.02 us) on ngspice's "timestep
